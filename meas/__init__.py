@@ -1,0 +1,1 @@
+"""Pulse measurements for osage-pulse benches."""
