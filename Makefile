@@ -15,10 +15,10 @@ all: netlist
 netlist: $(BUILD)/rtl/seq.spice
 
 # synthesise the sequencer to kit cells
-$(BUILD)/rtl/seq.v: rtl/seq.sv
+$(BUILD)/rtl/seq.v: rtl/seq.sv Makefile
 	mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/yosys.log -p "read_verilog -sv rtl/seq.sv; \
-	  synth -top seq -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+	  synth -top seq -flatten -nofsm; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
 	  opt_clean -purge; insbuf -buf sg13g2_buf_1 A X; opt_clean -purge; \
 	  stat -liberty $(LIBERTY); write_verilog -noattr -noexpr $@"
 

@@ -2,14 +2,14 @@ osage-pulse LO feedthrough
 
 * HOLD at POL 0, then at POL 1, no trigger; then one 4 ns pulse of each
 * polarity to set the peak of the same sample
-.param vset=0.378 tr=1u
+.param vset=0.305 tr=1u
 .include benches/harness.inc
 
-VHLD hld_s 0 pwl(0 0 30n 0 30.1n {vddd} 150n {vddd} 150.1n 0 170n 0 170.1n {vddd} 290n {vddd} 290.1n 0)
+VHLD hld_s 0 pwl(0 0 20n 0 20.1n {vddd} 75n {vddd} 75.1n 0 85n 0 85.1n {vddd} 140n {vddd} 140.1n 0)
 RHLD hld_s hold 50
-VDAT dat_s 0 pwl(0 0 165n 0 165.1n {vddd} 335n {vddd} 335.1n 0)
+VDAT dat_s 0 pwl(0 0 80n 0 80.1n {vddd} 165n {vddd} 165.1n 0)
 RDAT dat_s data 50
-VSTB stb_s 0 pwl(0 0 320n 0 320.1n {vddd} 330n {vddd} 330.1n 0 440n 0 440.1n {vddd} 450n {vddd} 450.1n 0)
+VSTB stb_s 0 pwl(0 0 150n 0 150.1n {vddd} 160n {vddd} 160.1n 0 220n 0 220.1n {vddd} 230n {vddd} 230.1n 0)
 RSTB stb_s strobe 50
 VR1 range1 0 dc 0
 VR0 range0 0 dc 0
@@ -17,7 +17,7 @@ VR0 range0 0 dc 0
 .control
 set num_threads=1
 save v(outp) v(outn) v(lop) v(lon) v(strobe) v(data) v(hold) v(xip.pol)
-tran 10p 520n 0 20p
+tran 20p 285n 0 75p
 wrdata wave.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(hold) v(xip.pol)
 .endc
 .end

@@ -26,7 +26,7 @@ COLUMNS = {
     "range": ["out", "lo", "strobe", "data", "core"],
 }
 CODES = (0, 1, 2, 3)
-BASELINE = (5e-9, 18e-9)
+BASELINE = (2e-9, 9e-9)
 
 
 def load(path, kind):
@@ -58,7 +58,7 @@ def strobe_list(time, waves):
 def fits(time, env, pulses):
     results = []
     for pulse in pulses:
-        span = (pulse.time - 60e-9, pulse.time + 60e-9)
+        span = (pulse.time - 80e-9, pulse.time + 80e-9)
         results.append(fit_gaussian(time, env, center=pulse.time, span=span))
     return results
 

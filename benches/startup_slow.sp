@@ -1,0 +1,56 @@
+* Start-up of ptat, vbota and gcore from 0 V, 1 ms supply ramp
+
+* supply ramp and bench bias sinks ramped with it
+VDD vdda 0 pwl(0 0 1m {vdd})
+ICO ibc 0 pwl(0 0 1m 10u)
+IOT ibo 0 pwl(0 0 1m 10u)
+IAP vapex 0 pwl(0 0 1m 0.3u)
+* squarer-unit threshold replica for VAPEX
+XMAP vapex vapex vdda vdda sg13_lv_pmos w=5u l=1u
+
+* mid setting: VSET 0.378 V, SEG high, VTRI at rest (2 pF ramp capacitor)
+VGRS vapex vgr0 0.378
+RGR vgr0 vgr 50
+VTRS vapex vtr0 0.40321
+RTR vtr0 vtri 50
+XCT vtri 0 cap_cmim w=36.5u l=36.5u
+VSG seg0 0 pwl(0 0 1m {vdd})
+RSG seg0 seg 50
+
+XPT vk vdda 0 ptat
+XO vrep vk vb ibo vdda 0 vbota
+XG vtri vgr vb seg vrep ibc vg vgref vdda 0 gcore
+XCG vg 0 cap_cmim w=4.47u l=4.47u
+XCR vgref 0 cap_cmim w=4.47u l=4.47u
+XWG vg 0 cparasitic c=10f
+XWR vgref 0 cparasitic c=10f
+
+.options method=gear reltol=1e-4
+.save v(vk) v(vb)
+.control
+set num_threads=1
+tran 100n 1.04m uic
+meas tran vk_final find v(vk) at=1.04m
+meas tran vb_final find v(vb) at=1.04m
+let vk_dev = abs(v(vk)/vk_final-1)
+let vb_dev = abs(v(vb)/vb_final-1)
+meas tran vk_last when vk_dev=0.01 cross=last
+meas tran vb_last when vb_dev=0.01 cross=last
+if ( vk_last > 0 )
+  let ptat_settle_us = max(0, vk_last-1m)*1e6
+  echo "ptat_settle_us = $&ptat_settle_us"
+else
+  echo "the VK settling measure failed"
+  quit 1
+end
+if ( vb_last > 0 )
+  let vb_settle_us = max(0, vb_last-1m)*1e6
+  echo "vb_settle_us = $&vb_settle_us"
+else
+  echo "the VB settling measure failed"
+  quit 1
+end
+echo "vk_final_v = $&vk_final"
+echo "vb_final_v = $&vb_final"
+.endc
+.end

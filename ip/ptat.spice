@@ -1,0 +1,44 @@
+* Weak-inversion PTAT cell
+.subckt ptat VK VDDA VSS
+
+* core pair, bulk at VSS like the exponential pair; VK = Ut ln(18 x 5)
+* diode side, 60 um^2, about 0.07 uA per square like the pair at its peak
+XMA NG NG VSS VSS sg13_lv_nmos w=30u l=2u
+* source side, 18 units of the same cell
+XMB1 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB2 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB3 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB4 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB5 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB6 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB7 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB8 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB9 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB10 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB11 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB12 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB13 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB14 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB15 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB16 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB17 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+XMB18 PB NG VK VSS sg13_lv_nmos w=30u l=2u
+* sets the cell current, about 0.25 uA at 27 C
+XRK VK VSS VSS rhigh w=0.5u l=180u
+
+* PMOS mirror 1:5, 60 um^2 units; few units keep the gate line PB light, so the cell
+* settles in a few us at its 0.25 uA
+XMPC PB PB VDDA VDDA sg13_lv_pmos w=6u l=10u
+XMPD1 NG PB VDDA VDDA sg13_lv_pmos w=6u l=10u
+XMPD2 NG PB VDDA VDDA sg13_lv_pmos w=6u l=10u
+XMPD3 NG PB VDDA VDDA sg13_lv_pmos w=6u l=10u
+XMPD4 NG PB VDDA VDDA sg13_lv_pmos w=6u l=10u
+XMPD5 NG PB VDDA VDDA sg13_lv_pmos w=6u l=10u
+
+* start-up: SU rises while NG is low and pulls the PMOS gate line down
+* weak pull-up, about 0.1 uA
+XMSU SU VSS VDDA VDDA sg13_lv_pmos w=0.5u l=40u
+* sense device, twice the diode's width, holds SU near VSS once the cell runs
+XMSN SU NG VSS VSS sg13_lv_nmos w=60u l=2u
+XMSK PB SU VSS VSS sg13_lv_nmos w=1u l=1u
+.ends ptat

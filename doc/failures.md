@@ -1,0 +1,80 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix. Runs named here are block
+benches made while the first cut was designed, unless a committed bench is named.
+
+## Gaussian core and VB loop
+
+**Diode mirror after the exponential pair too slow at 4 ns.** A 2.5 uA pair
+feeding a gain-10 to 16 PMOS mirror cannot charge the mirror's gate in the tails
+of a 4 ns Gaussian (C n Ut 2/sigma exceeds the current at 2 sigma). A first core
+with follower isolation plus a cascode on the pair's drain still gave 5.4 % RMS
+envelope error and sigma 4.66 ns for 4.0 at tt, core alone on an ideal loop. Fix:
+every log-domain node was removed. Flipped-voltage followers hold the pair's
+sources, the pair runs at 30 uA and drives the 2.0 kOhm rsil load directly. The
+core alone then gave 3.54 % at 4 ns at tt.
+
+**Pair current reached the triode through the follower.** With 5 uA standing
+current and short devices the follower's output resistance was several hundred
+ohms, so b was 0.3 to 0.5. Fix: longer follower devices and 20 uA standing. The
+output resistance is now 45 to 90 Ohm at tt, which still leaves b at about 0.07
+to 0.15, above the 0.05 budget (open).
+
+**Follower oscillated once enlarged.** Two comparable poles at the shunt gate and
+the output. A 1 pF compensation cap made the output inductive at signal
+frequencies and the pulse lagged. Fix: a moderate shunt device and no cap.
+
+**VB above 1 V needed at ss_cold.** The triode fingers were too narrow. Fix: 0.5 um
+fingers widened to 0.75 um.
+
+**Pair reference source in triode at ss_cold.** Its drain sat 95 mV below VDDA.
+Fix: bias units widened to 24 um and the follower level lowered.
+
+**VB loop phase margin 20 to 60 degrees.** The four loop cases of the first
+vbloop deck shared one VK node, so their injections met there; a 3 MHz pole sat
+at the OTA's PMOS mirror. Fix: one PTAT cell per case, a smaller mirror and the VB
+capacitor raised to 20 pF.
+
+**PTAT settled in 8 us with VK overshooting to 0.28 V.** About 7 pF on the PMOS
+gate line at 0.12 uA. Fix: mirror ratio cut from 1:10 to 1:5 with 18 source-side
+units, at twice the current.
+
+**sigma 1.2 to 1.3 times VSET/(3 s).** The triode's resistance near V_DS = 0 is
+lower than at the replica's operating point, by about 1 - n VK/(2 Vov), and the
+pair's source slope in this kit is 0.85 to 0.93 of 1/Ut. Not fixed in the first
+cut: the benches use the VSET that gives the named sigma at tt (0.305, 0.311 and
+0.338 V for 4, 8 and 12 ns). A replica that measures the triode nearer its
+small-signal resistance is the fix at the cause (open).
+
+## Carrier path and bias
+
+**Stacked Gilbert cell does not fit 1.08 V.** y would have to sit near 0.7 V while
+the s2d output, driven from VG near VDDA, sits near VDDA - 0.13 V. Fix: a folded
+Gilbert cell (NMOS lower pair, PMOS fold sources, PMOS quad, loads to VSS).
+
+**Chain output only 30 to 56 mV at first.** The quad is soft-switched by the
+200 mV LO and the mixer output node was slow with 600 Ohm loads. Fix: more mixer
+current, 1 kOhm loads, 60 Ohm lower-pair degeneration and less driver
+degeneration. The gains are now partly gm-set, so the peak spreads 110 to 178 mV
+over corners (open, DR-8).
+
+**Mirror outputs 20 to 30 % off.** Finger widths differed between diode and copies,
+and short copies sat at low V_DS. Fix: equal 2 um fingers, driver ratio 95x.
+
+**Tail currents overshooting 40 % and settling over 30 ns.** Gate-charge kick into
+high-impedance mirror gates, a slow LO bias and a 10 ns coupling constant at the
+driver gate. Fix: 50 uA references, short tails, 2.5 kOhm LO feeds with 10 pF on
+the LO bias, 3 ns driver coupling. The fold and s2d tails still take about 20 ns
+(open).
+
+**s2d input load 45 fF.** A 10 um^2 pair. Fix: a 6 um^2 pair (30 fF), at the cost
+of more offset and feedthrough.
+
+## Whole path
+
+**Whole-path transient too slow for CI.** A 400 ns record with a 20 ps step took
+15 minutes at tt: about 1,500 PSP devices, three quarters of them in the
+sequencer's cells, at about 11 ms an iteration. KLU and a looser reltol changed
+little. Fix: the maximum step is 50 ps (22 points a carrier cycle), records end
+shortly after the last pulse, and the sequencer's state is binary-coded
+(21 flip-flops). A pulse bench still takes about 8 minutes on one core.
