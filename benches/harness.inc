@@ -28,7 +28,7 @@ RLON lon_s lon 50
 * 100 MHz clock; inputs change on its falling edges; 100 ps edges, 50 ohm
 VCLK clk_s 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
 RCLK clk_s clk 50
-VRST rst_s 0 pwl(0 0 20n 0 20.1n {vddd} {tr} {vddd} {tr+0.1n} 0 {tr+20n} 0 {tr+20.1n} {vddd})
+VRST rst_s 0 pwl(0 0 2n 0 2.1n {vddd} {tr} {vddd} {tr+0.1n} 0 {tr+20n} 0 {tr+20.1n} {vddd})
 RRST rst_s rst_n 50
 * loads: 100 ohm differential and 0.3 pF each side; status pins into a gate
 RLOAD outp outn 100

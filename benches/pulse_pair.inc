@@ -5,10 +5,10 @@
 .param tr=1u
 .include benches/harness.inc
 
-* strobes at 10 ns (DATA 1) and 210 ns (DATA 0), HOLD low
-VSTB stb_s 0 pwl(0 0 10n 0 10.1n {vddd} 20n {vddd} 20.1n 0 210n 0 210.1n {vddd} 220n {vddd} 220.1n 0)
+* strobes at 20 ns (DATA 1) and 220 ns (DATA 0), HOLD low
+VSTB stb_s 0 pwl(0 0 20n 0 20.1n {vddd} 30n {vddd} 30.1n 0 220n 0 220.1n {vddd} 230n {vddd} 230.1n 0)
 RSTB stb_s strobe 50
-VDAT dat_s 0 pwl(0 0 5n 0 5.1n {vddd} 25n {vddd} 25.1n 0)
+VDAT dat_s 0 pwl(0 0 15n 0 15.1n {vddd} 35n {vddd} 35.1n 0)
 RDAT dat_s data 50
 VHLD hold 0 dc 0
 VR1 r1_s 0 dc {r1*vddd}
@@ -20,15 +20,15 @@ RR0 r0_s range0 50
 set num_threads=1
 save v(outp) v(outn) v(lop) v(lon) v(strobe) v(data) v(xip.vb) v(xip.vtri) v(xip.vapex) v(vdda) v(vddd)
 + i(vdda) i(vddd)
-tran 20p 320n 0 75p
-meas tran vb_lo min v(xip.vb) from=20n to=140n
-meas tran vb_hi max v(xip.vb) from=20n to=140n
-meas tran vtri_top max v(xip.vtri) from=20n to=140n
-meas tran vapex_at avg v(xip.vapex) from=20n to=140n
+tran 20p 330n 0 75p
+meas tran vb_lo min v(xip.vb) from=30n to=150n
+meas tran vb_hi max v(xip.vb) from=30n to=150n
+meas tran vtri_top max v(xip.vtri) from=30n to=150n
+meas tran vapex_at avg v(xip.vapex) from=30n to=150n
 let supply_a = -i(vdda)*v(vdda)
 let supply_d = -i(vddd)*v(vddd)
-meas tran pa avg supply_a from=10n to=210n
-meas tran pd avg supply_d from=10n to=210n
+meas tran pa avg supply_a from=20n to=220n
+meas tran pd avg supply_d from=20n to=220n
 let vb_kick_mv = 1e3*(vb_hi - vb_lo)
 let apex_mv = 1e3*(vtri_top - vapex_at)
 let power_vdda_mw = 1e3*pa

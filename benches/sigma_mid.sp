@@ -4,9 +4,9 @@ osage-pulse sigma at the mid setting
 .param vset=0.311 tr=1u
 .include benches/harness.inc
 
-VSTB stb_s 0 pwl(0 0 10n 0 10.1n {vddd} 20n {vddd} 20.1n 0)
+VSTB stb_s 0 pwl(0 0 20n 0 20.1n {vddd} 30n {vddd} 30.1n 0)
 RSTB stb_s strobe 50
-VDAT dat_s 0 pwl(0 0 5n 0 5.1n {vddd} 25n {vddd} 25.1n 0)
+VDAT dat_s 0 pwl(0 0 15n 0 15.1n {vddd} 35n {vddd} 35.1n 0)
 RDAT dat_s data 50
 VHLD hold 0 dc 0
 VR1 range1 0 dc {vddd}
@@ -15,7 +15,7 @@ VR0 range0 0 dc 0
 .control
 set num_threads=1
 save v(outp) v(outn) v(lop) v(lon) v(strobe) v(data)
-tran 20p 115n 0 75p
+tran 20p 120n 0 75p
 wrdata wave.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data)
 .endc
 .end

@@ -6,9 +6,9 @@ osage-pulse sigma range
 .param vset=0.28 r1=0 r0=0 tr=1u
 .include benches/harness.inc
 
-VSTB stb_s 0 pwl(0 0 10n 0 10.1n {vddd} 20n {vddd} 20.1n 0)
+VSTB stb_s 0 pwl(0 0 20n 0 20.1n {vddd} 30n {vddd} 30.1n 0)
 RSTB stb_s strobe 50
-VDAT dat_s 0 pwl(0 0 5n 0 5.1n {vddd} 25n {vddd} 25.1n 0)
+VDAT dat_s 0 pwl(0 0 15n 0 15.1n {vddd} 35n {vddd} 35.1n 0)
 RDAT dat_s data 50
 VHLD hold 0 dc 0
 VR1 r1_s 0 dc {r1*vddd}
@@ -26,9 +26,9 @@ alterparam vset=0.28
 alterparam r1=0
 alterparam r0=0
 reset
-tran 20p 65n 0 75p
-meas tran vb_at avg v(xip.vb) from=2n to=9n
-meas tran vdda_at avg v(vdda) from=2n to=9n
+tran 20p 75n 0 75p
+meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[0] = 1e3*(vdda_at - 0.12 - vb_at)
 wrdata wave_c0lo.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
 * code 0, VSET 0.44 V
@@ -36,9 +36,9 @@ alterparam vset=0.44
 alterparam r1=0
 alterparam r0=0
 reset
-tran 20p 75n 0 75p
-meas tran vb_at avg v(xip.vb) from=2n to=9n
-meas tran vdda_at avg v(vdda) from=2n to=9n
+tran 20p 85n 0 75p
+meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[1] = 1e3*(vdda_at - 0.12 - vb_at)
 wrdata wave_c0hi.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
 * code 1, VSET 0.28 V
@@ -46,9 +46,9 @@ alterparam vset=0.28
 alterparam r1=0
 alterparam r0=1
 reset
-tran 20p 72n 0 75p
-meas tran vb_at avg v(xip.vb) from=2n to=9n
-meas tran vdda_at avg v(vdda) from=2n to=9n
+tran 20p 82n 0 75p
+meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[2] = 1e3*(vdda_at - 0.12 - vb_at)
 wrdata wave_c1lo.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
 * code 1, VSET 0.44 V
@@ -56,9 +56,9 @@ alterparam vset=0.44
 alterparam r1=0
 alterparam r0=1
 reset
-tran 20p 90n 0 75p
-meas tran vb_at avg v(xip.vb) from=2n to=9n
-meas tran vdda_at avg v(vdda) from=2n to=9n
+tran 20p 100n 0 75p
+meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[3] = 1e3*(vdda_at - 0.12 - vb_at)
 wrdata wave_c1hi.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
 * code 2, VSET 0.28 V
@@ -66,9 +66,9 @@ alterparam vset=0.28
 alterparam r1=1
 alterparam r0=0
 reset
-tran 20p 85n 0 75p
-meas tran vb_at avg v(xip.vb) from=2n to=9n
-meas tran vdda_at avg v(vdda) from=2n to=9n
+tran 20p 95n 0 75p
+meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[4] = 1e3*(vdda_at - 0.12 - vb_at)
 wrdata wave_c2lo.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
 * code 2, VSET 0.44 V
@@ -76,9 +76,9 @@ alterparam vset=0.44
 alterparam r1=1
 alterparam r0=0
 reset
-tran 20p 110n 0 75p
-meas tran vb_at avg v(xip.vb) from=2n to=9n
-meas tran vdda_at avg v(vdda) from=2n to=9n
+tran 20p 120n 0 75p
+meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[5] = 1e3*(vdda_at - 0.12 - vb_at)
 wrdata wave_c2hi.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
 * code 3, VSET 0.28 V
@@ -86,9 +86,9 @@ alterparam vset=0.28
 alterparam r1=1
 alterparam r0=1
 reset
-tran 20p 100n 0 75p
-meas tran vb_at avg v(xip.vb) from=2n to=9n
-meas tran vdda_at avg v(vdda) from=2n to=9n
+tran 20p 110n 0 75p
+meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[6] = 1e3*(vdda_at - 0.12 - vb_at)
 wrdata wave_c3lo.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
 * code 3, VSET 0.44 V
@@ -96,9 +96,9 @@ alterparam vset=0.44
 alterparam r1=1
 alterparam r0=1
 reset
-tran 20p 140n 0 75p
-meas tran vb_at avg v(xip.vb) from=2n to=9n
-meas tran vdda_at avg v(vdda) from=2n to=9n
+tran 20p 155n 0 75p
+meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[7] = 1e3*(vdda_at - 0.12 - vb_at)
 wrdata wave_c3hi.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
 

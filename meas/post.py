@@ -26,7 +26,7 @@ COLUMNS = {
     "range": ["out", "lo", "strobe", "data", "core"],
 }
 CODES = (0, 1, 2, 3)
-BASELINE = (2e-9, 9e-9)
+BASELINE = (5e-9, 15e-9)
 
 
 def load(path, kind):

@@ -78,3 +78,23 @@ sequencer's cells, at about 11 ms an iteration. KLU and a looser reltol changed
 little. Fix: the maximum step is 50 ps (22 points a carrier cycle), records end
 shortly after the last pulse, and the sequencer's state is binary-coded
 (21 flip-flops). A pulse bench still takes about 8 minutes on one core.
+
+**First ramp after a range change runs fast.** In pulse_8ns at tt (schematic) the
+first pulse, the first one after reset, ramps at 20.9 mV/ns where the second
+ramps at 16.8 mV/ns (code 2, 15.75 nominal), so its sigma is 6.5 ns against
+8.0 ns. The sequencer registers RANGE one clock before TRIG, and switching
+trigen's current segments upsets its bias lines for about 100 ns, as the block
+bench had shown (8 mV on VTRI and VREST). Open: trigen's segment switching must
+settle within a clock, or the range must be applied earlier than the trigger.
+
+**Ringing on the signal triode node after a pulse.** In the same run the signal
+triode node (gcore TS, about 0.19 V at rest) rings at about 250 MHz with a few mV
+after the first pulse and keeps ringing until the next. At rest the exponential
+pair is far off, so the output does not show it, but the follower loop that holds
+the pair's source is close to oscillation there. Open.
+
+**Ramp ends before 3.2 sigma.** VREST = VAPEX - 16/15 VSET puts rest at 3.2 sigma
+only where sigma = VSET/(3 s). With the law running 1.2 times wider, the ramp
+stops at about 2.6 sigma, where the Gaussian is still at 3 to 4 % of its peak;
+the clipped tails add to the envelope error. Open: the rest ratio follows once the
+sigma law is mended.
