@@ -18,6 +18,7 @@ from .wave import WaveformError, read_wrdata, resample
 LOGIC_LEVEL = 0.5
 SETTLE = 30e-9
 RESET_GUARD = 50e-9
+RESET_TAIL = 50e-9
 
 COLUMNS = {
     "pulses": ["out", "lo", "strobe", "data"],
@@ -125,6 +126,7 @@ def report_feedthrough(time, waves, figures):
 
 
 def reset_spans(time, waves):
+    """(start, release) of each reset pulse, start moved back by RESET_GUARD."""
     level = logic_level(waves)
     falls = edges(time, waves["rst_n"], level, rising=False)
     rises = edges(time, waves["rst_n"], level, rising=True)
@@ -132,8 +134,18 @@ def reset_spans(time, waves):
     for fall in falls:
         later = rises[rises > fall]
         release = later[0] if later.size else time[-1]
-        spans.append((fall - RESET_GUARD, release + 50e-9))
+        spans.append((fall - RESET_GUARD, release))
     return spans
+
+
+def judged_strobes(strobes, spans):
+    """Strobes that a reset may cut are not judged; one after the release is."""
+    return [s for s in strobes if not any(a <= s[0] <= b for a, b in spans)]
+
+
+def ignored_pulses(spans):
+    """Pulses peaking from a guarded reset start to 50 ns after its release."""
+    return [(a, b + RESET_TAIL) for a, b in spans]
 
 
 def core_sigma(time, core):
@@ -186,12 +198,10 @@ def run(kind, directory):
         report_pulses(time, waves, figures)
     elif kind == "sequence":
         spans = reset_spans(time, waves)
-        strobes_before = [s for s in strobe_list(time, waves)]
-        # strobes whose pulse a reset may cut are not judged, nor their pulses
-        kept = [s for s in strobes_before if not any(a <= s[0] <= b for a, b in spans)]
+        kept = judged_strobes(strobe_list(time, waves), spans)
         env = envelope(waves["out"], time[1] - time[0])
         pulses = find_pulses(time, waves["out"], waves["lo"], env)
-        figures["pulse_errors"] = pulse_errors(pulses, kept, ignore=spans)
+        figures["pulse_errors"] = pulse_errors(pulses, kept, ignore=ignored_pulses(spans))
         figures["pulse_count"] = len(pulses)
     elif kind == "feedthrough":
         report_feedthrough(time, waves, figures)

@@ -209,3 +209,14 @@ def test_core_sigma_ignores_rest_offset():
     time = grid(200e-9)
     core = 0.02 + 0.08 * np.exp(-0.5 * ((time - 90e-9) / 6e-9) ** 2)
     assert post.core_sigma(time, core) == pytest.approx(6e-9, rel=0.005)
+
+
+def test_strobe_after_reset_release_is_judged():
+    spans = [(155e-9, 225e-9)]
+    strobes = [(20e-9, 1), (180e-9, 1), (270e-9, -1)]
+    assert post.judged_strobes(strobes, spans) == [(20e-9, 1), (270e-9, -1)]
+    pulses = make([(49e-9, 1), (205e-9, 1), (299e-9, -1)])
+    assert pulse_errors(pulses, post.judged_strobes(strobes, spans), ignore=post.ignored_pulses(spans)) == 0
+    # an extra pulse after the ignored span, with no strobe of its own, is an error
+    late = make([(49e-9, 1), (290e-9, -1), (299e-9, -1)])
+    assert pulse_errors(late, post.judged_strobes(strobes, spans), ignore=post.ignored_pulses(spans)) == 1

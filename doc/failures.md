@@ -98,3 +98,17 @@ only where sigma = VSET/(3 s). With the law running 1.2 times wider, the ramp
 stops at about 2.6 sigma, where the Gaussian is still at 3 to 4 % of its peak;
 the clipped tails add to the envelope error. Open: the rest ratio follows once the
 sigma law is mended.
+
+**Operating point fails for sigma_mid at ss_cold, -40 C.** The one-pulse deck's
+DC solution stops with 'timestep too small' after gmin and source stepping, where
+the pulse-pair deck at the same corner solves. Open: the difference is the range
+pins driven without the 50 ohm source, and the start-up path needs a look.
+
+**sigma_range runs past signoff's 30 minute limit at ss_cold.** Eight whole-path
+runs take about 35 to 45 minutes at that corner. Open: the overlap between codes
+wants the core alone, which needs a bench form that signoff can run as one deck.
+
+**LO feedthrough 15 to 43 dB over 20 seeds.** The leak is mostly in one POL state
+for each seed, so it is the offset ahead of the swap, in the 6 um^2 s2d input
+pair and the mixer's lower pair, that sets it. Open: larger input devices need a
+lower-capacitance way to keep the core's output pole.
