@@ -11,8 +11,10 @@ VDAT dat_s 0 pwl(0 0 80n 0 80.1n {vddd} 165n {vddd} 165.1n 0)
 RDAT dat_s data 50
 VSTB stb_s 0 pwl(0 0 150n 0 150.1n {vddd} 160n {vddd} 160.1n 0 220n 0 220.1n {vddd} 230n {vddd} 230.1n 0)
 RSTB stb_s strobe 50
-VR1 range1 0 dc 0
-VR0 range0 0 dc 0
+VR1 r1_s 0 dc 0
+RR1 r1_s range1 50
+VR0 r0_s 0 dc 0
+RR0 r0_s range0 50
 
 .control
 set num_threads=1

@@ -15,7 +15,8 @@ RDAT dat_s data 50
 VRNG rng_s 0 pwl(0 0 55n 0 55.1n {vddd} 170n {vddd} 170.1n 0)
 RR1 rng_s range1 50
 RR0 rng_s range0 50
-VHLD hold 0 dc 0
+VHLD hld_s 0 dc 0
+RHLD hld_s hold 50
 
 .control
 set num_threads=1

@@ -10,7 +10,8 @@ VSTB stb_s 0 pwl(0 0 20n 0 20.1n {vddd} 30n {vddd} 30.1n 0)
 RSTB stb_s strobe 50
 VDAT dat_s 0 pwl(0 0 15n 0 15.1n {vddd} 35n {vddd} 35.1n 0)
 RDAT dat_s data 50
-VHLD hold 0 dc 0
+VHLD hld_s 0 dc 0
+RHLD hld_s hold 50
 VR1 r1_s 0 dc {r1*vddd}
 RR1 r1_s range1 50
 VR0 r0_s 0 dc {r0*vddd}
