@@ -18,8 +18,8 @@ RR0 r0_s range0 50
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(lop) v(lon) v(strobe) v(data) v(hold) v(xip.pol)
+save v(outp) v(outn) v(lop) v(lon) v(strobe) v(data) v(hold) v(xip.xa.pol)
 tran 20p 285n 0 75p
-wrdata wave.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(hold) v(xip.pol)
+wrdata wave.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(hold) v(xip.xa.pol)
 .endc
 .end

@@ -37,4 +37,4 @@ CLN outn 0 0.3p
 CBUSY busy 0 10f
 COVR overrun 0 10f
 
-.options method=gear reltol=1e-4
+

@@ -19,13 +19,13 @@ RR0 r0_s range0 50
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(lop) v(lon) v(strobe) v(data) v(xip.vb) v(xip.vtri) v(xip.vapex) v(vdda) v(vddd)
+save v(outp) v(outn) v(lop) v(lon) v(strobe) v(data) v(xip.xa.vb) v(xip.xa.vtri) v(xip.xa.vapex) v(vdda) v(vddd)
 + i(vdda) i(vddd)
 tran 20p 330n 0 75p
-meas tran vb_lo min v(xip.vb) from=30n to=150n
-meas tran vb_hi max v(xip.vb) from=30n to=150n
-meas tran vtri_top max v(xip.vtri) from=30n to=150n
-meas tran vapex_at avg v(xip.vapex) from=30n to=150n
+meas tran vb_lo min v(xip.xa.vb) from=30n to=150n
+meas tran vb_hi max v(xip.xa.vb) from=30n to=150n
+meas tran vtri_top max v(xip.xa.vtri) from=30n to=150n
+meas tran vapex_at avg v(xip.xa.vapex) from=30n to=150n
 let supply_a = -i(vdda)*v(vdda)
 let supply_d = -i(vddd)*v(vddd)
 meas tran pa avg supply_a from=20n to=220n

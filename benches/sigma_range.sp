@@ -19,7 +19,7 @@ RR0 r0_s range0 50
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(lop) v(lon) v(strobe) v(data) v(xip.vg) v(xip.vgref) v(xip.vb) v(vdda)
+save v(outp) v(outn) v(lop) v(lon) v(strobe) v(data) v(xip.xa.vg) v(xip.xa.vgref) v(xip.xa.vb) v(vdda)
 let margins = vector(8)
 
 * code 0, VSET 0.28 V
@@ -28,80 +28,80 @@ alterparam r1=0
 alterparam r0=0
 reset
 tran 20p 75n 0 75p
-meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vb_at avg v(xip.xa.vb) from=5n to=15n
 meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[0] = 1e3*(vdda_at - 0.12 - vb_at)
-wrdata wave_c0lo.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
+wrdata wave_c0lo.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.xa.vgref)-v(xip.xa.vg)
 * code 0, VSET 0.44 V
 alterparam vset=0.44
 alterparam r1=0
 alterparam r0=0
 reset
 tran 20p 85n 0 75p
-meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vb_at avg v(xip.xa.vb) from=5n to=15n
 meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[1] = 1e3*(vdda_at - 0.12 - vb_at)
-wrdata wave_c0hi.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
+wrdata wave_c0hi.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.xa.vgref)-v(xip.xa.vg)
 * code 1, VSET 0.28 V
 alterparam vset=0.28
 alterparam r1=0
 alterparam r0=1
 reset
 tran 20p 82n 0 75p
-meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vb_at avg v(xip.xa.vb) from=5n to=15n
 meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[2] = 1e3*(vdda_at - 0.12 - vb_at)
-wrdata wave_c1lo.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
+wrdata wave_c1lo.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.xa.vgref)-v(xip.xa.vg)
 * code 1, VSET 0.44 V
 alterparam vset=0.44
 alterparam r1=0
 alterparam r0=1
 reset
 tran 20p 100n 0 75p
-meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vb_at avg v(xip.xa.vb) from=5n to=15n
 meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[3] = 1e3*(vdda_at - 0.12 - vb_at)
-wrdata wave_c1hi.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
+wrdata wave_c1hi.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.xa.vgref)-v(xip.xa.vg)
 * code 2, VSET 0.28 V
 alterparam vset=0.28
 alterparam r1=1
 alterparam r0=0
 reset
 tran 20p 95n 0 75p
-meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vb_at avg v(xip.xa.vb) from=5n to=15n
 meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[4] = 1e3*(vdda_at - 0.12 - vb_at)
-wrdata wave_c2lo.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
+wrdata wave_c2lo.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.xa.vgref)-v(xip.xa.vg)
 * code 2, VSET 0.44 V
 alterparam vset=0.44
 alterparam r1=1
 alterparam r0=0
 reset
 tran 20p 120n 0 75p
-meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vb_at avg v(xip.xa.vb) from=5n to=15n
 meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[5] = 1e3*(vdda_at - 0.12 - vb_at)
-wrdata wave_c2hi.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
+wrdata wave_c2hi.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.xa.vgref)-v(xip.xa.vg)
 * code 3, VSET 0.28 V
 alterparam vset=0.28
 alterparam r1=1
 alterparam r0=1
 reset
 tran 20p 110n 0 75p
-meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vb_at avg v(xip.xa.vb) from=5n to=15n
 meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[6] = 1e3*(vdda_at - 0.12 - vb_at)
-wrdata wave_c3lo.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
+wrdata wave_c3lo.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.xa.vgref)-v(xip.xa.vg)
 * code 3, VSET 0.44 V
 alterparam vset=0.44
 alterparam r1=1
 alterparam r0=1
 reset
 tran 20p 155n 0 75p
-meas tran vb_at avg v(xip.vb) from=5n to=15n
+meas tran vb_at avg v(xip.xa.vb) from=5n to=15n
 meas tran vdda_at avg v(vdda) from=5n to=15n
 let margins[7] = 1e3*(vdda_at - 0.12 - vb_at)
-wrdata wave_c3hi.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.vgref)-v(xip.vg)
+wrdata wave_c3hi.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(xip.xa.vgref)-v(xip.xa.vg)
 
 let vb_margin_mv = vecmin(margins)
 echo "vb_margin_mv = $&vb_margin_mv"

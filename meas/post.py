@@ -21,7 +21,7 @@ RESET_GUARD = 50e-9
 RESET_TAIL = 50e-9
 
 COLUMNS = {
-    "pulses": ["out", "lo", "strobe", "data"],
+    "pulses": ["out", "lo", "strobe", "data", "core"],
     "sequence": ["out", "lo", "strobe", "data", "rst_n"],
     "feedthrough": ["out", "lo", "strobe", "data", "hold", "pol"],
     "range": ["out", "lo", "strobe", "data", "core"],
