@@ -26,7 +26,7 @@ RHLD hld_s holdq 50
 .control
 set num_threads=1
 save v(outp) v(outn) v(lop) v(lon) v(trig) v(pol) v(xip.vb) v(xip.vtri) v(xip.vapex) v(xip.vrest)
-+ v(xip.vg) v(xip.vgref)
++ v(xip.vg) v(xip.vgref) v(vset)
 tran 20p $&tstop 0 50p
 meas tran vb_lo min v(xip.vb) from=30n to=$&tstop
 meas tran vb_hi max v(xip.vb) from=30n to=$&tstop
@@ -42,5 +42,5 @@ echo "vb_kick_mv = $&vb_kick_mv"
 echo "apex_mv = $&apex_mv"
 echo "vtri_low_v = $&vtri_low_v"
 echo "vrest_v = $&vrest_v"
-wrdata wave.txt v(outp)-v(outn) v(lop)-v(lon) v(trig) v(pol) v(xip.vgref)-v(xip.vg)
+wrdata wave.txt v(outp)-v(outn) v(lop)-v(lon) v(trig) v(pol) v(xip.vgref)-v(xip.vg) v(xip.vtri) v(vset)
 .endc

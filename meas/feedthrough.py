@@ -1,6 +1,7 @@
 """LO feedthrough by quadrature
 
-The leak is the 915 MHz amplitude over a whole number of LO cycles.
+The leak is the 915 MHz phasor over a whole number of LO cycles, taken
+against absolute time so that two windows of one record share a phase.
 """
 import numpy as np
 
@@ -9,8 +10,13 @@ from .envelope import MeasureError
 LO_HZ = 915e6
 
 
-def tone_amplitude(time, values, start, end, frequency=LO_HZ):
-    """Amplitude of one tone over the whole cycles that fit between start and end."""
+def tone_phasor(time, values, start, end, frequency=LO_HZ):
+    """Complex amplitude of one tone over the whole cycles between start and end.
+
+    A value a cos(2 pi f t + phi) gives a exp(j phi).
+    """
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("feedthrough record holds a value that is not finite")
     cycles = int(np.floor((end - start) * frequency))
     if cycles < 4:
         raise MeasureError("feedthrough window holds fewer than 4 LO cycles")
@@ -22,7 +28,26 @@ def tone_amplitude(time, values, start, end, frequency=LO_HZ):
     phase = 2 * np.pi * frequency * t
     in_phase = 2 * np.mean(v * np.cos(phase))
     quadrature = 2 * np.mean(v * np.sin(phase))
-    return float(np.hypot(in_phase, quadrature))
+    return complex(in_phase, -quadrature)
+
+
+def tone_amplitude(time, values, start, end, frequency=LO_HZ):
+    """Amplitude of one tone over the whole cycles that fit between start and end."""
+    return abs(tone_phasor(time, values, start, end, frequency))
+
+
+def split_terms(leak_pol0, leak_pol1):
+    """Split the two POL states' leaks into the terms ahead of and after the swap.
+
+    The term ahead of the POL swap changes sign with POL, the one after it does
+    not: L0 = after - ahead, L1 = after + ahead.
+    """
+    for leak in (leak_pol0, leak_pol1):
+        if not np.isfinite(complex(leak)):
+            raise MeasureError("a feedthrough phasor is not finite")
+    ahead = abs(leak_pol1 - leak_pol0) / 2
+    after = abs(leak_pol1 + leak_pol0) / 2
+    return ahead, after
 
 
 def feedthrough_db(peak, leaks):

@@ -11,8 +11,9 @@ import sys
 import numpy as np
 
 from .envelope import MeasureError, envelope, fit_gaussian
-from .feedthrough import feedthrough_db, tone_amplitude
+from .feedthrough import feedthrough_db, split_terms, tone_phasor
 from .pulses import edges, find_pulses, pulse_errors, sample
+from .ramp import core_pulse, ramp_slopes
 from .wave import WaveformError, read_wrdata, resample
 
 LOGIC_LEVEL = 0.5
@@ -21,13 +22,12 @@ RESET_GUARD = 50e-9
 RESET_TAIL = 50e-9
 
 COLUMNS = {
-    "pulses": ["out", "lo", "strobe", "data", "core"],
+    "pulses": ["out", "lo", "strobe", "data", "core", "vtri", "vset"],
     "sequence": ["out", "lo", "strobe", "data", "rst_n"],
     "feedthrough": ["out", "lo", "strobe", "data", "hold", "pol"],
-    "range": ["out", "lo", "strobe", "data", "core"],
+    "range": ["out", "lo", "strobe", "data", "core", "vtri", "vset"],
 }
 CODES = (0, 1, 2, 3)
-BASELINE = (5e-9, 15e-9)
 
 
 def load(path, kind):
@@ -64,6 +64,36 @@ def fits(time, env, pulses):
     return results
 
 
+def core_figures(time, waves, strobes, judged):
+    """Law ratio, rest level and ramp slopes of each judged pulse.
+
+    Each pulse's ramp lies between the last strobe before it and the next
+    strobe (or the end of the record).
+    """
+    rises = sorted(s[0] for s in strobes)
+    rows = []
+    for pulse in judged:
+        before = [r for r in rises if r < pulse.time]
+        if not before:
+            raise MeasureError("a pulse comes before any strobe")
+        start = before[-1]
+        later = [r for r in rises if r > pulse.time]
+        end = later[0] if later else time[-1]
+        fit, rest_pct = core_pulse(time, waves["core"], start, end)
+        up, down = ramp_slopes(time, waves["vtri"], start, end)
+        inside = (time >= start) & (time <= end)
+        vset = float(np.median(waves["vset"][inside]))
+        slope = (up - down) / 2
+        rows.append({
+            "core_sigma": fit.sigma,
+            "rest_pct": rest_pct,
+            "up": up,
+            "down": -down,
+            "law_ratio": fit.sigma * 3.0 * slope / vset,
+        })
+    return rows
+
+
 def report_pulses(time, waves, figures, ignore=()):
     env = envelope(waves["out"], time[1] - time[0])
     pulses = find_pulses(time, waves["out"], waves["lo"], env)
@@ -74,7 +104,7 @@ def report_pulses(time, waves, figures, ignore=()):
     figures["pulse_count"] = len(pulses)
     judged = [p for p in pulses if not any(a <= p.time <= b for a, b in ignore)]
     if not judged:
-        return env, pulses, []
+        return [], []
     measured = fits(time, env, judged)
     figures["env_err_pct"] = max(f.error_pct for f in measured)
     figures["peak_mv"] = 1e3 * min(f.peak for f in measured)
@@ -86,7 +116,19 @@ def report_pulses(time, waves, figures, ignore=()):
             figures[f"env_err_{label}_pct"] = chosen[0].error_pct
     figures["carrier_phase_deg"] = max((abs(p.phase_deg) if p.polarity > 0 else 180 - abs(p.phase_deg))
                                        for p in judged)
-    return env, pulses, measured
+    rows = []
+    if "core" in waves:
+        rows = core_figures(time, waves, strobes, judged)
+        figures["core_sigma_ns"] = 1e9 * float(np.mean([r["core_sigma"] for r in rows]))
+        figures["law_ratio"] = float(np.mean([r["law_ratio"] for r in rows]))
+        figures["rest_pct"] = max(r["rest_pct"] for r in rows)
+        figures["updown_pct"] = max(abs(100.0 * (r["up"] / r["down"] - 1)) for r in rows)
+        for index, row in enumerate(rows, 1):
+            figures[f"slope_up{index}_mv_ns"] = 1e-6 * row["up"]
+            figures[f"slope_down{index}_mv_ns"] = 1e-6 * row["down"]
+        if len(rows) > 1:
+            figures["first_vs_second_pct"] = 100.0 * (rows[0]["up"] / rows[1]["up"] - 1)
+    return measured, rows
 
 
 def hold_windows(time, waves):
@@ -107,22 +149,32 @@ def report_feedthrough(time, waves, figures):
     if len(windows) != 2:
         raise MeasureError(f"expected two HOLD windows, found {len(windows)}")
     level = logic_level(waves)
-    leaks = []
+    phasors = []
     for (start, end), want in zip(windows, (0, 1)):
         inside = (time >= start) & (time <= end)
         pol = waves["pol"][inside]
         if want == 1 and not np.all(pol > level) or want == 0 and not np.all(pol < level):
             raise MeasureError(f"POL is not {want} throughout HOLD window {start * 1e9:.0f} ns")
-        leak = tone_amplitude(time, waves["out"], start, end)
-        leaks.append(leak)
-        figures[f"leak_pol{want}_mv"] = 1e3 * leak
+        phasor = tone_phasor(time, waves["out"], start, end)
+        phasors.append(phasor)
+        figures[f"leak_pol{want}_mv"] = 1e3 * abs(phasor)
+
+    # peak from the two pulses that follow the hold windows
     last_hold = windows[-1][1]
     after = time > last_hold + 10e-9
     sub = {name: values[after] for name, values in waves.items()}
     report_pulses(time[after], sub, figures)
     if figures.get("pulse_errors", 1) or "peak_mv" not in figures:
         raise MeasureError("the two pulses after the HOLD windows were not both found")
-    figures["ft_db"] = feedthrough_db(figures["peak_mv"] * 1e-3, leaks)
+
+    # split into the terms ahead of and after the POL swap
+    ahead, after_swap = split_terms(*phasors)
+    peak = figures["peak_mv"] * 1e-3
+    figures["ahead_mv"] = 1e3 * ahead
+    figures["after_mv"] = 1e3 * after_swap
+    figures["ahead_pct"] = 100 * ahead / peak
+    figures["after_pct"] = 100 * after_swap / peak
+    figures["ft_db"] = feedthrough_db(peak, [abs(phasor) for phasor in phasors])
 
 
 def reset_spans(time, waves):
@@ -148,12 +200,6 @@ def ignored_pulses(spans):
     return [(a, b + RESET_TAIL) for a, b in spans]
 
 
-def core_sigma(time, core):
-    """Sigma of the baseband Gaussian at the core's output."""
-    rest = (time >= BASELINE[0]) & (time <= BASELINE[1])
-    return fit_gaussian(time, core - np.mean(core[rest])).sigma
-
-
 def overlap_pct(spans):
     """Least overlap of adjacent codes' sigma spans, as % of the upper code's low end.
 
@@ -169,23 +215,24 @@ def overlap_pct(spans):
 
 
 def report_range(directory, figures):
-    spans = {}
-    for code in CODES:
-        ends = []
-        for end in ("lo", "hi"):
-            time, waves = load(os.path.join(directory, f"wave_c{code}{end}.txt"), "range")
-            sigma = core_sigma(time, waves["core"])
-            figures[f"sigma_core_c{code}_{end}_ns"] = 1e9 * sigma
-            ends.append(sigma)
-            if (code, end) in ((0, "lo"), (3, "hi")):
-                one = {}
-                report_pulses(time, waves, one)
-                if one.get("pulse_errors", 1) or "sigma_ns" not in one:
-                    raise MeasureError(f"code {code}, VSET {end}: no single pulse of the right polarity")
-                key = "sigma_min_ns" if code == 0 else "sigma_max_ns"
-                figures[key] = one["sigma_ns"]
-        spans[code] = tuple(ends)
-    figures["overlap_pct"] = overlap_pct(spans)
+    """Codes 0 to 3 fired in turn, at the low and at the high VSET end."""
+    spans = {code: [0.0, 0.0] for code in CODES}
+    for slot, end in enumerate(("lo", "hi")):
+        time, waves = load(os.path.join(directory, f"wave_{end}.txt"), "range")
+        one = {}
+        measured, rows = report_pulses(time, waves, one)
+        if one.get("pulse_errors", 1) or len(measured) != len(CODES):
+            raise MeasureError(f"VSET {end}: not one pulse of the right polarity for each code")
+        for code, fit, row in zip(CODES, measured, rows):
+            spans[code][slot] = fit.sigma
+            figures[f"sigma_c{code}_{end}_ns"] = 1e9 * fit.sigma
+            figures[f"law_ratio_c{code}_{end}"] = row["law_ratio"]
+        figures[f"rest_pct_{end}"] = one["rest_pct"]
+        figures[f"updown_pct_{end}"] = one["updown_pct"]
+        figures[f"env_err_{end}_pct"] = one["env_err_pct"]
+    figures["sigma_min_ns"] = 1e9 * spans[CODES[0]][0]
+    figures["sigma_max_ns"] = 1e9 * spans[CODES[-1]][1]
+    figures["overlap_pct"] = overlap_pct({code: tuple(pair) for code, pair in spans.items()})
 
 
 def run(kind, directory):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas import post
+from meas import post, ramp
 from meas.envelope import MeasureError, envelope, fit_gaussian
 from meas.feedthrough import feedthrough_db, tone_amplitude
 from meas.pulses import Pulse, find_pulses, pulse_errors
@@ -117,7 +117,18 @@ def logic(time, spans, high=1.2):
     return np.where(np.any([(time >= a) & (time < b) for a, b in spans], axis=0), high, 0.0)
 
 
-def pulse_record(tmp_path, errors_first=True):
+def triangle(time, center, rest, swing, up, down):
+    """A ramp from rest to rest + swing at slope up, back at slope down, apex at center."""
+    rising = rest + swing - up * (center - time)
+    falling = rest + swing - down * (time - center)
+    return np.maximum(rest, np.where(time < center, rising, falling))
+
+
+def core_gaussian(time, center, sigma, rest=0.0005, peak=0.1):
+    return rest + peak * np.exp(-0.5 * ((time - center) / sigma) ** 2)
+
+
+def pulse_record(tmp_path, errors_first=True, ratio=1.0, up=20e6, down=20e6):
     time = np.arange(0, 450e-9, 20e-12)
     # the first pulse is clean, the second carries a 5% ripple, or the other way round
     a, lo = morlet(time, 110e-9, 8e-9, 0.14, sign=1)
@@ -126,7 +137,12 @@ def pulse_record(tmp_path, errors_first=True):
     out = a * ripple + b if errors_first else a + b * ripple
     strobe = logic(time, [(20e-9, 30e-9), (220e-9, 230e-9)])
     data = logic(time, [(15e-9, 35e-9)])
-    write_wave(tmp_path / "wave.txt", time, [out, lo, strobe, data])
+    core = core_gaussian(time, 110e-9, 8e-9) + core_gaussian(time, 310e-9, 8e-9)
+    slope = (up + down) / 2
+    vtri = triangle(time, 110e-9, 0.3, 0.5, up, down) + triangle(time, 310e-9, 0.3, 0.5, up, down) - 0.3
+    # VSET that puts the law sigma at 8 ns times ratio
+    vset = np.full_like(time, 3.0 * slope * 8e-9 / ratio)
+    write_wave(tmp_path / "wave.txt", time, [out, lo, strobe, data, core, vtri, vset])
 
 
 @pytest.mark.parametrize("errors_first", [True, False])
@@ -205,10 +221,45 @@ def test_overlap_takes_least(spans, want):
     assert post.overlap_pct(spans) == pytest.approx(want)
 
 
-def test_core_sigma_ignores_rest_offset():
+def test_core_pulse_sigma_and_rest_level():
     time = grid(200e-9)
-    core = 0.02 + 0.08 * np.exp(-0.5 * ((time - 90e-9) / 6e-9) ** 2)
-    assert post.core_sigma(time, core) == pytest.approx(6e-9, rel=0.005)
+    core = core_gaussian(time, 90e-9, 6e-9, rest=0.002, peak=0.08)
+    fit, rest_pct = ramp.core_pulse(time, core, 40e-9, 150e-9)
+    assert fit.sigma == pytest.approx(6e-9, rel=0.005)
+    assert rest_pct == pytest.approx(2.5, rel=0.01)
+
+
+@pytest.mark.parametrize("up, down", [(20e6, 15e6), (15e6, 20e6)])
+def test_ramp_slopes_keep_their_edges(up, down):
+    time = grid(200e-9)
+    vtri = triangle(time, 90e-9, 0.3, 0.5, up, down)
+    got_up, got_down = ramp.ramp_slopes(time, vtri, 20e-9, 190e-9)
+    assert got_up == pytest.approx(up, rel=0.002)
+    assert got_down == pytest.approx(-down, rel=0.002)
+
+
+def test_ramp_slopes_fail_without_a_ramp():
+    time = grid(200e-9)
+    with pytest.raises(MeasureError):
+        ramp.ramp_slopes(time, np.full_like(time, 0.3), 20e-9, 190e-9)
+    with pytest.raises(MeasureError):
+        ramp.ramp_slopes(time, time * 1e6, 20e-9, 190e-9)
+    with pytest.raises(MeasureError):
+        ramp.ramp_slopes(time, triangle(time, 90e-9, 0.3, 0.5, 20e6, 20e6), 20e-9, 20.1e-9)
+
+
+@pytest.mark.parametrize("ratio", [0.9, 1.2])
+def test_post_law_ratio_and_slopes(tmp_path, capsys, ratio):
+    pulse_record(tmp_path, ratio=ratio, up=22e6, down=20e6)
+    assert post.main(["pulses", "--dir", str(tmp_path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(lines["law_ratio"]) == pytest.approx(ratio, rel=0.01)
+    assert float(lines["core_sigma_ns"]) == pytest.approx(8, rel=0.01)
+    assert float(lines["rest_pct"]) == pytest.approx(1.0, rel=0.05)
+    assert float(lines["updown_pct"]) == pytest.approx(10, rel=0.02)
+    assert float(lines["slope_up1_mv_ns"]) == pytest.approx(22, rel=0.01)
+    assert float(lines["slope_down1_mv_ns"]) == pytest.approx(20, rel=0.01)
+    assert float(lines["first_vs_second_pct"]) == pytest.approx(0, abs=0.2)
 
 
 def test_strobe_after_reset_release_is_judged():
