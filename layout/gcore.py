@@ -1,0 +1,361 @@
+# Gaussian core layout
+#
+# Run with the kit's KLayout: klayout -zz -r layout/gcore.py -rd out=build/gds/gcore.gds
+# Devices are the kit's PCells, placed one at a time in rows. Source and
+# drain straps run down in Metal1 to Metal2 tracks below their row, gate
+# straps up to tracks above it; Metal3 columns on the right join a net's
+# tracks across rows and carry the port labels.
+import pya
+
+OUT = globals().get("out", "build/gds/gcore.gds")
+
+# nets that leave the cell, in the schematic's port order
+PORTS = ["VTRI", "VGR", "VB", "VBL", "SEGL", "SEGH", "VREP", "IBCORE", "VG", "VGREF", "VDDA", "VSS"]
+
+# rows from the bottom: (kind, devices); a device is
+# (name, model, w um, l um, fingers, drain, gate, source) for MOS and
+# (name, model, w um, l um, segments, end a, end b) for resistors.
+# D marks a dummy: every terminal on the row's supply.
+NMOS, PMOS, RES = "nmos", "pmos", "res"
+TIE = ("TIE",)
+
+# triode array: signal (S) and replica (R) fingers mirrored about the centre
+# with S and R swapped, so each group (base B, low L, high H) is common-centroid
+TRIODE_ORDER = ["HS", "LR", "BS", "BR", "BS", "BR", "BS", "LS", "HR",
+                "HS", "LR", "BR", "BS", "BR", "BS", "BR", "LS", "HR"]
+TRIODE_GATE = {"BS": "VB", "LS": "GSL", "HS": "GSH", "BR": "VBL", "LR": "GSLR", "HR": "GSHR"}
+
+
+def triode_row():
+    devices = [("DT0", "nmos", 0.75, 1, 1, "D", "D", "D")]
+    count = {}
+    for tag in TRIODE_ORDER:
+        side = tag[1]
+        count[side] = count.get(side, 0) + 1
+        drain = "TS" if side == "S" else "VREP"
+        name = f"MT{side}{count[side]}"
+        devices.append((name, "nmos", 0.75, 1, 1, drain, TRIODE_GATE[tag], "VSS"))
+    devices.append(("DT1", "nmos", 0.75, 1, 1, "D", "D", "D"))
+    # a tie in the middle keeps every finger within 20 um of one
+    devices.insert(len(devices) // 2, TIE)
+    return devices
+
+
+# squarer and replica squarer, ABBA ABBA with end dummies
+SQUARER_ROW = [("DQ0", "pmos", 5, 1, 1, "D", "D", "D")] + [
+    (f"MQ{tag}{index}", "pmos", 5, 1, 1, "TS" if tag == "S" else "VREP",
+     "VTRI" if tag == "S" else "VGR", "VDDA")
+    for tag, index in [("S", 1), ("R", 1), ("R", 2), ("S", 2), ("S", 3), ("R", 3), ("R", 4), ("S", 4)]
+] + [("DQ1", "pmos", 5, 1, 1, "D", "D", "D")]
+
+# exponential pair, each device split in two halves, ABBA with end dummies
+PAIR_ROW = [
+    ("MFS2", "nmos", 30, 0.3, 3, "XS", "DS", "VSS"),
+    ("DX0", "nmos", 10, 0.2, 2, "D", "D", "D"),
+    ("MXR_A", "nmos", 50, 0.2, 10, "PG", "PG", "XR"),
+    ("MXS_A", "nmos", 50, 0.2, 10, "VG", "PG", "XS"),
+    ("MXS_B", "nmos", 50, 0.2, 10, "VG", "PG", "XS"),
+    ("MXR_B", "nmos", 50, 0.2, 10, "PG", "PG", "XR"),
+    ("DX1", "nmos", 10, 0.2, 2, "D", "D", "D"),
+    ("MFR2", "nmos", 30, 0.3, 3, "XR", "DR", "VSS"),
+]
+
+# bias sinks and group switches
+SINK_ROW = [
+    ("MNB1", "nmos", 8, 4, 2, "NB", "NB", "VSS"),
+    ("MNB2", "nmos", 8, 4, 2, "NB", "NB", "VSS"),
+    ("MNS", "nmos", 8, 4, 2, "DS", "NB", "VSS"),
+    ("MNT", "nmos", 8, 4, 2, "DR", "NB", "VSS"),
+    TIE,
+    ("MLI2", "nmos", 0.5, 0.13, 1, "SLB", "SEGL", "VSS"),
+    ("MLN", "nmos", 1, 0.13, 1, "GSL", "SEGL", "VB"),
+    ("MLD", "nmos", 0.5, 0.13, 1, "GSL", "SLB", "VSS"),
+    ("MLRN", "nmos", 1, 0.13, 1, "GSLR", "SEGL", "VBL"),
+    ("MLRD", "nmos", 0.5, 0.13, 1, "GSLR", "SLB", "VSS"),
+    ("MHI2", "nmos", 0.5, 0.13, 1, "SHB", "SEGH", "VSS"),
+    ("MHN", "nmos", 1, 0.13, 1, "GSH", "SEGH", "VB"),
+    ("MHD", "nmos", 0.5, 0.13, 1, "GSH", "SHB", "VSS"),
+    ("MHRN", "nmos", 1, 0.13, 1, "GSHR", "SEGH", "VBL"),
+    ("MHRD", "nmos", 0.5, 0.13, 1, "GSHR", "SHB", "VSS"),
+]
+
+# PMOS bias bank and switch devices, bulk at VDDA
+BANK_ROW = [
+    ("MPB", "pmos", 24, 1, 4, "IBCORE", "IBCORE", "VDDA"),
+    ("MPR1", "pmos", 24, 1, 4, "PG", "IBCORE", "VDDA"),
+    ("MPR2", "pmos", 24, 1, 4, "PG", "IBCORE", "VDDA"),
+    ("MPR3", "pmos", 24, 1, 4, "PG", "IBCORE", "VDDA"),
+    TIE,
+    ("MPS1", "pmos", 24, 1, 4, "XS", "IBCORE", "VDDA"),
+    ("MPS2", "pmos", 24, 1, 4, "XS", "IBCORE", "VDDA"),
+    ("MPT", "pmos", 24, 1, 4, "XR", "IBCORE", "VDDA"),
+    ("MPN", "pmos", 24, 1, 4, "NB", "IBCORE", "VDDA"),
+    ("MLI1", "pmos", 1, 0.13, 1, "SLB", "SEGL", "VDDA"),
+    ("MLP", "pmos", 2, 0.13, 1, "GSL", "SLB", "VB"),
+    ("MLRP", "pmos", 2, 0.13, 1, "GSLR", "SLB", "VBL"),
+    ("MHI1", "pmos", 1, 0.13, 1, "SHB", "SEGH", "VDDA"),
+    ("MHP", "pmos", 2, 0.13, 1, "GSH", "SHB", "VB"),
+    ("MHRP", "pmos", 2, 0.13, 1, "GSHR", "SHB", "VBL"),
+]
+
+# followers: bulk at their own source, each in a well of its own
+FOLLOWER_ROW = [
+    ("MFS1", "pmos", 16, 1, 2, "DS", "TS", "XS"),
+    ("MFR1", "pmos", 16, 1, 2, "DR", "VSS", "XR"),
+]
+
+# load and zero-current twin side by side, four series segments each, so
+# both ends sit at the bottom next to the pair
+LOAD_ROW = [
+    ("RL", "rsil", 0.5, 35.25, 4, "VDDA", "VG"),
+    ("RT", "rsil", 0.5, 35.25, 4, "VDDA", "VGREF"),
+    ("RLIFT", "rhigh", 0.5, 27, 2, "VBL", "VB"),
+]
+
+# ordered so that the triode node, the followers' outputs and the load
+# node each span two or three neighbouring rows
+ROWS = [
+    (NMOS, SINK_ROW),
+    (NMOS, triode_row()),
+    (PMOS, SQUARER_ROW),
+    (PMOS, FOLLOWER_ROW),
+    (PMOS, BANK_ROW),
+    (NMOS, PAIR_ROW),
+    (RES, LOAD_ROW),
+]
+
+# ---- geometry, in nm
+GRID = 5
+TRACK_W, TRACK_PITCH = 300, 600
+VIA = 190
+DEVICE_GAP = 700
+ROW_GAP = 1500
+TIE_W = 780
+
+ly = pya.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("gcore")
+layer = {name: ly.layer(*spec) for name, spec in {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0),
+    "via1": (19, 0), "via2": (29, 0), "nwell": (31, 0), "psd": (14, 0),
+    "m1text": (8, 25), "m2text": (10, 25), "m3text": (30, 25),
+}.items()}
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(pya.Box(snap(min(x1, x2)), snap(min(y1, y2)),
+                                           snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def pcell(kind, params, x, y):
+    cell = ly.create_cell(kind, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"gcore.py: the kit has no PCell {kind}")
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(snap(x), snap(y))))
+    return cell
+
+
+def via1(x, y):
+    """Via1 centred at (x, y) with its Metal1 and Metal2 pads."""
+    half = VIA // 2
+    rect("via1", x - half, y - half, x + half, y + half)
+    rect("m1", x - half - 50, y - half - 10, x + half + 50, y + half + 10)
+    rect("m2", x - half - 50, y - half - 10, x + half + 50, y + half + 10)
+
+
+def via2(x, y):
+    half = VIA // 2
+    rect("via2", x - half, y - half, x + half, y + half)
+    rect("m2", x - half - 50, y - half - 10, x + half + 50, y + half + 10)
+    rect("m3", x - half - 50, y - half - 50, x + half + 50, y + half + 50)
+
+
+# every Metal2 track: net -> list of (y, x1, x2)
+tracks = {}
+# points to strap to a track: (net, x, y_from, side)
+straps = []
+
+
+def supply_of(kind):
+    return "VDDA" if kind == PMOS else "VSS"
+
+
+def place_mos(kind, device, x, y):
+    name, model, w, l, fingers, drain, gate, source = device
+    finger_w = snap(w * 1000 / fingers)
+    pcell(model, {"w": f"{w}u", "l": f"{l}u", "ng": str(fingers)}, x, y)
+    pitch = snap(l * 1000) + 380
+    supply = supply_of(kind)
+    nets = {"D": drain, "G": gate, "S": source}
+    if drain == "D":
+        nets = {"D": supply, "G": supply, "S": supply}
+    # source and drain strips alternate, drain on the odd ones
+    for strip in range(fingers + 1):
+        sx = x + 150 + strip * pitch
+        net = nets["D"] if strip % 2 else nets["S"]
+        straps.append((net, sx, y, "down"))
+    # gate bar above the active area joins the fingers
+    gx1 = x + 340 - 100
+    gx2 = x + 340 + (fingers - 1) * pitch + snap(l * 1000) + 100
+    top_y = y + finger_w + 180
+    rect("poly", gx1, top_y, gx2, top_y + 340)
+    for finger in range(fingers):
+        cx = x + 340 + finger * pitch + snap(l * 1000) / 2
+        rect("cont", cx - 80, top_y + 90, cx + 80, top_y + 250)
+    first = x + 340 + snap(l * 1000) / 2
+    last = first + (fingers - 1) * pitch
+    rect("m1", first - 130, top_y + 40, last + 130, top_y + 300)
+    straps.append((nets["G"], first, top_y + 300, "up"))
+    width = fingers * pitch + 300
+    return width, finger_w
+
+
+def place_res(device, x, y):
+    name, model, w, l, segments, end_a, end_b = device
+    body = snap(l * 1000)
+    pitch = snap(w * 1000) + 1200
+    for segment in range(segments):
+        sx = x + segment * pitch
+        pcell(model, {"w": f"{w}u", "l": f"{l}u"}, sx, y)
+    centre = snap(w * 1000) / 2
+    # series jumpers, alternately at the top and at the bottom heads
+    for segment in range(segments - 1):
+        ax = x + segment * pitch + centre
+        bx = ax + pitch
+        hy = y + body + 200 if segment % 2 == 0 else y - 200
+        rect("m1", ax - 130, hy - 130, bx + 130, hy + 130)
+    # first segment's bottom head is end a; the last one's free head is end b
+    straps.append((end_a, x + centre, y - 200, "down"))
+    last_x = x + (segments - 1) * pitch + centre
+    if segments % 2:
+        straps.append((end_b, last_x, y + body + 200, "up"))
+    else:
+        straps.append((end_b, last_x, y - 200, "down"))
+    return segments * pitch, body
+
+
+def place_tie(kind, x, y, height):
+    """Substrate or well tie strip on its supply's track below the row."""
+    height = max(snap(height), 1000)
+    if kind == PMOS:
+        pcell("ntap1", {"w": "1u", "l": f"{height / 1000}u"}, x, y)
+        straps.append(("VDDA", x + 500, y + 300, "down"))
+        return 1000
+    pcell("ptap1", {"w": f"{TIE_W / 1000}u", "l": f"{height / 1000}u"}, x, y)
+    straps.append(("VSS", x + TIE_W / 2, y + 300, "down"))
+    return TIE_W
+
+
+def below_nets(kind, devices):
+    """Nets of the straps that run down from a row, before it is placed."""
+    nets = set()
+    if kind != RES:
+        nets.add(supply_of(kind))
+    for device in devices:
+        if device is TIE:
+            continue
+        if kind == RES:
+            nets.add(device[5])
+            if device[4] % 2 == 0:
+                nets.add(device[6])
+        elif device[5] == "D" or devices is FOLLOWER_ROW:
+            nets.update({supply_of(kind), device[5], device[7]})
+        else:
+            nets.update({device[5], device[7]})
+    return nets
+
+
+def build_row(kind, devices, y):
+    """Place one row, its ties and its tracks; return the top of its tracks."""
+    if devices is FOLLOWER_ROW:
+        return build_followers(devices, y)
+    x = 0
+    heights = [2000]
+    start = len(straps)
+    if kind != RES:
+        x += place_tie(kind, x, y, 2000) + DEVICE_GAP + 500
+    for device in devices:
+        if device is TIE:
+            x += 500
+            x += place_tie(kind, x, y, 2000) + DEVICE_GAP + 500
+            continue
+        if kind == RES:
+            width, height = place_res(device, x, y)
+        else:
+            width, height = place_mos(kind, device, x, y)
+        heights.append(height)
+        x += width + DEVICE_GAP
+    if kind != RES:
+        x += 500
+        x += place_tie(kind, x, y, 2000)
+    if kind == PMOS:
+        rect("nwell", -400, y - 400, x + 400, y + max(heights) + 400)
+    return lay_tracks(start, y, y + max(heights) + 900)
+
+
+def build_followers(devices, y):
+    """Each follower in a well of its own, the well tied to its source."""
+    x = 0
+    heights = []
+    start = len(straps)
+    for device in devices:
+        name, model, w, l, fingers, drain, gate, source = device
+        straps.append((source, x + 500, y + 300, "down"))
+        pcell("ntap1", {"w": "1u", "l": "2u"}, x, y)
+        dx = x + 1000 + DEVICE_GAP
+        width, height = place_mos(PMOS, device, dx, y)
+        heights.append(height)
+        rect("nwell", x - 400, y - 400, dx + width + 400, y + height + 400)
+        x = dx + width + 3000
+    return lay_tracks(start, y, y + max(heights) + 900)
+
+
+def lay_tracks(start, base, row_top):
+    """Metal2 tracks for this row's straps: S/D nets below, gate nets above."""
+    mine = straps[start:]
+    below = sorted({net for net, _, _, side in mine if side == "down"})
+    above = sorted({net for net, _, _, side in mine if side == "up"})
+    track_y = {}
+    for index, net in enumerate(below):
+        track_y[(net, "down")] = base - 900 - index * TRACK_PITCH
+    for index, net in enumerate(above):
+        track_y[(net, "up")] = row_top + index * TRACK_PITCH
+    for net, x, y, side in mine:
+        ty = track_y[(net, side)]
+        rect("m1", x - 80, y, x + 80, ty)
+        via1(x, ty)
+    for (net, side), ty in track_y.items():
+        xs = [x for n, x, _, s in mine if n == net and s == side]
+        tracks.setdefault(net, []).append((ty, min(xs), max(xs)))
+    return row_top + len(above) * TRACK_PITCH
+
+
+# ---- rows, bottom to top, each above the tracks of the one before
+y = 0
+for kind, devices in ROWS:
+    y += ROW_GAP + 900 + len(below_nets(kind, devices)) * TRACK_PITCH
+    y = build_row(kind, devices, y)
+
+# ---- Metal3 columns on the right join each net's tracks
+right = max(x2 for rows in tracks.values() for _, _, x2 in rows) + 2000
+nets = sorted(tracks, key=lambda net: (net not in PORTS, net))
+for index, net in enumerate(nets):
+    cx = right + index * 700
+    ys = [ty for ty, _, _ in tracks[net]]
+    for ty, x1, x2 in tracks[net]:
+        rect("m2", x1 - 150, ty - TRACK_W / 2, cx + 150, ty + TRACK_W / 2)
+        via2(cx, ty)
+    rect("m3", cx - 200, min(ys) - 200, cx + 200, max(ys) + 200)
+    if net in PORTS:
+        top.shapes(layer["m3text"]).insert(pya.Text(net, snap(cx), snap(max(ys))))
+
+missing = [port for port in PORTS if port not in tracks]
+if missing:
+    raise SystemExit(f"gcore.py: ports with no wire: {missing}")
+
+ly.write(OUT)
+print(f"gcore.py: wrote {OUT}")
