@@ -15,17 +15,28 @@ XM4 IBCORE IBIAS VSS VSS sg13_lv_nmos w=2u l=4u
 XM5 pref IBIAS VSS VSS sg13_lv_nmos w=2u l=4u
 XMP0 pref pref VDDA VDDA sg13_lv_pmos w=4u l=2u
 XCP VDDA pref cap_cmim w=10u l=10u
-* IBS2D 10 uA, IBGIL 50 uA, IBDRV 50 uA, each sourced into the block's NMOS diode
+* IBS2D 10 uA, IBGIL 100 uA, IBDRV 200 uA, each sourced into the block's NMOS diode
 XMP1 IBS2D pref VDDA VDDA sg13_lv_pmos w=4u l=2u
-XMP2 IBGIL pref VDDA VDDA sg13_lv_pmos w=20u l=2u ng=5
-XMP3 IBDRV pref VDDA VDDA sg13_lv_pmos w=20u l=2u ng=5
+XMP2 IBGIL pref VDDA VDDA sg13_lv_pmos w=40u l=2u ng=10
+XMP3 IBDRV pref VDDA VDDA sg13_lv_pmos w=80u l=2u ng=20
 
-* TAILEN = EN and (RAMP or HOLDQ): OAI21 then three inverters
-XMA1 oai RAMP na VDDA sg13_lv_pmos w=2u l=0.13u
+* Hold RAMP's fall about 6 ns (10 uA discharging 0.1 pF to the OAI threshold)
+* before the tails turn off. RAMP falls as the ramp reaches its rest, while
+* the pulse still lags through the core and s2d, and cutting its trailing tail
+* there added up to 2 % of envelope error at ff_hot.
+XMH1 rampb RAMP VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMH2 rampb RAMP VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+XMH3 rhold rampb VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+XMH4 rhold rampb hsink VSS sg13_lv_nmos w=1u l=0.13u
+XMH5 hsink IBIAS VSS VSS sg13_lv_nmos w=2u l=4u
+XCH rhold VSS cap_cmim w=8u l=8u
+
+* TAILEN = EN and (RAMP held or HOLDQ): OAI21 then three inverters
+XMA1 oai rhold na VDDA sg13_lv_pmos w=2u l=0.13u
 XMA2 na HOLDQ VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XMA3 oai EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XMA4 oai EN nb VSS sg13_lv_nmos w=1u l=0.13u
-XMA5 nb RAMP VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMA5 nb rhold VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMA6 nb HOLDQ VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMI1 i1 oai VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMI2 i1 oai VDDA VDDA sg13_lv_pmos w=2u l=0.13u

@@ -7,8 +7,9 @@ XMEP1 enb TAILEN VDDA VDDA sg13_lv_pmos w=4u l=0.13u
 XMEN2 en enb VSS VSS sg13_lv_nmos w=8u l=0.13u
 XMEP2 en enb VDDA VDDA sg13_lv_pmos w=16u l=0.13u
 
-* reference: IBDRV (50 uA in) into the NMOS diode; the current keeps the tail gates quick after a kick
-XMR0 IBDRV IBDRV VSS VSS sg13_lv_nmos w=2u l=0.13u
+* reference: IBDRV (200 uA in) into the NMOS diode; 8 um of width holds the
+* tails' seed spread near 2 %, and the current keeps their gates quick after a kick
+XMR0 IBDRV IBDRV VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * 20 uA through a PMOS mirror into the gate bias replica
 XMR1 pref IBDRV VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 XMP0 pref pref VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=4

@@ -1,29 +1,33 @@
 * s2d single-to-differential stage
-.subckt s2d VG VGREF POL YP YN IBS2D TAILEN VDDA VSS
+.subckt s2d VG VGREF POL YP YN IBS2D VDDA VSS
 
-* local enable buffer
-XMEN1 enb TAILEN VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMEP1 enb TAILEN VDDA VDDA sg13_lv_pmos w=2u l=0.13u
-XMEN2 en enb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMEP2 en enb VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+* The stage runs at all times: it draws 0.53 mA, and an always-settled
+* level at YP and YN leaves the mixer tail the only thing to settle.
 
 * reference diode, IBS2D 10 uA in
-XMR0 IBS2D IBS2D VSS VSS sg13_lv_nmos w=2u l=1u
+XMR0 IBS2D IBS2D VSS VSS sg13_lv_nmos w=8u l=4u
 
-* tail 0.2 mA (20 x, 2 um fingers like the diode), switched in series
-XMT1 tsw IBS2D VSS VSS sg13_lv_nmos w=40u l=1u ng=20
-XMS1 tail en tsw VSS sg13_lv_nmos w=6u l=0.13u
+* NMOS followers on VG and VGREF, 80 um^2 each for 0.44 mV of offset;
+* the source follows the gate, so VG sees little of their area
+XF1 VDDA VG fg VSS sg13_lv_nmos w=80u l=1u ng=8
+XF2 VDDA VGREF fr VSS sg13_lv_nmos w=80u l=1u ng=8
+* follower sinks 60 uA (6 x) to drive the large pair's gates within 0.3 ns
+XFS1 fg IBS2D VSS VSS sg13_lv_nmos w=48u l=4u ng=6
+XFS2 fr IBS2D VSS VSS sg13_lv_nmos w=48u l=4u ng=6
 
-* input pair: 6 um2 each keeps the gate load under 30 fF (larger area would cut the offset)
-XM1 dg VG sg VSS sg13_lv_nmos w=16u l=0.375u ng=2
-XM2 dr VGREF sr VSS sg13_lv_nmos w=16u l=0.375u ng=2
-* source degeneration 800 ohm each (rppd)
-XRS1 sg tail VSS rppd w=2u l=5.9u
-XRS2 sr tail VSS rppd w=2u l=5.9u
+* input pair, 160 um^2 a side for 0.31 mV of offset
+XM1 dg fg sg VSS sg13_lv_nmos w=160u l=1u ng=16
+XM2 dr fr sr VSS sg13_lv_nmos w=160u l=1u ng=16
+* degeneration 390 ohm each side (rppd)
+XRS1 sg tail VSS rppd w=7u l=10.5u
+XRS2 sr tail VSS rppd w=7u l=10.5u
+* tail 0.4 mA (40 x); one tail, so its own error moves no offset
+XMT tail IBS2D VSS VSS sg13_lv_nmos w=320u l=4u ng=40
 
-* loads 2.4 kohm (rppd): 0.2 V drop plus the swing must stay inside Vgs - Vdsat of the pair at ff_hot
-XRL1 VDDA dg VSS rppd w=1u l=9u
-XRL2 VDDA dr VSS rppd w=1u l=9u
+* loads 1.2 kohm (rppd); 0.24 V drop sets the mixer input level, and half
+* the first cut's resistance keeps the pole at YP near 0.2 ns with the larger mixer pair
+XRL1 VDDA dg VSS rppd w=8u l=36.5u
+XRL2 VDDA dr VSS rppd w=8u l=36.5u
 
 * polarity: POL=1 gives YP=dg (rises with the pulse)
 XMPN pb POL VSS VSS sg13_lv_nmos w=1u l=0.13u

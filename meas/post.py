@@ -26,16 +26,16 @@ COLUMNS = {
     "sequence": ["out", "lo", "strobe", "data", "rst_n"],
     "feedthrough": ["out", "lo", "strobe", "data", "hold", "pol"],
     "range": ["out", "lo", "strobe", "data", "core", "vtri", "vset"],
+    "core": ["core", "vtri", "strobe"],
 }
 CODES = (0, 1, 2, 3)
 
 
 def load(path, kind):
     time, waves = read_wrdata(path, COLUMNS[kind])
-    grid, out = resample(time, waves["out"])
-    uniform = {"out": out}
-    for name in COLUMNS[kind][1:]:
-        uniform[name] = resample(time, waves[name])[1]
+    uniform = {}
+    for name in COLUMNS[kind]:
+        grid, uniform[name] = resample(time, waves[name])
     return grid, uniform
 
 
@@ -235,6 +235,20 @@ def report_range(directory, figures):
     figures["overlap_pct"] = overlap_pct({code: tuple(pair) for code, pair in spans.items()})
 
 
+def report_core(time, waves, figures):
+    """The core's own Gaussian (VGREF - VG) after the first trigger."""
+    rises = edges(time, waves["strobe"], logic_level(waves), rising=True)
+    if not rises.size:
+        raise MeasureError("no trigger in the record")
+    fit, rest_pct = core_pulse(time, waves["core"], rises[0], time[-1])
+    up, down = ramp_slopes(time, waves["vtri"], rises[0], time[-1])
+    figures["env_err_pct"] = fit.error_pct
+    figures["sigma_ns"] = 1e9 * fit.sigma
+    figures["peak_mv"] = 1e3 * fit.peak
+    figures["rest_pct"] = rest_pct
+    figures["updown_pct"] = abs(100.0 * (up / -down - 1))
+
+
 def run(kind, directory):
     figures = {}
     if kind == "range":
@@ -250,6 +264,8 @@ def run(kind, directory):
         pulses = find_pulses(time, waves["out"], waves["lo"], env)
         figures["pulse_errors"] = pulse_errors(pulses, kept, ignore=ignored_pulses(spans))
         figures["pulse_count"] = len(pulses)
+    elif kind == "core":
+        report_core(time, waves, figures)
     elif kind == "feedthrough":
         report_feedthrough(time, waves, figures)
     return figures

@@ -271,3 +271,32 @@ def test_strobe_after_reset_release_is_judged():
     # an extra pulse after the ignored span, with no strobe of its own, is an error
     late = make([(49e-9, 1), (290e-9, -1), (299e-9, -1)])
     assert pulse_errors(late, post.judged_strobes(strobes, spans), ignore=post.ignored_pulses(spans)) == 1
+
+
+def core_record(tmp_path, sigma=4e-9, ripple=0.0):
+    time = np.arange(0, 120e-9, 20e-12)
+    core = core_gaussian(time, 70e-9, sigma, rest=0.0003, peak=0.09)
+    core = core + ripple * 0.09 * np.cos(2 * np.pi * time / (sigma / 2))
+    vtri = triangle(time, 70e-9, 0.4, 0.4, 30e6, 30e6)
+    trig = logic(time, [(35e-9, 45e-9)])
+    write_wave(tmp_path / "wave.txt", time, [core, vtri, trig])
+
+
+@pytest.mark.parametrize("sigma", [4e-9, 8e-9])
+def test_post_core_known_gaussian(tmp_path, capsys, sigma):
+    core_record(tmp_path, sigma=sigma)
+    assert post.main(["core", "--dir", str(tmp_path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(lines["sigma_ns"]) == pytest.approx(sigma * 1e9, rel=0.01)
+    assert float(lines["peak_mv"]) == pytest.approx(90, rel=0.01)
+    assert float(lines["rest_pct"]) == pytest.approx(100 * 0.0003 / 0.09, rel=0.05)
+    assert float(lines["env_err_pct"]) < 0.2
+
+
+def test_post_core_without_trigger_fails(tmp_path, capsys):
+    core_record(tmp_path)
+    data = np.loadtxt(tmp_path / "wave.txt")
+    data[:, 5] = 0.0
+    np.savetxt(tmp_path / "wave.txt", data)
+    assert post.main(["core", "--dir", str(tmp_path)]) == 1
+    assert "trigger" in capsys.readouterr().err
