@@ -2,16 +2,10 @@
 
 .subckt trigen TRIG RNG1 RNG0 RST_N VAPEX VREST VTRI RAMP DONE IBTRI VDDA VSS
 
-* reference: 0.5 uA per 1u/2u pmos finger, self-biased cascode
-XPD1 pd1 pg pdv VDDA sg13_lv_pmos w=20u l=2u ng=20
-* source switch twin of the segment switches, always on
-XPDE pdv VSS VDDA VDDA sg13_lv_pmos w=18u l=0.13u ng=4
-XPD2 pg IBTRI pd1 VDDA sg13_lv_pmos w=10u l=0.5u ng=2
-* 15 k sets 0.15 V across the mirror devices
-XRPC pg IBTRI VSS rppd w=0.5u l=29.3u
-* bias line reservoirs against the steering kicks at the apex
-XCB1 IBTRI VDDA cap_cmim w=26u l=26u
-XCB2 pg VDDA cap_cmim w=18u l=18u
+* bias lines, down sink and its cascode boost are subcircuits at the end of this file
+Xbias pg IBTRI gref vc2 VDDA VSS trigen_bias
+Xsink tx ndump gref vc2 g2 n1d n1o ngx ngd na2 nb2 na3 nb3 na4 nb4 VDDA VSS trigen_sink
+Xboost n1d n1o g2 pg VDDA VSS trigen_boost
 
 * range decode: units 5 + 2 (code<=2) + 3 (code<=1) + 4 (code 0)
 XE2P1 en2 RNG1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
@@ -31,76 +25,89 @@ XI3N en3b en3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI4P en4b en4 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XI4N en4b en4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* segments are switched at their sources, so their gates never load pg or gref with a step
-* each segment has its own cascode, so the cascode density does not follow the code
-XPU5 ps5 pg pv5 VDDA sg13_lv_pmos w=45u l=2u ng=45
-XPU2 ps2 pg pv2 VDDA sg13_lv_pmos w=18u l=2u ng=18
-XPU3 ps3 pg pv3 VDDA sg13_lv_pmos w=27u l=2u ng=27
-XPU4 ps4 pg pv4 VDDA sg13_lv_pmos w=36u l=2u ng=36
-XPE5 pv5 VSS VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=5
-XPE2 pv2 en2b VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2
-XPE3 pv3 en3b VDDA VDDA sg13_lv_pmos w=12u l=0.13u ng=3
-XPE4 pv4 en4b VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=4
-XPC5 dp IBTRI ps5 VDDA sg13_lv_pmos w=22.5u l=0.5u ng=5
-XPC2 dp IBTRI ps2 VDDA sg13_lv_pmos w=9u l=0.5u ng=2
-XPC3 dp IBTRI ps3 VDDA sg13_lv_pmos w=13.5u l=0.5u ng=3
-XPC4 dp IBTRI ps4 VDDA sg13_lv_pmos w=18u l=0.5u ng=4
+* up current, 0.5 uA per 4u/2u finger (4.5 uA a unit); every segment runs always, so a
+* range code change moves no bias line
+XPU5 ps5 pg VDDA VDDA sg13_lv_pmos w=180u l=2u ng=45
+XPU2 ps2 pg VDDA VDDA sg13_lv_pmos w=72u l=2u ng=18
+XPU3 ps3 pg VDDA VDDA sg13_lv_pmos w=108u l=2u ng=27
+XPU4 ps4 pg VDDA VDDA sg13_lv_pmos w=144u l=2u ng=36
 
-* down reference: one unit fed into a regulated nmos mirror
-XPF1 pf pg pfv VDDA sg13_lv_pmos w=9u l=2u ng=9
-XPFE pfv VSS VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
-XPF2 gref IBTRI pf VDDA sg13_lv_pmos w=4.5u l=0.5u ng=1
-XN1D n1d gref nsd VSS sg13_lv_nmos w=8u l=2u ng=2
-XNDE nsd VDDA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XN2D gref vc2 n1d VSS sg13_lv_nmos w=4u l=0.5u ng=1
+* steering at the cascode sources: each segment feeds its ramp cascode or its dump
+* cascode. Every ramp cascode drain sits on tx in both directions and at every code,
+* so the parasitic load is the same for the up and the down ramp
+XPR5 pr5 pgx ps5 VDDA sg13_lv_pmos w=20u l=0.13u ng=5
+XPX5 px5 pgd ps5 VDDA sg13_lv_pmos w=20u l=0.13u ng=5
+XPR2 pr2 ua2 ps2 VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+XPX2 px2 ub2 ps2 VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+XPR3 pr3 ua3 ps3 VDDA sg13_lv_pmos w=12u l=0.13u ng=3
+XPX3 px3 ub3 ps3 VDDA sg13_lv_pmos w=12u l=0.13u ng=3
+XPR4 pr4 ua4 ps4 VDDA sg13_lv_pmos w=16u l=0.13u ng=4
+XPX4 px4 ub4 ps4 VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 
-* cascode bias: 2 uA into 50 k puts the mirror drains near 0.1 V
-XPV1 pv pg VDDA VDDA sg13_lv_pmos w=4u l=2u ng=4
-XPV2 vc2 IBTRI pv VDDA sg13_lv_pmos w=2u l=0.5u ng=1
-XNV vc2 vc2 nv VSS sg13_lv_nmos w=1.8u l=0.5u ng=1
-XRV nv VSS VSS rppd w=0.5u l=98.2u
-XCB3 vc2 VSS cap_cmim w=14u l=14u
+* ramp and dump cascodes
+XPC5 tx IBTRI pr5 VDDA sg13_lv_pmos w=45u l=0.5u ng=5
+XPC2 tx IBTRI pr2 VDDA sg13_lv_pmos w=18u l=0.5u ng=2
+XPC3 tx IBTRI pr3 VDDA sg13_lv_pmos w=27u l=0.5u ng=3
+XPC4 tx IBTRI pr4 VDDA sg13_lv_pmos w=36u l=0.5u ng=4
+XPY5 pdump IBTRI px5 VDDA sg13_lv_pmos w=45u l=0.5u ng=5
+XPY2 pdump IBTRI px2 VDDA sg13_lv_pmos w=18u l=0.5u ng=2
+XPY3 pdump IBTRI px3 VDDA sg13_lv_pmos w=27u l=0.5u ng=3
+XPY4 pdump IBTRI px4 VDDA sg13_lv_pmos w=36u l=0.5u ng=4
 
-* down current, 2 fingers (4.5 uA) a unit
-XNS5 n1o gref ns5 VSS sg13_lv_nmos w=40u l=2u ng=10
-XNS2 n12 gref ns2 VSS sg13_lv_nmos w=16u l=2u ng=4
-XNS3 n13 gref ns3 VSS sg13_lv_nmos w=24u l=2u ng=6
-XNS4 n14 gref ns4 VSS sg13_lv_nmos w=32u l=2u ng=8
-XNE5 ns5 VDDA VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5
-XNE2 ns2 en2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XNE3 ns3 en3 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XNE4 ns4 en4 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XNC5 dn g2 n1o VSS sg13_lv_nmos w=20u l=0.5u ng=5
-XNC2 dn g2 n12 VSS sg13_lv_nmos w=8u l=0.5u ng=2
-XNC3 dn g2 n13 VSS sg13_lv_nmos w=12u l=0.5u ng=3
-XNC4 dn g2 n14 VSS sg13_lv_nmos w=16u l=0.5u ng=4
+* dump loads: diodes put each dump near the middle of the ramp's travel, so a dump
+* cascode and a ramp cascode leave their segment's mirror drain at the same level
+XDN pdump pdump VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4
+XDP ndump ndump VDDA VDDA sg13_lv_pmos w=40u l=0.5u ng=8
 
-* boost amplifier holds the always-on segment's drain equal to the reference drain
-XPBT bt pg VDDA VDDA sg13_lv_pmos w=8u l=2u ng=8
-XBA ba n1d bt bt sg13_lv_pmos w=8u l=2u ng=4
-XBB g2 n1o bt bt sg13_lv_pmos w=8u l=2u ng=4
-XBL1 ba ba VSS VSS sg13_lv_nmos w=2u l=4u ng=4
-XBL2 g2 ba VSS VSS sg13_lv_nmos w=2u l=4u ng=4
-* holds the cascode gate through the steering steps; the amplifier only corrects slow drift
-XCG g2 VSS cap_cmim w=32u l=32u
+* segment gates: up segments feed the ramp while up or at rest, down segments while
+* down or at rest, so both currents meet on the cap at rest
+XGU2P1 ua2 en2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGU2P2 ua2 pgd VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGU2N1 ua2 en2 gu2m VSS sg13_lv_nmos w=1u l=0.13u
+XGU2N2 gu2m pgd VSS VSS sg13_lv_nmos w=1u l=0.13u
+XGU2IP ub2 ua2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGU2IN ub2 ua2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGU3P1 ua3 en3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGU3P2 ua3 pgd VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGU3N1 ua3 en3 gu3m VSS sg13_lv_nmos w=1u l=0.13u
+XGU3N2 gu3m pgd VSS VSS sg13_lv_nmos w=1u l=0.13u
+XGU3IP ub3 ua3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGU3IN ub3 ua3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGU4P1 ua4 en4 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGU4P2 ua4 pgd VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGU4N1 ua4 en4 gu4m VSS sg13_lv_nmos w=1u l=0.13u
+XGU4N2 gu4m pgd VSS VSS sg13_lv_nmos w=1u l=0.13u
+XGU4IP ub4 ua4 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGU4IN ub4 ua4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGD2P1 nb2 en2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGD2P2 nb2 ngx VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGD2N1 nb2 en2 gd2m VSS sg13_lv_nmos w=1u l=0.13u
+XGD2N2 gd2m ngx VSS VSS sg13_lv_nmos w=1u l=0.13u
+XGD2IP na2 nb2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGD2IN na2 nb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGD3P1 nb3 en3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGD3P2 nb3 ngx VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGD3N1 nb3 en3 gd3m VSS sg13_lv_nmos w=1u l=0.13u
+XGD3N2 gd3m ngx VSS VSS sg13_lv_nmos w=1u l=0.13u
+XGD3IP na3 nb3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGD3IN na3 nb3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGD4P1 nb4 en4 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGD4P2 nb4 ngx VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGD4N1 nb4 en4 gd4m VSS sg13_lv_nmos w=1u l=0.13u
+XGD4N2 gd4m ngx VSS VSS sg13_lv_nmos w=1u l=0.13u
+XGD4IP na4 nb4 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XGD4IN na4 nb4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* steering: both currents meet on the cap at rest, the idle one dumps to a rail
-XSPX tx pgx dp VDDA sg13_lv_pmos w=20u l=0.13u ng=4
-XSPD VSS pgd dp VDDA sg13_lv_pmos w=20u l=0.13u ng=4
-XSNX tx ngx dn VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XSND VDDA ngd dn VSS sg13_lv_nmos w=20u l=0.13u ng=4
-* half-size dummies driven by the opposite edge cancel the switch charge on tx at every turn
-XSPY tx pgd tx VDDA sg13_lv_pmos w=10u l=0.13u ng=2
-XSNY tx ngd tx VSS sg13_lv_nmos w=10u l=0.13u ng=2
-
-* ramp capacitor, 1.53 pF plus about 0.3 pF of squarer gate and 0.15 pF of switch and wire load
-* the comparators watch tx, which leads VTRI by I*Rc (Rc*C = 1.5 ns, the apex comparator delay)
-XRC tx VTRI VSS rppd w=4u l=11.4u
+* ramp capacitor, 1.53 pF plus about 0.2 pF of squarer gate and wire load on VTRI
+* the comparators watch tx, which leads VTRI by I*Rc. Rc*C is about 2.6 ns: the apex
+* comparator delay, the turn-on of the idle cascodes, and the squarer's gate
+* capacitance falling as it turns off near the apex
+XRC tx VTRI VSS rppd w=4u l=21.3u
 XCR VTRI VSS cap_cmim w=31.9u l=31.9u
 XHLD VTRI run_off VREST VSS sg13_lv_nmos w=4u l=0.13u
 
 * comparator bias, 4.5 uA each way; kept off pg so that switching the comparators cannot move the ramp current
-XPCB nbc pg VDDA VDDA sg13_lv_pmos w=9u l=2u ng=9
+XPCB nbc pg VDDA VDDA sg13_lv_pmos w=36u l=2u ng=9
 XNCB nbc nbc VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNCP pbc nbc VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XPCP pbc pbc VDDA VDDA sg13_lv_pmos w=9u l=2u ng=9
@@ -110,7 +117,7 @@ XAT at nbc ate VSS sg13_lv_nmos w=32u l=2u ng=8
 XATE ate run_on VSS VSS sg13_lv_nmos w=4u l=0.13u
 XAA aa VAPEX at VSS sg13_lv_nmos w=4u l=0.15u ng=2
 * tx side 1.1x wide: trips about 4 mV early against the stage-two threshold and switch kick
-XAB ao1 tx at VSS sg13_lv_nmos w=4.4u l=0.15u ng=2
+XAB ao1 tx at VSS sg13_lv_nmos w=4.2u l=0.15u ng=2
 XALA aa aa VDDA VDDA sg13_lv_pmos w=2u l=0.15u
 XALB ao1 aa VDDA VDDA sg13_lv_pmos w=2u l=0.15u
 XA2P ao2 ao1 VDDA VDDA sg13_lv_pmos w=2u l=0.13u
@@ -205,8 +212,7 @@ XUBP2 upb dirb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XUBN1 upb run ubm VSS sg13_lv_nmos w=1u l=0.13u
 XUBN2 ubm dirb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* switch drivers: each pair from complementary nodes through one inverter, so the switches of a
-* pair never conduct together (both on would tie the ramp capacitor to a rail through the dump)
+* direction drivers, which also gate segment 5
 XB1P pgd dir VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XB1N pgd dir VSS VSS sg13_lv_nmos w=1u l=0.13u
 XB2P pgx dirb VDDA VDDA sg13_lv_pmos w=2u l=0.13u
@@ -227,3 +233,72 @@ XO2P DONE run_on VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XO2N DONE run_on VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 .ends trigen
+
+* trigen bias lines: unit reference, down reference and the sink's cascode gate
+.subckt trigen_bias pg IBTRI gref vc2 VDDA VSS
+
+* reference: 0.5 uA per 4u/2u pmos finger, self-biased cascode
+XPD1 pd1 pg VDDA VDDA sg13_lv_pmos w=80u l=2u ng=20
+XPD2 pg IBTRI pd1 VDDA sg13_lv_pmos w=20u l=0.5u ng=2
+* 18 k sets about 0.13 V across the mirror devices, the most the ramp's top leaves at ff and 85 C
+XRPC pg IBTRI VSS rppd w=0.5u l=35.2u
+* the ramp cascode drains swing with tx and kick this line through Cgd; 5 pF holds it within 0.2 %
+XCB1 IBTRI VDDA cap_cmim w=60u l=60u
+XCB2 pg VDDA cap_cmim w=18u l=18u
+
+* down reference, one unit into the sink's diode
+XPF1 pf pg VDDA VDDA sg13_lv_pmos w=36u l=2u ng=9
+XPF2 gref IBTRI pf VDDA sg13_lv_pmos w=9u l=0.5u
+
+* cascode bias: 2 uA into 90 k puts the sink mirror drains near 0.18 V, clear of triode
+XPV1 pv pg VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4
+XPV2 vc2 IBTRI pv VDDA sg13_lv_pmos w=4u l=0.5u
+XNV vc2 vc2 nv VSS sg13_lv_nmos w=1.8u l=0.5u ng=1
+XRV nv VSS VSS rppd w=0.5u l=176.8u
+XCB3 vc2 VSS cap_cmim w=14u l=14u
+.ends trigen_bias
+
+* trigen down sink: 4.5 uA a unit, each segment steered to the ramp or to the dump
+.subckt trigen_sink tx ndump gref vc2 g2 n1d n1o na5 nb5 na2 nb2 na3 nb3 na4 nb4 VDDA VSS
+
+* diode side, drain held near 0.18 V by its own cascode
+XN1D n1d gref VSS VSS sg13_lv_nmos w=16u l=2u ng=2
+XN2D gref vc2 n1d VSS sg13_lv_nmos w=8u l=0.5u
+
+* segments, 2 fingers a unit
+XNS5 n1o gref VSS VSS sg13_lv_nmos w=80u l=2u ng=10
+XNS2 n12 gref VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+XNS3 n13 gref VSS VSS sg13_lv_nmos w=48u l=2u ng=6
+XNS4 n14 gref VSS VSS sg13_lv_nmos w=64u l=2u ng=8
+
+* steering at the cascode sources, as on the up side
+XNR5 nr5 na5 n1o VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XNX5 nx5 nb5 n1o VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XNR2 nr2 na2 n12 VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XNX2 nx2 nb2 n12 VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XNR3 nr3 na3 n13 VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XNX3 nx3 nb3 n13 VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XNR4 nr4 na4 n14 VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XNX4 nx4 nb4 n14 VSS sg13_lv_nmos w=8u l=0.13u ng=4
+
+* ramp and dump cascodes
+XNC5 tx g2 nr5 VSS sg13_lv_nmos w=40u l=0.5u ng=5
+XNC2 tx g2 nr2 VSS sg13_lv_nmos w=16u l=0.5u ng=2
+XNC3 tx g2 nr3 VSS sg13_lv_nmos w=24u l=0.5u ng=3
+XNC4 tx g2 nr4 VSS sg13_lv_nmos w=32u l=0.5u ng=4
+XNY5 ndump g2 nx5 VSS sg13_lv_nmos w=40u l=0.5u ng=5
+XNY2 ndump g2 nx2 VSS sg13_lv_nmos w=16u l=0.5u ng=2
+XNY3 ndump g2 nx3 VSS sg13_lv_nmos w=24u l=0.5u ng=3
+XNY4 ndump g2 nx4 VSS sg13_lv_nmos w=32u l=0.5u ng=4
+.ends trigen_sink
+
+* trigen cascode boost: holds the mirror drain of segment 5 at the diode's drain
+.subckt trigen_boost n1d n1o g2 pg VDDA VSS
+XPBT bt pg VDDA VDDA sg13_lv_pmos w=32u l=2u ng=8
+XBA ba n1d bt bt sg13_lv_pmos w=8u l=2u ng=4
+XBB g2 n1o bt bt sg13_lv_pmos w=8u l=2u ng=4
+XBL1 ba ba VSS VSS sg13_lv_nmos w=2u l=4u ng=4
+XBL2 g2 ba VSS VSS sg13_lv_nmos w=2u l=4u ng=4
+* dominant pole; 5 pF also holds the cascode gates against the swing on tx, which the amplifier is too slow to follow
+XCG g2 VSS cap_cmim w=60u l=60u
+.ends trigen_boost
