@@ -2,15 +2,15 @@ osage-pulse strobe sequences
 
 * 4 ns setting. Strobe A (DATA 1) at 20 ns and strobe B (DATA 0) at 40 ns,
 * held while A runs; DATA and RANGE change right after B, so B must fire
-* with its own. Strobe C at 140 ns is cut by a reset at 165 ns, mid-ramp;
-* strobe D (DATA 0) at 220 ns must still give one pulse.
-.param vset=0.305 tr=165n
+* with its own. Strobe C at 160 ns is cut by a reset at 185 ns, mid-ramp;
+* strobe D (DATA 0) at 240 ns must still give one pulse.
+.param vset=0.305 tr=185n
 .include benches/harness.inc
 
 VSTB stb_s 0 pwl(0 0 20n 0 20.1n {vddd} 30n {vddd} 30.1n 0 40n 0 40.1n {vddd} 50n {vddd} 50.1n 0
-+ 140n 0 140.1n {vddd} 150n {vddd} 150.1n 0 220n 0 220.1n {vddd} 230n {vddd} 230.1n 0)
++ 160n 0 160.1n {vddd} 170n {vddd} 170.1n 0 240n 0 240.1n {vddd} 250n {vddd} 250.1n 0)
 RSTB stb_s strobe 50
-VDAT dat_s 0 pwl(0 0 15n 0 15.1n {vddd} 35n {vddd} 35.1n 0 55n 0 55.1n {vddd} 155n {vddd} 155.1n 0)
+VDAT dat_s 0 pwl(0 0 15n 0 15.1n {vddd} 35n {vddd} 35.1n 0 55n 0 55.1n {vddd} 175n {vddd} 175.1n 0)
 RDAT dat_s data 50
 VRNG rng_s 0 pwl(0 0 55n 0 55.1n {vddd} 130n {vddd} 130.1n 0)
 RR1 rng_s range1 50
@@ -21,7 +21,7 @@ RHLD hld_s hold 50
 .control
 set num_threads=1
 save v(outp) v(outn) v(lop) v(lon) v(strobe) v(data) v(rst_n)
-tran 20p 275n 0 75p
+tran 20p 295n 0 75p
 wrdata wave.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(rst_n)
 .endc
 .end
