@@ -6,11 +6,14 @@ LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS    := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON   ?= python3
 CONFIG   := signoff/osage_pulse.toml
+CONFIGS  := signoff/osage_pulse.toml signoff/gcore.toml
 BUILD    := build
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LYP      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlist test unit signoff pulse clean
+.PHONY: all deps netlist layout layout-png test unit signoff pulse crossings sigma-seeds clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(BUILD)/rtl/seq.spice
 
@@ -26,18 +29,48 @@ $(BUILD)/rtl/seq.v: rtl/seq.sv Makefile
 $(BUILD)/rtl/seq.spice: $(BUILD)/rtl/seq.v scripts/vlog2spice.py
 	$(PYTHON) scripts/vlog2spice.py $< $(CELLS) $@ --top seq
 
+# draw the Gaussian core
+layout: $(BUILD)/gds/gcore.gds
+
+$(BUILD)/gds/gcore.gds: layout/gcore.py
+	mkdir -p $(@D)
+	$(KLAYOUT) -r layout/gcore.py -rd out=$@
+
+# picture of the core for the docs (doc/gcore_layout.png is made by this target)
+layout-png: $(BUILD)/gds/gcore.gds
+	$(KLAYOUT) -r layout/picture.py -rd gds=$< -rd lyp=$(LYP) -rd png=doc/gcore_layout.png
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
-	signoff run $(CONFIG)
+signoff: netlist layout
+	@status=0; for config in $(CONFIGS); do \
+	    echo "make: signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
-test: netlist unit signoff
+test: deps netlist layout unit signoff
 
-# main job: the mid-setting pulse at tt, its figures and a plot
-pulse: netlist
+# Python packages the measurement and the tests import
+deps:
+	@echo "make: installing numpy, scipy, matplotlib and pytest"
+	$(PYTHON) -m pip install -q --root-user-action=ignore --disable-pip-version-check numpy scipy matplotlib pytest
+
+# main job: the mid-setting pulse pair at tt, its figures and a plot
+pulse: deps netlist layout
+	@echo "make: simulating pulse_8ns at tt (whole IP, a few minutes on one core)"
 	signoff sim $(CONFIG) pulse_8ns --corner tt
-	$(PYTHON) -m meas.plot $(BUILD)/signoff/osage_pulse.sim.pulse_8ns/spec/pulse_8ns/tt doc/pulse_8ns_tt.png
+	@echo "make: plotting the output and its envelope"
+	$(PYTHON) -m meas.plot $(BUILD)/signoff/osage_pulse.sim.pulse_8ns/spec/pulse_8ns/tt $(BUILD)/pulse_8ns_tt.png
+	@echo "make: wrote $(BUILD)/pulse_8ns_tt.png"
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings: netlist layout
+	signoff run crossings/crossings.toml -v | tee $(BUILD)/crossings.log
+
+# sigma at the mid setting over 20 seeds at tt, outside CI
+sigma-seeds: netlist layout
+	signoff sim $(CONFIG) sigma_mid --corner tt --samples 20 | tee $(BUILD)/sigma_seeds.log
 
 clean:
 	rm -rf $(BUILD)

@@ -2,7 +2,7 @@ osage-pulse LO feedthrough, analog macro
 
 * HOLD at POL 0, then at POL 1, no trigger; then one 4 ns pulse of each
 * polarity to set the peak of the same sample
-.param vset=0.305
+.param vset=0.356
 .include benches/macro.inc
 
 * hold windows 5.3 to 55.3 ns (POL 0) and 65.3 to 115.3 ns (POL 1); POL

@@ -1,6 +1,6 @@
 osage-pulse pulse pair at the 12 ns setting
 
 * code 3, VSET for 12.0 ns at tt; one pulse per 200 ns symbol for the power row
-.param vset=0.338 r1=1 r0=1 ts2=220n tstop=340n supply_power=1
+.param vset=0.406 r1=1 r0=1 ts2=220n tstop=340n supply_power=1
 .include benches/pulse_pair.inc
 .end

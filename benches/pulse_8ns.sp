@@ -2,6 +2,6 @@ osage-pulse pulse pair at the 8 ns setting
 
 * mid setting: code 2, VSET for 8.0 ns at tt; the second strobe follows the
 * first pulse's DONE at the slowest corner
-.param vset=0.311 r1=1 r0=0 ts2=120n tstop=205n supply_power=0
+.param vset=0.370 r1=1 r0=0 ts2=120n tstop=205n supply_power=0
 .include benches/pulse_pair.inc
 .end

@@ -4,7 +4,7 @@ osage-pulse strobe sequences
 * held while A runs; DATA and RANGE change right after B, so B must fire
 * with its own. Strobe C at 160 ns is cut by a reset at 185 ns, mid-ramp;
 * strobe D (DATA 0) at 240 ns must still give one pulse.
-.param vset=0.305 tr=185n
+.param vset=0.356 tr=185n
 .include benches/harness.inc
 
 VSTB stb_s 0 pwl(0 0 20n 0 20.1n {vddd} 30n {vddd} 30.1n 0 40n 0 40.1n {vddd} 50n {vddd} 50.1n 0

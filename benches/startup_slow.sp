@@ -8,18 +8,21 @@ IAP vapex 0 pwl(0 0 1m 0.3u)
 * squarer-unit threshold replica for VAPEX
 XMAP vapex vapex vdda vdda sg13_lv_pmos w=5u l=1u
 
-* mid setting: VSET 0.378 V, SEG high, VTRI at rest (2 pF ramp capacitor)
+* mid setting: VSET 0.378 V, all finger groups, VTRI at rest (2 pF ramp capacitor)
 VGRS vapex vgr0 0.378
 RGR vgr0 vgr 50
-VTRS vapex vtr0 0.40321
+VTRS vapex vtr0 0.4347
 RTR vtr0 vtri 50
 XCT vtri 0 cap_cmim w=36.5u l=36.5u
 VSG seg0 0 pwl(0 0 1m {vdd})
 RSG seg0 seg 50
 
-XPT vk vdda 0 ptat
+XPT vk vbl isl ish vdda 0 ptat
+* threshold currents into their vref loads, 2.7 and 3.1 times the PTAT resistor
+XRSL isl 0 0 rhigh w=0.5u l=493u
+XRSH ish 0 0 rhigh w=0.5u l=560u
 XO vrep vk vb ibo vdda 0 vbota
-XG vtri vgr vb seg vrep ibc vg vgref vdda 0 gcore
+XG vtri vgr vb vbl seg seg vrep ibc vg vgref vdda 0 gcore
 XCG vg 0 cap_cmim w=4.47u l=4.47u
 XCR vgref 0 cap_cmim w=4.47u l=4.47u
 XWG vg 0 cparasitic c=10f

@@ -1,93 +1,101 @@
-* VB replica loop: loop gain broken at VB, both ends of VSET and both SEG states
+* VB replica loop: loop gain broken at VB, low and high VSET in two finger states each
 
 * supply and bench bias sinks standing in for the bias block
 VDD vdda 0 {vdd}
 IAP vapex 0 0.3u
 * squarer-unit threshold replica for VAPEX (diode at its extrapolated-threshold current)
 XMAP vapex vapex vdda vdda sg13_lv_pmos w=5u l=1u
-* case lo0: VSET 0.28 V, SEG 0
-VGRlo0 vapex vgr0lo0 0.28
+* case lo0: VSET 0.29 V, base group only
+VGRlo0 vapex vgr0lo0 0.29
 RGRlo0 vgr0lo0 vgrlo0 50
-VTRlo0 vapex vtr0lo0 0.29868
+VTRlo0 vapex vtr0lo0 0.3335
 RTRlo0 vtr0lo0 vtrilo0 50
 XCTlo0 vtrilo0 0 cap_cmim w=36.5u l=36.5u
 VSGlo0 seg0lo0 0 {0*vdd}
 RSGlo0 seg0lo0 seglo0 50
 ICOlo0 ibclo0 0 10u
 IOTlo0 ibolo0 0 10u
-XGlo0 vtrilo0 vgrlo0 vbglo0 seglo0 vreplo0 ibclo0 vglo0 vgreflo0 vdda 0 gcore
+XGlo0 vtrilo0 vgrlo0 vbglo0 vbllo0 seglo0 seglo0 vreplo0 ibclo0 vglo0 vgreflo0 vdda 0 gcore
 XCGlo0 vglo0 0 cap_cmim w=4.47u l=4.47u
 XCRlo0 vgreflo0 0 cap_cmim w=4.47u l=4.47u
 XWGlo0 vglo0 0 cparasitic c=10f
 XWRlo0 vgreflo0 0 cparasitic c=10f
 * own PTAT per case, so the injections do not meet on one VK node
-XPTlo0 vklo0 vdda 0 ptat
+XPTlo0 vklo0 vbllo0 isllo0 ishlo0 vdda 0 ptat
+RSLlo0 isllo0 0 1meg
+RSHlo0 ishlo0 0 1meg
 XOlo0 vreplo0 vklo0 vbolo0 ibolo0 vdda 0 vbota
 * break: DC closed through the inductor, AC injected at the triode gates
 LBlo0 vbolo0 vbglo0 1G
 CBlo0 vinjlo0 vbglo0 1
 VIlo0 vinjlo0 0 dc 0 ac 1
-* case lo1: VSET 0.28 V, SEG 1
-VGRlo1 vapex vgr0lo1 0.28
+* case lo1: VSET 0.29 V, base and low groups
+VGRlo1 vapex vgr0lo1 0.29
 RGRlo1 vgr0lo1 vgrlo1 50
-VTRlo1 vapex vtr0lo1 0.29868
+VTRlo1 vapex vtr0lo1 0.3335
 RTRlo1 vtr0lo1 vtrilo1 50
 XCTlo1 vtrilo1 0 cap_cmim w=36.5u l=36.5u
 VSGlo1 seg0lo1 0 {1*vdd}
 RSGlo1 seg0lo1 seglo1 50
 ICOlo1 ibclo1 0 10u
 IOTlo1 ibolo1 0 10u
-XGlo1 vtrilo1 vgrlo1 vbglo1 seglo1 vreplo1 ibclo1 vglo1 vgreflo1 vdda 0 gcore
+XGlo1 vtrilo1 vgrlo1 vbglo1 vbllo1 seglo1 0 vreplo1 ibclo1 vglo1 vgreflo1 vdda 0 gcore
 XCGlo1 vglo1 0 cap_cmim w=4.47u l=4.47u
 XCRlo1 vgreflo1 0 cap_cmim w=4.47u l=4.47u
 XWGlo1 vglo1 0 cparasitic c=10f
 XWRlo1 vgreflo1 0 cparasitic c=10f
 * own PTAT per case, so the injections do not meet on one VK node
-XPTlo1 vklo1 vdda 0 ptat
+XPTlo1 vklo1 vbllo1 isllo1 ishlo1 vdda 0 ptat
+RSLlo1 isllo1 0 1meg
+RSHlo1 ishlo1 0 1meg
 XOlo1 vreplo1 vklo1 vbolo1 ibolo1 vdda 0 vbota
 * break: DC closed through the inductor, AC injected at the triode gates
 LBlo1 vbolo1 vbglo1 1G
 CBlo1 vinjlo1 vbglo1 1
 VIlo1 vinjlo1 0 dc 0 ac 1
-* case hi0: VSET 0.44 V, SEG 0
-VGRhi0 vapex vgr0hi0 0.44
+* case hi0: VSET 0.40 V, base and low groups
+VGRhi0 vapex vgr0hi0 0.40
 RGRhi0 vgr0hi0 vgrhi0 50
-VTRhi0 vapex vtr0hi0 0.46935
+VTRhi0 vapex vtr0hi0 0.46
 RTRhi0 vtr0hi0 vtrihi0 50
 XCThi0 vtrihi0 0 cap_cmim w=36.5u l=36.5u
-VSGhi0 seg0hi0 0 {0*vdd}
+VSGhi0 seg0hi0 0 {1*vdd}
 RSGhi0 seg0hi0 seghi0 50
 ICOhi0 ibchi0 0 10u
 IOThi0 ibohi0 0 10u
-XGhi0 vtrihi0 vgrhi0 vbghi0 seghi0 vrephi0 ibchi0 vghi0 vgrefhi0 vdda 0 gcore
+XGhi0 vtrihi0 vgrhi0 vbghi0 vblhi0 seghi0 0 vrephi0 ibchi0 vghi0 vgrefhi0 vdda 0 gcore
 XCGhi0 vghi0 0 cap_cmim w=4.47u l=4.47u
 XCRhi0 vgrefhi0 0 cap_cmim w=4.47u l=4.47u
 XWGhi0 vghi0 0 cparasitic c=10f
 XWRhi0 vgrefhi0 0 cparasitic c=10f
 * own PTAT per case, so the injections do not meet on one VK node
-XPThi0 vkhi0 vdda 0 ptat
+XPThi0 vkhi0 vblhi0 islhi0 ishhi0 vdda 0 ptat
+RSLhi0 islhi0 0 1meg
+RSHhi0 ishhi0 0 1meg
 XOhi0 vrephi0 vkhi0 vbohi0 ibohi0 vdda 0 vbota
 * break: DC closed through the inductor, AC injected at the triode gates
 LBhi0 vbohi0 vbghi0 1G
 CBhi0 vinjhi0 vbghi0 1
 VIhi0 vinjhi0 0 dc 0 ac 1
-* case hi1: VSET 0.44 V, SEG 1
+* case hi1: VSET 0.44 V, all groups
 VGRhi1 vapex vgr0hi1 0.44
 RGRhi1 vgr0hi1 vgrhi1 50
-VTRhi1 vapex vtr0hi1 0.46935
+VTRhi1 vapex vtr0hi1 0.506
 RTRhi1 vtr0hi1 vtrihi1 50
 XCThi1 vtrihi1 0 cap_cmim w=36.5u l=36.5u
 VSGhi1 seg0hi1 0 {1*vdd}
 RSGhi1 seg0hi1 seghi1 50
 ICOhi1 ibchi1 0 10u
 IOThi1 ibohi1 0 10u
-XGhi1 vtrihi1 vgrhi1 vbghi1 seghi1 vrephi1 ibchi1 vghi1 vgrefhi1 vdda 0 gcore
+XGhi1 vtrihi1 vgrhi1 vbghi1 vblhi1 seghi1 seghi1 vrephi1 ibchi1 vghi1 vgrefhi1 vdda 0 gcore
 XCGhi1 vghi1 0 cap_cmim w=4.47u l=4.47u
 XCRhi1 vgrefhi1 0 cap_cmim w=4.47u l=4.47u
 XWGhi1 vghi1 0 cparasitic c=10f
 XWRhi1 vgrefhi1 0 cparasitic c=10f
 * own PTAT per case, so the injections do not meet on one VK node
-XPThi1 vkhi1 vdda 0 ptat
+XPThi1 vkhi1 vblhi1 islhi1 ishhi1 vdda 0 ptat
+RSLhi1 islhi1 0 1meg
+RSHhi1 ishhi1 0 1meg
 XOhi1 vrephi1 vkhi1 vbohi1 ibohi1 vdda 0 vbota
 * break: DC closed through the inductor, AC injected at the triode gates
 LBhi1 vbohi1 vbghi1 1G

@@ -1,25 +1,26 @@
 * Gaussian core
-.subckt gcore VTRI VGR VB SEG VREP IBCORE VG VGREF VDDA VSS
+.subckt gcore VTRI VGR VB VBL SEGL SEGH VREP IBCORE VG VGREF VDDA VSS
 
 * bias diode and PMOS mirror bank, 10 uA per unit
-* w=24u runs the bank near weak inversion, so its outputs saturate at 0.15 V (PG at ss_cold)
-XMPB IBCORE IBCORE VDDA VDDA sg13_lv_pmos w=24u l=1u
+* w=96u keeps the units near weak inversion, so the pair source saturates within 0.1 V at ss_cold
+XMPB IBCORE IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
 * pair reference current, 3 units (30 uA)
-XMPR1 PG IBCORE VDDA VDDA sg13_lv_pmos w=24u l=1u
-XMPR2 PG IBCORE VDDA VDDA sg13_lv_pmos w=24u l=1u
-XMPR3 PG IBCORE VDDA VDDA sg13_lv_pmos w=24u l=1u
-* signal follower standing current, 2 units (20 uA)
-XMPS1 XS IBCORE VDDA VDDA sg13_lv_pmos w=24u l=1u
-XMPS2 XS IBCORE VDDA VDDA sg13_lv_pmos w=24u l=1u
+XMPR1 PG IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+XMPR2 PG IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+XMPR3 PG IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+* signal follower standing current, 6 units (60 uA), above the pair's peak current at ff_hot
+XMPS1 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+XMPS2 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+XMPS3 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+XMPS4 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+XMPS5 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+XMPS6 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
 * reference follower carries a constant current, one unit is enough
-XMPT XR IBCORE VDDA VDDA sg13_lv_pmos w=24u l=1u
-* NMOS bias line, two-unit diode so each sink takes 5 uA
-XMPN NB IBCORE VDDA VDDA sg13_lv_pmos w=24u l=1u
-* long sinks for output resistance at DS and DR
-XMNB1 NB NB VSS VSS sg13_lv_nmos w=8u l=4u
-XMNB2 NB NB VSS VSS sg13_lv_nmos w=8u l=4u
-XMNS DS NB VSS VSS sg13_lv_nmos w=8u l=4u
-XMNT DR NB VSS VSS sg13_lv_nmos w=8u l=4u
+XMPT XR IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+* NMOS bias line, 5 uA per 32/4 um unit, wide so the follower sinks saturate at ff_hot
+XMPN NB IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+XMNB1 NB NB VSS VSS sg13_lv_nmos w=32u l=4u ng=4
+XMNB2 NB NB VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
 * signal squarer, 4 units of the w=5u l=1u cell (vref replicates one unit)
 XMQS1 TS VTRI VDDA VDDA sg13_lv_pmos w=5u l=1u
@@ -33,52 +34,68 @@ XMQR2 VREP VGR VDDA VDDA sg13_lv_pmos w=5u l=1u
 XMQR3 VREP VGR VDDA VDDA sg13_lv_pmos w=5u l=1u
 XMQR4 VREP VGR VDDA VDDA sg13_lv_pmos w=5u l=1u
 
-* signal triode, 9 base fingers on VB; w=0.75u units keep VB at or below 0.78 V at ss_cold
-* (SEG high, VSET 0.44 V) and the overdrive above 8 Ut at ff_hot (SEG low, VSET 0.28 V)
+* signal triode, 5 base fingers on VB; 0.75/1 um units keep the lifted replica gate below
+* VDDA - 0.12 V at ss_cold and the overdrive above 10 Ut at ff_hot
 XMTS1 TS VB VSS VSS sg13_lv_nmos w=0.75u l=1u
 XMTS2 TS VB VSS VSS sg13_lv_nmos w=0.75u l=1u
 XMTS3 TS VB VSS VSS sg13_lv_nmos w=0.75u l=1u
 XMTS4 TS VB VSS VSS sg13_lv_nmos w=0.75u l=1u
 XMTS5 TS VB VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTS6 TS VB VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTS7 TS VB VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTS8 TS VB VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTS9 TS VB VSS VSS sg13_lv_nmos w=0.75u l=1u
-* signal triode, 4 SEG fingers (4/9 = 0.44x width)
-XMTS10 TS GSEG VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTS11 TS GSEG VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTS12 TS GSEG VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTS13 TS GSEG VSS VSS sg13_lv_nmos w=0.75u l=1u
+* low group, 2 fingers, on above the low VSET threshold (7/5 = 1.4x)
+XMTS6 TS GSL VSS VSS sg13_lv_nmos w=0.75u l=1u
+XMTS7 TS GSL VSS VSS sg13_lv_nmos w=0.75u l=1u
+* high group, 2 fingers, on above the high VSET threshold (9/7 = 1.29x)
+XMTS8 TS GSH VSS VSS sg13_lv_nmos w=0.75u l=1u
+XMTS9 TS GSH VSS VSS sg13_lv_nmos w=0.75u l=1u
 
-* replica triode, matched to the signal triode
-XMTR1 VREP VB VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTR2 VREP VB VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTR3 VREP VB VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTR4 VREP VB VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTR5 VREP VB VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTR6 VREP VB VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTR7 VREP VB VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTR8 VREP VB VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTR9 VREP VB VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTR10 VREP GSEG VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTR11 VREP GSEG VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTR12 VREP GSEG VSS VSS sg13_lv_nmos w=0.75u l=1u
-XMTR13 VREP GSEG VSS VSS sg13_lv_nmos w=0.75u l=1u
+* replica triode, matched finger for finger, gated at VBL
+* lift: the PTAT cell's own current in its own resistor type, 0.7 VK above VB, so the
+* replica reads the triode near the signal's small-signal resistance; set with the real pair
+XRLIFT VBL VB VSS rhigh w=0.5u l=126u
+XMTR1 VREP VBL VSS VSS sg13_lv_nmos w=0.75u l=1u
+XMTR2 VREP VBL VSS VSS sg13_lv_nmos w=0.75u l=1u
+XMTR3 VREP VBL VSS VSS sg13_lv_nmos w=0.75u l=1u
+XMTR4 VREP VBL VSS VSS sg13_lv_nmos w=0.75u l=1u
+XMTR5 VREP VBL VSS VSS sg13_lv_nmos w=0.75u l=1u
+XMTR6 VREP GSLR VSS VSS sg13_lv_nmos w=0.75u l=1u
+XMTR7 VREP GSLR VSS VSS sg13_lv_nmos w=0.75u l=1u
+XMTR8 VREP GSHR VSS VSS sg13_lv_nmos w=0.75u l=1u
+XMTR9 VREP GSHR VSS VSS sg13_lv_nmos w=0.75u l=1u
 
-* SEG finger gates: VB through a transmission gate, else VSS
-XMSI1 SEGB SEG VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XMSI2 SEGB SEG VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMSN GSEG SEG VB VSS sg13_lv_nmos w=1u l=0.13u
-XMSP GSEG SEGB VB VDDA sg13_lv_pmos w=2u l=0.13u
-XMSD GSEG SEGB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* group gates: VB or VBL through transmission gates, else VSS
+XMLI1 SLB SEGL VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMLI2 SLB SEGL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMLN GSL SEGL VB VSS sg13_lv_nmos w=1u l=0.13u
+XMLP GSL SLB VB VDDA sg13_lv_pmos w=2u l=0.13u
+XMLD GSL SLB VSS VSS sg13_lv_nmos w=0.3u l=4u
+XMLRN GSLR SEGL VBL VSS sg13_lv_nmos w=1u l=0.13u
+XMLRP GSLR SLB VBL VDDA sg13_lv_pmos w=2u l=0.13u
+XMLRD GSLR SLB VSS VSS sg13_lv_nmos w=0.3u l=4u
+XMHI1 SHB SEGH VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMHI2 SHB SEGH VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMHN GSH SEGH VB VSS sg13_lv_nmos w=1u l=0.13u
+XMHP GSH SHB VB VDDA sg13_lv_pmos w=2u l=0.13u
+XMHD GSH SHB VSS VSS sg13_lv_nmos w=0.3u l=4u
+XMHRN GSHR SEGH VBL VSS sg13_lv_nmos w=1u l=0.13u
+XMHRP GSHR SHB VBL VDDA sg13_lv_pmos w=2u l=0.13u
+XMHRD GSHR SHB VSS VSS sg13_lv_nmos w=0.3u l=4u
+
+* rest clamp on TS at VREP + n Ut ln 6, about 1.45 VK: the sense device is 6 times the
+* replica diode at the same current, and the clamp takes the rest current that a saturated
+* triode cannot, so TS stays inside the follower's range between pulses
+* sense bias, about 0.15 uA each; more current costs peak, because the sense device feeds
+* it into TS during the pulse (l=2u gave 0.6 uA, about 10 % of the peak)
+XMCB1 VCG IBCORE VDDA VDDA sg13_lv_pmos w=1u l=16u
+XMCB2 CLG IBCORE VDDA VDDA sg13_lv_pmos w=1u l=16u
+XMCR VCG VCG VREP VSS sg13_lv_nmos w=2u l=1u
+XMCS CLG VCG TS VSS sg13_lv_nmos w=12u l=1u ng=6
+XMCC TS CLG VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
 
 * signal follower: XS tracks TS plus one PMOS VSG and sinks the pair current,
 * so no pair current reaches the triode
-XMFS1 DS TS XS XS sg13_lv_pmos w=16u l=1u
-XMFS2 XS DS VSS VSS sg13_lv_nmos w=30u l=0.3u ng=3
+XFS TS XS DS DS NB VSS gfollow
 * reference follower, input at VSS (the signal triode's level at the apex)
-XMFR1 DR VSS XR XR sg13_lv_pmos w=16u l=1u
-XMFR2 XR DR VSS VSS sg13_lv_nmos w=30u l=0.3u ng=3
+XFR VSS XR DR DR NB VSS gfollow
 
 * exponential pair, bulk at VSS, 0.06 uA per square at 30 uA (weak inversion);
 * short L keeps the gate coupling from XS into PG small
@@ -90,3 +107,22 @@ XMXS VG PG XS VSS sg13_lv_nmos w=100u l=0.2u ng=20
 XRL VDDA VG VSS rsil w=0.5u l=141u
 XRT VDDA VGREF VSS rsil w=0.5u l=141u
 .ends gcore
+
+* Flipped-voltage follower
+* DRAIN and SHUNT are one net in use; they are separate ports so that a testbench can
+* open the loop between them
+.subckt gfollow IN OUT DRAIN SHUNT NB VSS
+* long sink, 20 uA: the follower device's gm sets the loop's bandwidth (the lag from TS
+* to OUT) and its output resistance (b)
+XMN DRAIN NB VSS VSS sg13_lv_nmos w=128u l=4u ng=16
+* wide, short follower: its VSG sets XR, and PG = XR + the pair's VGS must leave the pair
+* source 50 mV beyond saturation at ss_cold
+XMF DRAIN IN OUT OUT sg13_lv_pmos w=64u l=0.5u ng=4
+* wide shunt in weak inversion: its VGS is the follower's drain, which must stay below XS by
+* the follower's saturation voltage, else the loop gain falls and b rises to 0.3
+XMS OUT SHUNT VSS VSS sg13_lv_nmos w=240u l=0.3u ng=24
+* lead compensation: with the pair off, the output pole (follower gm on the pair's source
+* capacitance) sits near the loop's crossover; the zero of 3.9 kOhm and 0.15 pF cancels it
+XRZ DRAIN DZ VSS rppd w=0.5u l=15u
+XCD DZ VSS cap_cmim w=10u l=10u
+.ends gfollow

@@ -6,14 +6,14 @@
 Xbias IBIAS EN HOLDQ RAMP TAILEN IBTRI IBREF IBOTA IBCORE IBS2D IBGIL IBDRV VDDA VSS bias
 
 * references, ramp and Gaussian core
-Xvref VSET VAPEX VGR VREST SEG IBREF VDDA VSS vref
+Xvref VSET VAPEX VGR VREST SEGL SEGH ISEGL ISEGH IBREF VDDA VSS vref
 Xtrigen TRIG RNG1 RNG0 RST_N VAPEX VREST VTRI RAMP DONE IBTRI VDDA VSS trigen
-Xptat VK VDDA VSS ptat
+Xptat VK VBL ISEGL ISEGH VDDA VSS ptat
 Xvbota VREP VK VB IBOTA VDDA VSS vbota
-Xgcore VTRI VGR VB SEG VREP IBCORE VG VGREF VDDA VSS gcore
+Xgcore VTRI VGR VB VBL SEGL SEGH VREP IBCORE VG VGREF VDDA VSS gcore
 
 * carrier path
-Xs2d VG VGREF POL YP YN IBS2D TAILEN VDDA VSS s2d
+Xs2d VG VGREF POL YP YN IBS2D VDDA VSS s2d
 Xgilbert YP YN LOP LON MP MN IBGIL TAILEN VDDA VSS gilbert
 Xdriver MP MN OUTP OUTN IBDRV TAILEN VDDA VSS driver
 
@@ -28,7 +28,8 @@ XCen EN VSS cparasitic c=15f
 XChold HOLDQ VSS cparasitic c=15f
 * logic nets inside the macro
 XCramp RAMP VSS cparasitic c=15f
-XCseg SEG VSS cparasitic c=15f
+XCsegl SEGL VSS cparasitic c=15f
+XCsegh SEGH VSS cparasitic c=15f
 * tail enable runs along the three carrier blocks
 XCtail TAILEN VSS cparasitic c=40f
 * bias lines
@@ -47,6 +48,9 @@ XCvtri VTRI VSS cparasitic c=20f
 XCvk VK VSS cparasitic c=10f
 XCvrep VREP VSS cparasitic c=10f
 XCvb VB VSS cparasitic c=10f
+XCvbl VBL VSS cparasitic c=10f
+XCisegl ISEGL VSS cparasitic c=10f
+XCisegh ISEGH VSS cparasitic c=10f
 * Gaussian and carrier nets, kept short and symmetric
 XCvg VG VSS cparasitic c=8f
 XCvgref VGREF VSS cparasitic c=8f

@@ -1,5 +1,5 @@
 * Weak-inversion PTAT cell
-.subckt ptat VK VDDA VSS
+.subckt ptat VK ILIFT ISEGL ISEGH VDDA VSS
 
 * core pair, bulk at VSS like the exponential pair; VK = Ut ln(18 x 5)
 * diode side, 60 um^2, about 0.07 uA per square like the pair at its peak
@@ -34,6 +34,12 @@ XMPD2 NG PB VDDA VDDA sg13_lv_pmos w=6u l=10u
 XMPD3 NG PB VDDA VDDA sg13_lv_pmos w=6u l=10u
 XMPD4 NG PB VDDA VDDA sg13_lv_pmos w=6u l=10u
 XMPD5 NG PB VDDA VDDA sg13_lv_pmos w=6u l=10u
+
+* PTAT copies, one unit each like the source-side diode: replica gate lift and
+* the two finger thresholds
+XMPL ILIFT PB VDDA VDDA sg13_lv_pmos w=6u l=10u
+XMPSL ISEGL PB VDDA VDDA sg13_lv_pmos w=6u l=10u
+XMPSH ISEGH PB VDDA VDDA sg13_lv_pmos w=6u l=10u
 
 * start-up: SU rises while NG is low and pulls the PMOS gate line down
 * weak pull-up, about 0.1 uA

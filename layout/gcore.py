@@ -16,7 +16,7 @@ PORTS = ["VTRI", "VGR", "VB", "VBL", "SEGL", "SEGH", "VREP", "IBCORE", "VG", "VG
 # (name, model, w um, l um, fingers, drain, gate, source) for MOS and
 # (name, model, w um, l um, segments, end a, end b) for resistors.
 # D marks a dummy: every terminal on the row's supply.
-NMOS, PMOS, RES = "nmos", "pmos", "res"
+NMOS, PMOS, RES, CAP = "nmos", "pmos", "res", "cap"
 TIE = ("TIE",)
 
 # triode array: signal (S) and replica (R) fingers mirrored about the centre
@@ -48,48 +48,70 @@ SQUARER_ROW = [("DQ0", "pmos", 5, 1, 1, "D", "D", "D")] + [
     for tag, index in [("S", 1), ("R", 1), ("R", 2), ("S", 2), ("S", 3), ("R", 3), ("R", 4), ("S", 4)]
 ] + [("DQ1", "pmos", 5, 1, 1, "D", "D", "D")]
 
-# exponential pair, each device split in two halves, ABBA with end dummies
+# exponential pair, each device split in two halves, ABBA with end dummies,
+# between the followers' shunt devices
 PAIR_ROW = [
-    ("MFS2", "nmos", 30, 0.3, 3, "XS", "DS", "VSS"),
+    ("MSS", "nmos", 240, 0.3, 24, "XS", "DS", "VSS"),
+    TIE,
     ("DX0", "nmos", 10, 0.2, 2, "D", "D", "D"),
     ("MXR_A", "nmos", 50, 0.2, 10, "PG", "PG", "XR"),
     ("MXS_A", "nmos", 50, 0.2, 10, "VG", "PG", "XS"),
     ("MXS_B", "nmos", 50, 0.2, 10, "VG", "PG", "XS"),
     ("MXR_B", "nmos", 50, 0.2, 10, "PG", "PG", "XR"),
     ("DX1", "nmos", 10, 0.2, 2, "D", "D", "D"),
-    ("MFR2", "nmos", 30, 0.3, 3, "XR", "DR", "VSS"),
+    TIE,
+    ("MSR", "nmos", 240, 0.3, 24, "XR", "DR", "VSS"),
 ]
 
-# bias sinks and group switches
+# bias sinks, follower sinks, clamp and group switches
 SINK_ROW = [
-    ("MNB1", "nmos", 8, 4, 2, "NB", "NB", "VSS"),
-    ("MNB2", "nmos", 8, 4, 2, "NB", "NB", "VSS"),
-    ("MNS", "nmos", 8, 4, 2, "DS", "NB", "VSS"),
-    ("MNT", "nmos", 8, 4, 2, "DR", "NB", "VSS"),
+    ("MNB1", "nmos", 32, 4, 2, "NB", "NB", "VSS"),
+    ("MNB2", "nmos", 32, 4, 2, "NB", "NB", "VSS"),
+    ("MNS", "nmos", 128, 4, 8, "DS", "NB", "VSS"),
+    TIE,
+    ("MNR", "nmos", 128, 4, 8, "DR", "NB", "VSS"),
+    TIE,
+    ("MCR", "nmos", 2, 1, 1, "VCG", "VCG", "VREP"),
+    ("MCS", "nmos", 12, 1, 6, "CLG", "VCG", "TS"),
+    ("MCC", "nmos", 10, 0.5, 2, "TS", "CLG", "VSS"),
     TIE,
     ("MLI2", "nmos", 0.5, 0.13, 1, "SLB", "SEGL", "VSS"),
     ("MLN", "nmos", 1, 0.13, 1, "GSL", "SEGL", "VB"),
-    ("MLD", "nmos", 0.5, 0.13, 1, "GSL", "SLB", "VSS"),
+    ("MLD", "nmos", 0.3, 4, 1, "GSL", "SLB", "VSS"),
     ("MLRN", "nmos", 1, 0.13, 1, "GSLR", "SEGL", "VBL"),
-    ("MLRD", "nmos", 0.5, 0.13, 1, "GSLR", "SLB", "VSS"),
+    ("MLRD", "nmos", 0.3, 4, 1, "GSLR", "SLB", "VSS"),
     ("MHI2", "nmos", 0.5, 0.13, 1, "SHB", "SEGH", "VSS"),
     ("MHN", "nmos", 1, 0.13, 1, "GSH", "SEGH", "VB"),
-    ("MHD", "nmos", 0.5, 0.13, 1, "GSH", "SHB", "VSS"),
+    ("MHD", "nmos", 0.3, 4, 1, "GSH", "SHB", "VSS"),
     ("MHRN", "nmos", 1, 0.13, 1, "GSHR", "SEGH", "VBL"),
-    ("MHRD", "nmos", 0.5, 0.13, 1, "GSHR", "SHB", "VSS"),
+    ("MHRD", "nmos", 0.3, 4, 1, "GSHR", "SHB", "VSS"),
 ]
 
-# PMOS bias bank and switch devices, bulk at VDDA
+# PMOS bias bank, bulk at VDDA, in two rows
 BANK_ROW = [
-    ("MPB", "pmos", 24, 1, 4, "IBCORE", "IBCORE", "VDDA"),
-    ("MPR1", "pmos", 24, 1, 4, "PG", "IBCORE", "VDDA"),
-    ("MPR2", "pmos", 24, 1, 4, "PG", "IBCORE", "VDDA"),
-    ("MPR3", "pmos", 24, 1, 4, "PG", "IBCORE", "VDDA"),
+    ("MPB", "pmos", 96, 1, 6, "IBCORE", "IBCORE", "VDDA"),
+    ("MPR1", "pmos", 96, 1, 6, "PG", "IBCORE", "VDDA"),
+    ("MPR2", "pmos", 96, 1, 6, "PG", "IBCORE", "VDDA"),
     TIE,
-    ("MPS1", "pmos", 24, 1, 4, "XS", "IBCORE", "VDDA"),
-    ("MPS2", "pmos", 24, 1, 4, "XS", "IBCORE", "VDDA"),
-    ("MPT", "pmos", 24, 1, 4, "XR", "IBCORE", "VDDA"),
-    ("MPN", "pmos", 24, 1, 4, "NB", "IBCORE", "VDDA"),
+    ("MPR3", "pmos", 96, 1, 6, "PG", "IBCORE", "VDDA"),
+    ("MPT", "pmos", 96, 1, 6, "XR", "IBCORE", "VDDA"),
+    ("MPN", "pmos", 96, 1, 6, "NB", "IBCORE", "VDDA"),
+]
+
+# follower standing sources, clamp bias and group switches, bulk at VDDA
+SOURCE_ROW = [
+    ("MPS1", "pmos", 96, 1, 6, "XS", "IBCORE", "VDDA"),
+    ("MPS2", "pmos", 96, 1, 6, "XS", "IBCORE", "VDDA"),
+    TIE,
+    ("MPS3", "pmos", 96, 1, 6, "XS", "IBCORE", "VDDA"),
+    ("MPS4", "pmos", 96, 1, 6, "XS", "IBCORE", "VDDA"),
+    TIE,
+    ("MPS5", "pmos", 96, 1, 6, "XS", "IBCORE", "VDDA"),
+    ("MPS6", "pmos", 96, 1, 6, "XS", "IBCORE", "VDDA"),
+    TIE,
+    ("MCB1", "pmos", 1, 16, 1, "VCG", "IBCORE", "VDDA"),
+    ("MCB2", "pmos", 1, 16, 1, "CLG", "IBCORE", "VDDA"),
+    TIE,
     ("MLI1", "pmos", 1, 0.13, 1, "SLB", "SEGL", "VDDA"),
     ("MLP", "pmos", 2, 0.13, 1, "GSL", "SLB", "VB"),
     ("MLRP", "pmos", 2, 0.13, 1, "GSLR", "SLB", "VBL"),
@@ -100,16 +122,25 @@ BANK_ROW = [
 
 # followers: bulk at their own source, each in a well of its own
 FOLLOWER_ROW = [
-    ("MFS1", "pmos", 16, 1, 2, "DS", "TS", "XS"),
-    ("MFR1", "pmos", 16, 1, 2, "DR", "VSS", "XR"),
+    ("MFS", "pmos", 64, 0.5, 4, "DS", "TS", "XS"),
+    ("MFR", "pmos", 64, 0.5, 4, "DR", "VSS", "XR"),
 ]
 
 # load and zero-current twin side by side, four series segments each, so
-# both ends sit at the bottom next to the pair
+# both ends sit at the bottom next to the pair; the lift resistor and the
+# followers' lead resistors
 LOAD_ROW = [
     ("RL", "rsil", 0.5, 35.25, 4, "VDDA", "VG"),
     ("RT", "rsil", 0.5, 35.25, 4, "VDDA", "VGREF"),
-    ("RLIFT", "rhigh", 0.5, 27, 2, "VBL", "VB"),
+    ("RLIFT", "rhigh", 0.5, 31.5, 4, "VBL", "VB"),
+    ("RZS", "rppd", 0.5, 15, 1, "DS", "DZS"),
+    ("RZR", "rppd", 0.5, 15, 1, "DR", "DZR"),
+]
+
+# followers' lead capacitors, top plate first
+CAP_ROW = [
+    ("CDS", "cmim", 10, 10, 1, "DZS", "VSS"),
+    ("CDR", "cmim", 10, 10, 1, "DZR", "VSS"),
 ]
 
 # ordered so that the triode node, the followers' outputs and the load
@@ -120,13 +151,15 @@ ROWS = [
     (PMOS, SQUARER_ROW),
     (PMOS, FOLLOWER_ROW),
     (PMOS, BANK_ROW),
+    (PMOS, SOURCE_ROW),
     (NMOS, PAIR_ROW),
     (RES, LOAD_ROW),
+    (CAP, CAP_ROW),
 ]
 
 # ---- geometry, in nm
 GRID = 5
-TRACK_W, TRACK_PITCH = 300, 600
+TRACK_W, TRACK_PITCH = 300, 1200
 VIA = 190
 DEVICE_GAP = 700
 ROW_GAP = 1500
@@ -138,6 +171,7 @@ top = ly.create_cell("gcore")
 layer = {name: ly.layer(*spec) for name, spec in {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0),
     "via1": (19, 0), "via2": (29, 0), "nwell": (31, 0), "psd": (14, 0),
+    "m5": (67, 0), "topmetal1": (126, 0),
     "m1text": (8, 25), "m2text": (10, 25), "m3text": (30, 25),
 }.items()}
 
@@ -238,6 +272,27 @@ def place_res(device, x, y):
     return segments * pitch, body
 
 
+def place_cap(device, x, y):
+    """MIM capacitor; the top plate reaches Metal1 through a stack on its right,
+    the bottom plate (Metal5) through a stack on its left."""
+    name, model, w, l, _, top_net, bottom_net = device
+    size = snap(w * 1000)
+    origin = x + 2200
+    pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}, origin, y)
+    middle = y + size / 2
+    # top plate
+    top_x = origin + size + 600 + 1500
+    pcell("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1"}, top_x, middle)
+    rect("topmetal1", origin + size - 1000, middle - 820, top_x + 820, middle + 820)
+    straps.append((top_net, top_x, middle, "down"))
+    # bottom plate
+    bottom_x = x + 600
+    rect("m5", bottom_x - 400, middle - 400, origin, middle + 400)
+    pcell("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5"}, bottom_x, middle)
+    straps.append((bottom_net, bottom_x, middle, "down"))
+    return top_x + 820 + 2000 - x, size
+
+
 def place_tie(kind, x, y, height):
     """Substrate or well tie strip on its supply's track below the row."""
     height = max(snap(height), 1000)
@@ -253,12 +308,14 @@ def place_tie(kind, x, y, height):
 def below_nets(kind, devices):
     """Nets of the straps that run down from a row, before it is placed."""
     nets = set()
-    if kind != RES:
+    if kind not in (RES, CAP):
         nets.add(supply_of(kind))
     for device in devices:
         if device is TIE:
             continue
-        if kind == RES:
+        if kind == CAP:
+            nets.update({device[5], device[6]})
+        elif kind == RES:
             nets.add(device[5])
             if device[4] % 2 == 0:
                 nets.add(device[6])
@@ -269,37 +326,66 @@ def below_nets(kind, devices):
     return nets
 
 
-def build_row(kind, devices, y):
-    """Place one row, its ties and its tracks; return the top of its tracks."""
+def tie_width(kind):
+    return 1000 if kind == PMOS else TIE_W
+
+
+def device_width(kind, device):
+    if kind == CAP:
+        return snap(device[2] * 1000) + 7120
+    if kind == RES:
+        return device[4] * (snap(device[2] * 1000) + 1200)
+    return device[4] * (snap(device[3] * 1000) + 380) + 300
+
+
+def row_width(kind, devices):
+    """Width of a row as build_row places it."""
     if devices is FOLLOWER_ROW:
-        return build_followers(devices, y)
-    x = 0
+        return sum(1000 + DEVICE_GAP + device_width(PMOS, d) + 3000 for d in devices)
+    width = 0
+    if kind not in (RES, CAP):
+        width += 2 * (tie_width(kind) + 500) + DEVICE_GAP
+    for device in devices:
+        if device is TIE:
+            width += 500 + tie_width(kind) + DEVICE_GAP + 500
+        else:
+            width += device_width(kind, device) + DEVICE_GAP
+    return width
+
+
+def build_row(kind, devices, y, x0):
+    """Place one row from x0, its ties and its tracks; return the top of its tracks."""
+    if devices is FOLLOWER_ROW:
+        return build_followers(devices, y, x0)
+    x = x0
     heights = [2000]
     start = len(straps)
-    if kind != RES:
+    if kind not in (RES, CAP):
         x += place_tie(kind, x, y, 2000) + DEVICE_GAP + 500
     for device in devices:
         if device is TIE:
             x += 500
             x += place_tie(kind, x, y, 2000) + DEVICE_GAP + 500
             continue
-        if kind == RES:
+        if kind == CAP:
+            width, height = place_cap(device, x, y)
+        elif kind == RES:
             width, height = place_res(device, x, y)
         else:
             width, height = place_mos(kind, device, x, y)
         heights.append(height)
         x += width + DEVICE_GAP
-    if kind != RES:
+    if kind not in (RES, CAP):
         x += 500
         x += place_tie(kind, x, y, 2000)
     if kind == PMOS:
-        rect("nwell", -400, y - 400, x + 400, y + max(heights) + 400)
+        rect("nwell", x0 - 400, y - 400, x + 400, y + max(heights) + 400)
     return lay_tracks(start, y, y + max(heights) + 900)
 
 
-def build_followers(devices, y):
+def build_followers(devices, y, x0):
     """Each follower in a well of its own, the well tied to its source."""
-    x = 0
+    x = x0
     heights = []
     start = len(straps)
     for device in devices:
@@ -334,17 +420,22 @@ def lay_tracks(start, base, row_top):
     return row_top + len(above) * TRACK_PITCH
 
 
-# ---- rows, bottom to top, each above the tracks of the one before
+# ---- rows, bottom to top, each above the tracks of the one before, all
+# ending at one right edge so that their tracks reach the columns short
 y = 0
+edge = max(row_width(kind, devices) for kind, devices in ROWS)
 for kind, devices in ROWS:
     y += ROW_GAP + 900 + len(below_nets(kind, devices)) * TRACK_PITCH
-    y = build_row(kind, devices, y)
+    y = build_row(kind, devices, y, edge - row_width(kind, devices))
 
 # ---- Metal3 columns on the right join each net's tracks
 right = max(x2 for rows in tracks.values() for _, _, x2 in rows) + 2000
-nets = sorted(tracks, key=lambda net: (net not in PORTS, net))
+# the fast inner nodes take the columns nearest the rows
+FAST = ["TS", "XS", "XR", "VG", "VGREF", "PG", "DS", "DR", "VREP"]
+nets = sorted(tracks, key=lambda net: (net not in FAST, FAST.index(net) if net in FAST else 0,
+                                       net not in PORTS, net))
 for index, net in enumerate(nets):
-    cx = right + index * 700
+    cx = right + index * 1500
     ys = [ty for ty, _, _ in tracks[net]]
     for ty, x1, x2 in tracks[net]:
         rect("m2", x1 - 150, ty - TRACK_W / 2, cx + 150, ty + TRACK_W / 2)

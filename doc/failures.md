@@ -46,6 +46,34 @@ cut: the benches use the VSET that gives the named sigma at tt (0.305, 0.311 and
 0.338 V for 4, 8 and 12 ns). A replica that measures the triode nearer its
 small-signal resistance is the fix at the cause (open).
 
+**A lift of 0.3 VK left the law ratio at 1.10 to 1.20.** The kit study behind the
+plan used an ideal exponential after the triode; the real pair's source slope and
+b add to the triode's term. Fix: the lift was tuned with the real pair in the
+corelaw bench, to about 0.7 VK (the PTAT copy ILIFT in 126 um of rhigh).
+
+**Follower lag widened the 4 ns sigma by about 12 %.** The follower loop crossed
+near 170 MHz and, with the pair off, had 14 degrees at ss_cold (the 250 MHz
+ringing seen in the first cut). Fix: 20 uA in the follower, a 40 uA standing
+source and a lead RC of 3.9 kOhm and 0.15 pF at its drain; the worst margin is now
+about 60 degrees.
+
+**Saturated signal triode at rest cut the follower off.** TS rose to about 1 V
+between pulses, so each leading edge began with a recovery (5.3 % core envelope
+error at 4 ns). Fix: a clamp on TS referenced to VREP takes the rest current that
+the triode cannot.
+
+**Clamp sense current cost peak.** At 0.8 uA the sense device fed its current
+into TS during the pulse and took 17 % of the core peak. Fix: cut to about
+0.2 uA; about 10 % is still lost at 4 ns.
+
+**Finger threshold moved the wrong way with temperature.** A fixed current in a
+resistor follows the resistor's tempco. Fix: the thresholds are PTAT copies in
+rhigh, so they move with Ut.
+
+**Two finger groups left 7.7 Ut of overdrive at ff_hot.** Nine and thirteen
+fingers could not span the window over temperature. Fix: three states of 5, 7
+and 9 fingers per side, from two comparators on VSET.
+
 ## Carrier path and bias
 
 **Stacked Gilbert cell does not fit 1.08 V.** y would have to sit near 0.7 V while
@@ -69,6 +97,40 @@ the LO bias, 3 ns driver coupling. The fold and s2d tails still take about 20 ns
 
 **s2d input load 45 fF.** A 10 um^2 pair. Fix: a 6 um^2 pair (30 fF), at the cost
 of more offset and feedthrough.
+
+**PMOS-input s2d after NMOS followers does not fit at ss_cold, 1.08 V.** The
+followers sit at 0.64 to 0.67 V and a PMOS pair needs 0.45 V more, above VDDA.
+Fix: an NMOS pair with one degenerated tail behind the NMOS followers.
+
+**Split tails in the s2d moved offset.** The sinks' mismatch added 0.5 to 0.7 mV.
+Fix: one tail, a resistor in each leg.
+
+**Followers at 10 uA were slew-limited on the falling edge.** Envelope error rose
+from 5.07 to 5.82 % at tt. Fix: 60 uA followers of the same area.
+
+**More standing current in a small quad made the leak worse.** With 1.0 mA fold
+sources and a 10 um^2 lower pair the peak fell to 99 to 128 mV and the term after
+the swap did not improve. Fix: a 40 um^2 lower pair with 79 ohm rsil degeneration
+and 0.3 mA per quad pair.
+
+**The tail window cut the pulse's trailing edge.** TAILEN fell with RAMP at
++2.2 sigma at tt and +1.75 sigma at ff_hot, because the pulse lags RAMP through
+the core and the s2d; it added about 2 % envelope error at ff_hot. Fix: the bias
+block holds RAMP's falling edge about 6 ns before the tails turn off.
+
+**Quad starved at the pulse peak.** Each quad pair stood at 0.2 mA, less than the
+peak signal current, so the peak compressed 8 % at ff_hot. Fix: a 1.2 mA tail.
+
+**Slow pole at the mixer input.** A 160/0.5 um lower pair on 2.4 kOhm s2d loads
+put a 1 ns pole at YP and 11 % envelope error at ff_hot. Fix: 1.2 kOhm s2d loads
+at twice the current, and a 40 um^2 lower pair.
+
+**A longer quad lost gain.** At L = 0.2 to 0.25 um the conversion gain fell 16 to
+19 %, because MP is capacitance-bound at 915 MHz. Fix: L stays 0.13 um.
+
+**Operating point failed at ss_cold with a lighter driver degeneration.** At 5 or
+7 ohm every method stopped with 'timestep too small'. Fix: the degeneration stays
+at 10 ohm.
 
 ## Whole path
 
