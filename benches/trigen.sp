@@ -61,7 +61,7 @@ RR1 r1_s rng1 50
 VR0 r0_s 0 pwl(0 {vdd} 235.3n {vdd} 235.4n 0 635.3n 0 635.4n {vdd} 835.3n {vdd} 835.4n 0)
 RR0 r0_s rng0 50
 
-* down sink on its own for the compliance sweep, VTRI forced through a copy of the lead resistor
+* down sink on its own for the compliance sweep, VTRI forced, the lead node through a copy of the lead resistor
 IIBS 0 csib_s dc 10u
 RIBS csib_s csib 50
 Xcsbank csib 0 0 0 cstail csibtri csibref csibota csibcore csibs2d csibgil csibdrv vdda 0 bias
@@ -72,9 +72,9 @@ RCS4 csibs2d 0 10k
 RCS5 csibgil 0 10k
 RCS6 csibdrv 0 10k
 Xcsbias cspg csibtri csgref csvc2 vdda 0 trigen_bias
-Xcssink cstx vdda csgref csvc2 csg2 csn1d csn1o vdda 0 csa2 csb2 csa3 csb3 csa4 csb4 vdda 0 trigen_sink
+Xcssink csvtri cstx vdda csgref csvc2 csg2 csn1d csn1o vdda 0 csa2 csb2 csa3 csb3 csa4 csb4 vdda 0 trigen_sink
 Xcsboost csn1d csn1o csg2 cspg vdda 0 trigen_boost
-XRCS csvtri cstx 0 rppd w=4u l=21.3u
+XRCS csvtri cstx 0 rppd w=1u l=48.7u
 VCS csvtri 0 dc 0.5
 VCA2 csa2 0 dc 0
 VCB2 csb2 0 dc {vdd}

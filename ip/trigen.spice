@@ -4,7 +4,7 @@
 
 * bias lines, down sink and its cascode boost are subcircuits at the end of this file
 Xbias pg IBTRI gref vc2 VDDA VSS trigen_bias
-Xsink tx ndump gref vc2 g2 n1d n1o ngx ngd na2 nb2 na3 nb3 na4 nb4 VDDA VSS trigen_sink
+Xsink VTRI tx ndump gref vc2 g2 n1d n1o ngx ngd na2 nb2 na3 nb3 na4 nb4 VDDA VSS trigen_sink
 Xboost n1d n1o g2 pg VDDA VSS trigen_boost
 
 * range decode: units 5 + 2 (code<=2) + 3 (code<=1) + 4 (code 0)
@@ -33,7 +33,7 @@ XPU3 ps3 pg VDDA VDDA sg13_lv_pmos w=108u l=2u ng=27
 XPU4 ps4 pg VDDA VDDA sg13_lv_pmos w=144u l=2u ng=36
 
 * steering at the cascode sources: each segment feeds its ramp cascode or its dump
-* cascode. Every ramp cascode drain sits on tx in both directions and at every code,
+* cascode. Every ramp cascode drain sits on VTRI in both directions and at every code,
 * so the parasitic load is the same for the up and the down ramp
 XPR5 pr5 pgx ps5 VDDA sg13_lv_pmos w=20u l=0.13u ng=5
 XPX5 px5 pgd ps5 VDDA sg13_lv_pmos w=20u l=0.13u ng=5
@@ -44,11 +44,18 @@ XPX3 px3 ub3 ps3 VDDA sg13_lv_pmos w=12u l=0.13u ng=3
 XPR4 pr4 ua4 ps4 VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XPX4 px4 ub4 ps4 VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 
-* ramp and dump cascodes
-XPC5 tx IBTRI pr5 VDDA sg13_lv_pmos w=45u l=0.5u ng=5
-XPC2 tx IBTRI pr2 VDDA sg13_lv_pmos w=18u l=0.5u ng=2
-XPC3 tx IBTRI pr3 VDDA sg13_lv_pmos w=27u l=0.5u ng=3
-XPC4 tx IBTRI pr4 VDDA sg13_lv_pmos w=36u l=0.5u ng=4
+* ramp cascodes: 8 of every 9 um drive VTRI straight, so the lead resistor's
+* drop never eats the up side's headroom; the ninth feeds the comparators' lead node
+XPC5 VTRI IBTRI pr5 VDDA sg13_lv_pmos w=40u l=0.5u ng=5
+XPC2 VTRI IBTRI pr2 VDDA sg13_lv_pmos w=16u l=0.5u ng=2
+XPC3 VTRI IBTRI pr3 VDDA sg13_lv_pmos w=24u l=0.5u ng=3
+XPC4 VTRI IBTRI pr4 VDDA sg13_lv_pmos w=32u l=0.5u ng=4
+XPL5 tx IBTRI pr5 VDDA sg13_lv_pmos w=5u l=0.5u ng=5
+XPL2 tx IBTRI pr2 VDDA sg13_lv_pmos w=2u l=0.5u ng=2
+XPL3 tx IBTRI pr3 VDDA sg13_lv_pmos w=3u l=0.5u ng=3
+XPL4 tx IBTRI pr4 VDDA sg13_lv_pmos w=4u l=0.5u ng=4
+
+* dump cascodes
 XPY5 pdump IBTRI px5 VDDA sg13_lv_pmos w=45u l=0.5u ng=5
 XPY2 pdump IBTRI px2 VDDA sg13_lv_pmos w=18u l=0.5u ng=2
 XPY3 pdump IBTRI px3 VDDA sg13_lv_pmos w=27u l=0.5u ng=3
@@ -99,10 +106,10 @@ XGD4IP na4 nb4 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XGD4IN na4 nb4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * ramp capacitor, 1.53 pF plus about 0.2 pF of squarer gate and wire load on VTRI
-* the comparators watch tx, which leads VTRI by I*Rc. Rc*C is about 2.6 ns: the apex
-* comparator delay, the turn-on of the idle cascodes, and the squarer's gate
-* capacitance falling as it turns off near the apex
-XRC tx VTRI VSS rppd w=4u l=21.3u
+* the comparators watch tx, which leads VTRI by a ninth of the ramp current times
+* Rc. Rc*C/9 is about 2.6 ns: the apex comparator delay, the turn-on of the idle
+* cascodes, and the squarer's gate capacitance falling as it turns off near the apex
+XRC tx VTRI VSS rppd w=1u l=48.7u
 XCR VTRI VSS cap_cmim w=31.9u l=31.9u
 XHLD VTRI run_off VREST VSS sg13_lv_nmos w=4u l=0.13u
 
@@ -129,8 +136,8 @@ XAR ao2 run_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRTE rte run_off VDDA VDDA sg13_lv_pmos w=4u l=0.13u
 XRT rt pbc rte VDDA sg13_lv_pmos w=36u l=2u ng=36
 XRA ra VREST rt rt sg13_lv_pmos w=8u l=0.15u ng=2
-* wider tx side trips about 20 mV early to cover the slower pmos comparator
-XRB ro1 tx rt rt sg13_lv_pmos w=12u l=0.15u ng=3
+* wider tx side trips about 30 mV early to cover the slower pmos comparator
+XRB ro1 tx rt rt sg13_lv_pmos w=16u l=0.15u ng=4
 XRLA ra ra VSS VSS sg13_lv_nmos w=1u l=0.15u
 XRLB ro1 ra VSS VSS sg13_lv_nmos w=1u l=0.15u
 XR2N ro2 ro1 VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -242,7 +249,7 @@ XPD1 pd1 pg VDDA VDDA sg13_lv_pmos w=80u l=2u ng=20
 XPD2 pg IBTRI pd1 VDDA sg13_lv_pmos w=20u l=0.5u ng=2
 * 18 k sets about 0.13 V across the mirror devices, the most the ramp's top leaves at ff and 85 C
 XRPC pg IBTRI VSS rppd w=0.5u l=35.2u
-* the ramp cascode drains swing with tx and kick this line through Cgd; 5 pF holds it within 0.2 %
+* the ramp cascode drains swing with VTRI and kick this line through Cgd; 5 pF holds it within 0.2 %
 XCB1 IBTRI VDDA cap_cmim w=60u l=60u
 XCB2 pg VDDA cap_cmim w=18u l=18u
 
@@ -250,26 +257,27 @@ XCB2 pg VDDA cap_cmim w=18u l=18u
 XPF1 pf pg VDDA VDDA sg13_lv_pmos w=36u l=2u ng=9
 XPF2 gref IBTRI pf VDDA sg13_lv_pmos w=9u l=0.5u
 
-* cascode bias: 2 uA into 90 k puts the sink mirror drains near 0.18 V, clear of triode
+* cascode bias: 2 uA into 270 k with no diode under it, so the sink mirror drains sit
+* one cascode Vgs below it, about 0.19 V at ss and -40 C where the ramp rests lowest.
+* At ff and 85 C they settle just under the mirror gate, about 0.12 V
 XPV1 pv pg VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4
 XPV2 vc2 IBTRI pv VDDA sg13_lv_pmos w=4u l=0.5u
-XNV vc2 vc2 nv VSS sg13_lv_nmos w=1.8u l=0.5u ng=1
-XRV nv VSS VSS rppd w=0.5u l=176.8u
+XRV vc2 VSS VSS rppd w=0.5u l=525u
 XCB3 vc2 VSS cap_cmim w=14u l=14u
 .ends trigen_bias
 
 * trigen down sink: 4.5 uA a unit, each segment steered to the ramp or to the dump
-.subckt trigen_sink tx ndump gref vc2 g2 n1d n1o na5 nb5 na2 nb2 na3 nb3 na4 nb4 VDDA VSS
+.subckt trigen_sink ramp tx ndump gref vc2 g2 n1d n1o na5 nb5 na2 nb2 na3 nb3 na4 nb4 VDDA VSS
 
-* diode side, drain held near 0.18 V by its own cascode
-XN1D n1d gref VSS VSS sg13_lv_nmos w=16u l=2u ng=2
-XN2D gref vc2 n1d VSS sg13_lv_nmos w=8u l=0.5u
+* diode side, drain held by its own cascode
+XN1D n1d gref VSS VSS sg13_lv_nmos w=32u l=4u ng=2
+XN2D gref vc2 n1d VSS sg13_lv_nmos w=9u l=0.5u
 
-* segments, 2 fingers a unit
-XNS5 n1o gref VSS VSS sg13_lv_nmos w=80u l=2u ng=10
-XNS2 n12 gref VSS VSS sg13_lv_nmos w=32u l=2u ng=4
-XNS3 n13 gref VSS VSS sg13_lv_nmos w=48u l=2u ng=6
-XNS4 n14 gref VSS VSS sg13_lv_nmos w=64u l=2u ng=8
+* segments, 2 fingers a unit, 4 um long to keep the output conductance low at the low drain level
+XNS5 n1o gref VSS VSS sg13_lv_nmos w=160u l=4u ng=10
+XNS2 n12 gref VSS VSS sg13_lv_nmos w=64u l=4u ng=4
+XNS3 n13 gref VSS VSS sg13_lv_nmos w=96u l=4u ng=6
+XNS4 n14 gref VSS VSS sg13_lv_nmos w=128u l=4u ng=8
 
 * steering at the cascode sources, as on the up side
 XNR5 nr5 na5 n1o VSS sg13_lv_nmos w=10u l=0.13u ng=5
@@ -281,15 +289,23 @@ XNX3 nx3 nb3 n13 VSS sg13_lv_nmos w=6u l=0.13u ng=3
 XNR4 nr4 na4 n14 VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XNX4 nx4 nb4 n14 VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
-* ramp and dump cascodes
-XNC5 tx g2 nr5 VSS sg13_lv_nmos w=40u l=0.5u ng=5
-XNC2 tx g2 nr2 VSS sg13_lv_nmos w=16u l=0.5u ng=2
-XNC3 tx g2 nr3 VSS sg13_lv_nmos w=24u l=0.5u ng=3
-XNC4 tx g2 nr4 VSS sg13_lv_nmos w=32u l=0.5u ng=4
-XNY5 ndump g2 nx5 VSS sg13_lv_nmos w=40u l=0.5u ng=5
-XNY2 ndump g2 nx2 VSS sg13_lv_nmos w=16u l=0.5u ng=2
-XNY3 ndump g2 nx3 VSS sg13_lv_nmos w=24u l=0.5u ng=3
-XNY4 ndump g2 nx4 VSS sg13_lv_nmos w=32u l=0.5u ng=4
+* ramp cascodes split 8 to 1 between the ramp and the lead node, as on the up side.
+* Every finger is 1 um wide: a lone 1 um lead finger beside 8 um ones carried a third
+* of its share, and the rest comparator tripped late
+XNC5 ramp g2 nr5 VSS sg13_lv_nmos w=40u l=0.5u ng=40
+XNC2 ramp g2 nr2 VSS sg13_lv_nmos w=16u l=0.5u ng=16
+XNC3 ramp g2 nr3 VSS sg13_lv_nmos w=24u l=0.5u ng=24
+XNC4 ramp g2 nr4 VSS sg13_lv_nmos w=32u l=0.5u ng=32
+XNL5 tx g2 nr5 VSS sg13_lv_nmos w=5u l=0.5u ng=5
+XNL2 tx g2 nr2 VSS sg13_lv_nmos w=2u l=0.5u ng=2
+XNL3 tx g2 nr3 VSS sg13_lv_nmos w=3u l=0.5u ng=3
+XNL4 tx g2 nr4 VSS sg13_lv_nmos w=4u l=0.5u ng=4
+
+* dump cascodes
+XNY5 ndump g2 nx5 VSS sg13_lv_nmos w=45u l=0.5u ng=45
+XNY2 ndump g2 nx2 VSS sg13_lv_nmos w=18u l=0.5u ng=18
+XNY3 ndump g2 nx3 VSS sg13_lv_nmos w=27u l=0.5u ng=27
+XNY4 ndump g2 nx4 VSS sg13_lv_nmos w=36u l=0.5u ng=36
 .ends trigen_sink
 
 * trigen cascode boost: holds the mirror drain of segment 5 at the diode's drain
@@ -299,6 +315,6 @@ XBA ba n1d bt bt sg13_lv_pmos w=8u l=2u ng=4
 XBB g2 n1o bt bt sg13_lv_pmos w=8u l=2u ng=4
 XBL1 ba ba VSS VSS sg13_lv_nmos w=2u l=4u ng=4
 XBL2 g2 ba VSS VSS sg13_lv_nmos w=2u l=4u ng=4
-* dominant pole; 5 pF also holds the cascode gates against the swing on tx, which the amplifier is too slow to follow
+* dominant pole; 5 pF also holds the cascode gates against the swing on VTRI, which the amplifier is too slow to follow
 XCG g2 VSS cap_cmim w=60u l=60u
 .ends trigen_boost
