@@ -74,6 +74,31 @@ rhigh, so they move with Ut.
 fingers could not span the window over temperature. Fix: three states of 5, 7
 and 9 fingers per side, from two comparators on VSET.
 
+**Pair reference source in triode at ss_cold, again.** With the faster follower
+the reference follower's output XR rose to 0.59 V, PG to 1.035 V on a 1.08 V
+supply, and the core's peak fell to 28 mV. Fix: a wide, short follower device
+(64/0.5 um) lowers XR, and 96 um bias units lower the source's saturation
+voltage; the source now has 59 mV of margin at ss_cold.
+
+**b rose to 0.2 to 0.33 after the follower was widened.** The follower's drain,
+one shunt VGS above VSS, left it no room to saturate, so the loop gain collapsed.
+Fix: a shunt eight times wider, in weak inversion; b is 0.03 to 0.04.
+
+**A 64/1 um follower rang at 250 MHz (25 degrees).** Its gate capacitance on TS
+moved the pole. Fix: 64/0.5 um, the old gate area.
+
+**Clamp sense current six times its ratio.** The narrow, short PMOS mirror ran
+0.6 uA where 0.2 uA was meant, costing 10 % of the peak. Fix: L = 16 um.
+
+**Operating point fails at ss_cold once the finger decisions are high.** gmin
+and source stepping both fail when vref's comparators drive gcore's group gates
+and VSET is above the low threshold; the same static state solves with the
+decision inputs tied high, and nodesets, shunts on the decision nets and an RC
+on them did not help. Workaround: where the DC solution fails, ngspice takes the
+operating point from a 20 us transient from zero (optran, in every
+configuration's [spice] init), which is the circuit's own start-up path. The
+cause in the solver's stepping path is open.
+
 ## Carrier path and bias
 
 **Stacked Gilbert cell does not fit 1.08 V.** y would have to sit near 0.7 V while
@@ -131,6 +156,54 @@ at twice the current, and a 40 um^2 lower pair.
 **Operating point failed at ss_cold with a lighter driver degeneration.** At 5 or
 7 ohm every method stopped with 'timestep too small'. Fix: the degeneration stays
 at 10 ohm.
+
+## Triangle generator
+
+**Steered at the cascode drains, the slopes differed by corner.** The drain
+nodes followed the ramp only in their own direction, so up against down came out
++4.8 % at ss_cold. Fix: steering at the cascode sources, every ramp cascode
+drain on the ramp node in both directions.
+
+**Transmission-gate steering switches had a dead zone at 1.08 V.** Both halves
+are weak mid-swing, which dipped the slope. Reverted to single devices.
+
+**Cascode gate lines kicked by the drain swing.** Through Cgd, IBTRI moved 7 mV
+and g2 9 mV a ramp, so the slope depended on the code. Fix: 5 pF on each line.
+
+**Idle cascode sources drifted.** They had to be recharged at every turn, and
+the apex overshot 18 to 28 mV. Fix: L = 0.5 um cascodes and a larger lead
+resistor.
+
+**A fixed 0.3 pF stand-in for the squarer load hid the apex overshoot.** The
+squarer's gate capacitance falls as it turns off near the apex. Fix: the trigen
+bench loads VTRI with the real squarer units.
+
+**The up current sagged at ff_hot.** It flowed through the lead resistor and lost
+I Rc of headroom at the top (79 mV at code 0), so up and down differed 1.6 %.
+Fix: 8/9 of each cascode drives VTRI directly and the ninth builds the lead for
+the comparators.
+
+**The sink mirror drain moved the wrong way over corners.** A current into a
+resistor and a diode put it at 0.23 V at ss_cold and 0.12 V at ff_hot, and the
+down sink's compliance was 0.26 to 0.31 V at ss_cold. Fix: the diode under vc2
+removed; the drain sits at 0.19 V at ss_cold and the compliance is 0.19 V.
+
+**A lone narrow lead finger starved the down lead.** VTRI fell 48 mV below VREST
+at the end of a ramp. Fix: every sink cascode built from 1 um fingers and a
+wider rest comparator input; the undershoot is 15 mV at tt.
+
+
+## Layout
+
+**The extracted core is wider and less Gaussian than its schematic.** With the
+core drawn, core_envelope_error at the 4 ns setting is 4.9 % at tt, 4.6 % at
+ss_cold and 6.5 % at ff_hot, and its sigma 12 % wider than the schematic's
+(4.24 against 3.79 ns at tt). The DC operating points agree within 1 mV, the
+split load and lift resistors change nothing, and the fringe capacitance of the
+model's pre_layout setting changes nothing; with the wiring capacitance removed
+the extracted core still gives 4.06 ns. Two layouts (rows left-aligned, then
+right-aligned with twice the track pitch) gave the same result. Open: the cause
+lies in the drawn devices' geometry, not yet found.
 
 ## Whole path
 
