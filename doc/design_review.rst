@@ -1,48 +1,224 @@
 Design review
 =============
 
-The plan was reviewed in two rounds before the circuits were built. The first
-round's ten findings (DR-1 to DR-10) and the runs that answer them are in
-``doc/review.md``. The second round found the four cases below by reading the
-plan. Each was checked with the shortest run that shows it.
+The plan was reviewed before any circuit was built (DR-1 to DR-10), again after
+its revision (RV-1 to RV-10), and the first cut was reviewed twice: once by
+reading the plan against the first circuits (R2-1 to R2-4) and once from the
+first cut's CI run (C-1 to C-9). Each finding below names its failing case, its
+severity, the fix, the bench, row or test that answers it, and what that run
+shows now. Unless a row says otherwise, figures are from the schematic, made by
+the whole ``signoff run`` of CI run 2 (the commit that adds this table, run as
+``bash .ci/run`` in a fresh clone); the extracted figures are from the same run
+of ``signoff/gcore.toml``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 8 35 35
+   :widths: 20 7 27 16 30
 
    * - Failing case
      - Severity
      - Fix
-     - Covered by
-   * - R2-1. A low-current diode mirror (2.5 uA reference, gain 10 to 16) after
-       the exponential pair is nearly off in the tails of a 4 ns Gaussian, so the
-       output turns on late and off slowly (about 8% RMS envelope error).
+     - Answered by
+     - What it shows now
+   * - DR-1. The exponential pair's own current flows in the signal triode, so
+       b = R I / Ut widens sigma 2.7 % per 0.1.
      - high
-     - The pair's sources are isolated from the triodes by flipped-voltage
-       followers, so the pair's own current no longer flows in the signal triode.
-       The reference current is raised to 30 uA and the pair drives the rsil load
-       directly, without a mirror.
-     - pulse_4ns (env_err_pct), with the core's bandwidth in doc/failures.md
-   * - R2-2. HOLD only keeps EN high, so POL stays at its reset value and the
-       feedthrough bench measures POL 0 twice. Leak terms that reverse with POL can
-       cancel in one state and add in the other.
+     - Flipped-voltage followers hold the pair's sources; the follower's shunt
+       runs in weak inversion so its output resistance stays low.
+     - corelaw (b_max)
+     - b at most 0.036 over every VSET end and finger state, -40 to 85 C at
+       tt (corelaw, ``signoff sim --at``); 0.032 to 0.043 at the corners.
+   * - DR-2. The triode's overdrive spans more than its near-linear window
+       over VSET and temperature.
      - high
-     - A HOLD accepted with EN low sets POL from DATA before EN opens. The
-       feedthrough bench checks the POL level in each HOLD window and fails when it
-       is wrong.
-     - tests/rtl/seq_tb.sv (HOLD case), feedthrough bench (POL check)
-   * - R2-3. A held strobe samples DATA and RANGE when it fires, not when it
-       arrived, so it can be sent with the wrong data bit.
+     - Three finger states (5, 7, 9 fingers a side) chosen by two comparators on
+       VSET with PTAT thresholds and hysteresis.
+     - corelaw (vov_ut, vbl_margin_v)
+     - At the mid setting the chosen state keeps 15 to 20 Ut over -40 to 85 C
+       at tt. At a VSET end inside a state the window reaches 8.7 Ut (85 C) and
+       31 Ut (-40 C); the lifted gate stays 0.17 V or more below VDDA.
+   * - DR-3. Window against ramp length, a strobe while busy, a reset mid-pulse.
      - high
-     - DATA and RANGE are stored with every accepted strobe, including the held
-       one, and used when it fires.
-     - tests/rtl/seq_tb.sv, sequence bench (DATA and RANGE change right after the
-       held strobe)
-   * - R2-4. A 1 us supply ramp injects enough current through parasitic
-       capacitance to start a PTAT cell whose start-up circuit does not work; a slow
-       supply or a cell stuck at zero current would go unnoticed.
+     - Rest at VREST, RAMP and DONE from trigen, a held strobe fired after DONE,
+       RST_N forcing rest.
+     - row sequence (project)
+     - See the results table of the README (pulse_errors per corner).
+   * - DR-4. Apex comparator delay widens the 4 ns pulse.
+     - high
+     - Delay compensation through a lead node; the lead now comes from a ninth
+       of each cascode, so the ramp's own current no longer crosses it.
+     - trigen (apex_mv), pulse benches (apex_mv)
+     - trigen bench: -0.7 to +0.6 mV at tt, -0.6 to +1.7 mV at ss_cold,
+       -1.2 to +3.5 mV at ff_hot, against 5 mV. Closed.
+   * - DR-5. The signal triode kicks VB.
      - medium
-     - The PTAT start-up device senses the cell's gate line and pulls the mirror
-       on while the cell is off, independent of the supply's slope.
-     - rows ptat_startup_slow (1 ms ramp) and ptat_startup_forced (release from
-       a forced zero-current state), at every corner
+     - 20 pF of MIM on VB.
+     - pulse benches (vb_kick_mv)
+     - 1.2 to 1.5 mV at the 4 ns setting against the 1 mV budget. Open (signoff/pending,
+       vb_kick); sigma_mid meets its row with it.
+   * - DR-6. LO feedthrough: one POL state can hide the worse one; 20 seeds.
+     - high
+     - Both POL states held and checked; both leak terms printed per seed.
+     - feedthrough, row lo_feedthrough (20 seeds)
+     - See C-3.
+   * - DR-7. sigma measured on the core instead of the pulse.
+     - medium
+     - Every sigma row fits the output envelope.
+     - sigma_range, sigma_mid
+     - The core's sigma is printed beside the output's (core_sigma_ns).
+   * - DR-8. Amplitude spread and rsil's temperature coefficient.
+     - medium
+     - Resistor-ratio gains in the carrier path; crossings run.
+     - peak rows; doc/crossings.md
+     - Peak at the output meets 100 mV at every corner and crossing that was run;
+       the core's own peak spans 52 to 124 mV against the plan's 60 to 120 mV (open,
+       core_peak_window).
+   * - DR-9. The sigma budget adds linearly; mismatch adds about 2 %.
+     - medium
+     - PTAT and OTA input devices of 60 um^2 or more.
+     - row sigma_mid; stretch row sigma_mid_seeds (20 seeds at tt)
+     - See the README's results table.
+   * - DR-10. A linear driver's power over a clock-count window.
+     - medium
+     - Tails on only while the ramp runs, held 6 ns past RAMP.
+     - row power
+     - See the README's results table.
+   * - RV-1. The lift and a deeper rest saturate the signal triode at rest.
+     - high
+     - A clamp on TS referenced to VREP takes the rest current.
+     - corelaw (ts_rest_v, clamp_rest_ua)
+     - TS rests at 0.15 to 0.23 V; the clamp takes 21 to 33 uA at rest and
+       0.15 uA at the apex.
+   * - RV-2. A 200 mV swing at VG breaks the pole, b and inversion budgets.
+     - high
+     - The swing is left at about 100 mV; offset is cut with input area VG does
+       not see (NMOS followers of 80 um^2 into a 160 um^2 pair).
+     - feedthrough (ahead_pct)
+     - See C-3.
+   * - RV-3. The rest level does not fit the ramp at ss_cold.
+     - medium
+     - Rest at 3.2 sigma of the measured law (VREST = VAPEX - 1.15 VSET); the
+       trigen sink's compliance lowered.
+     - corelaw (rest_sigma_min, vrest_min_v), trigen (compliance)
+     - Rest at 3.26 to 3.29 sigma over -40 to 85 C at tt. The sink holds its
+       current down to 0.19 V at ss_cold, against a lowest VREST of 0.16 to
+       0.20 V at the top VSET there (open by about 30 mV at the very top).
+   * - RV-4. The run-time budget did not hold with the whole IP at ss_cold.
+     - medium
+     - The analog macro for the short benches, pulses spaced by DONE, the
+       default reltol.
+     - CI run time (README)
+     - See the README's run-time table.
+   * - RV-5. A +-5 % band on the law does not protect sigma_mid.
+     - medium
+     - r budgeted per corner at the mid setting.
+     - corelaw (r_mid), sigma_mid (law_ratio)
+     - See C-1.
+   * - RV-6. A finger switch leaves the VB loop microseconds off.
+     - high
+     - The decision is static on VSET; a switch happens only when VSET or
+       temperature crosses a threshold.
+     - fingerswitch
+     - The bench exists but does not yet state the settling time (open,
+       fingerswitch).
+   * - RV-7. At 1.08 V and 85 C the band's top is above VB's ceiling.
+     - high
+     - No decision on VB; thresholds proportional to temperature.
+     - corelaw at 1.08 V, 85 C
+     - Not run at 1.08 V, 85 C in this cut; the crossing ff, 1.08 V, 85 C in
+       doc/crossings.md runs the whole macro there.
+   * - RV-8. The r budget and the code overlap do not close.
+     - medium
+     - The lift (about 0.7 VK, tuned with the real pair); VSET spans 0.28 to
+       0.44 V (1.57 times) in each code.
+     - sigma_range (overlap_pct)
+     - See the README's results table.
+   * - RV-9. PMOS followers on VG cannot be biased.
+     - medium
+     - NMOS followers into an NMOS pair with one degenerated tail (a PMOS pair
+       did not fit at ss_cold, 1.08 V).
+     - DC sweeps of the s2d at ss_cold and at ff, 1.08 V, 85 C (block runs)
+     - The tail keeps 0.13 V or more at ss_cold and 0.38 V at ff, 1.08 V,
+       85 C, out to 150 mV of input.
+   * - RV-10. The feedthrough budget left out how the worse state adds.
+     - medium
+     - Both terms held to about 1 % each.
+     - feedthrough (ahead_pct, after_pct per seed)
+     - See C-3.
+   * - R2-1. A low-current diode mirror after the pair is off in the tails of a
+       4 ns Gaussian.
+     - high
+     - The pair drives the rsil load directly, its sources on followers.
+     - pulse_4ns (env_err_pct)
+     - See the README's results table.
+   * - R2-2. HOLD kept POL at its reset value.
+     - high
+     - A HOLD accepted with EN low sets POL from DATA.
+     - tests/rtl/seq_tb.sv; feedthrough checks POL in each window
+     - Passes.
+   * - R2-3. A held strobe took DATA and RANGE when it fired.
+     - high
+     - DATA and RANGE stored with every accepted strobe.
+     - tests/rtl/seq_tb.sv; sequence
+     - Passes.
+   * - R2-4. A 1 us supply ramp starts a PTAT cell whose start-up device is
+       broken.
+     - medium
+     - Start-up device senses the gate line; rows ptat_startup_slow and
+       ptat_startup_forced.
+     - those rows; planted fault ptat_startup_open
+     - The fault is caught by ptat_startup_forced at ss_cold (21.5 us against
+       10 us); at tt the cell starts from leakage within 4.8 us.
+   * - C-1. The sigma law ran 1.2 to 1.3 times wide.
+     - high
+     - Replica gate lifted by about 0.7 VK (PTAT copy in rhigh), finger states,
+       clamp.
+     - corelaw (r_mid), sigma_mid (law_ratio)
+     - r at the mid setting is 1.046 at tt, -4.0 % at ss_cold -40 C (budget
+       -3 %, open: law_ratio_ss_cold) and -1.6 % at ff_hot.
+   * - C-2. The ramp rested near 2.6 sigma.
+     - high
+     - VREST from the measured law.
+     - corelaw (rest_sigma_min), pulse benches (rest_pct)
+     - Rest at 3.26 sigma or beyond; rest level 0.2 to 0.3 % of the core's peak.
+   * - C-3. LO feedthrough 15.4 dB in the worst of 20 seeds.
+     - high
+     - Large-area buffered s2d, degenerated mixer pair and fold sources.
+     - row lo_feedthrough; feedthrough prints both terms per seed
+     - See the README's results table.
+   * - C-4. The first ramp after a range change ran 25 % fast; up and down
+       slopes differed 2 to 8 %.
+     - high
+     - Every segment always runs and is steered at its cascode source.
+     - trigen (first_vs_second_pct, updown_pct); pulse benches
+     - First against second within 0.46 %, up against down within 0.75 % at
+       every corner (trigen bench).
+   * - C-5. The core's follower loop rang at 250 MHz.
+     - high
+     - 20 uA follower with a lead RC, then a wide short follower device.
+     - row local_loops_phase_margin (bench loops)
+     - Worst 51 degrees at tt over -40 to 85 C; the reference follower, the
+       clamp loop and vref's amplifiers are not opened yet (open,
+       local_loops_coverage).
+   * - C-6. sigma_mid at ss_cold, -40 C failed its operating point; the peak at
+       ss, 1.08 V, 85 C was near 100 mV.
+     - medium
+     - Where the DC solution fails, the operating point comes from a 20 us
+       transient from zero (optran); cause open.
+     - every bench at ss_cold; doc/crossings.md
+     - Every deck solves at every corner in CI run 2.
+   * - C-7. CI took 77 minutes.
+     - high
+     - The analog macro; whole-IP pulses spaced by DONE; default reltol.
+     - CI run time (README)
+     - See the README's run-time table.
+   * - C-8. DR-4 and DR-5 open.
+     - medium
+     - As DR-4 and DR-5.
+     - As DR-4 and DR-5
+     - DR-4 closed; DR-5 open.
+   * - C-9. Two review tables.
+     - low
+     - This table.
+     - this file
+     - One table.
