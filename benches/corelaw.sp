@@ -3,35 +3,9 @@ osage-pulse core law: ramp sweep of the core alone
 * Each case holds its own vref, ptat, vbota and gcore at one VSET and one finger state, the
 * groups driven by the bench. The ramp is swept from VAPEX down in DC, so the core's
 * Gaussian is traced against VTRI; sigma in volts over VSET/3 is the law ratio r, since a
-* ramp of any slope maps it to time.
-.subckt lawcase xsw vdda vset=0.36 sl=0 sh=0
-VVS vs0 0 dc {vset}
-RVS vs0 vset 50
-IREF ibref 0 10u
-ICO ibcore 0 10u
-IOT ibota 0 10u
-Xvref vset vapex vgr vrest segla segha isegl isegh ibref vdda 0 vref
-VSL sl0 0 dc {sl*vdd}
-RSL sl0 segl 50
-VSH sh0 0 dc {sh*vdd}
-RSH sh0 segh 50
-Xptat vk vbl isegl isegh vdda 0 ptat
-Xota vrep vk vb ibota vdda 0 vbota
-EVT vt0 0 vapex xsw 1
-RVT vt0 vtri 50
-Xg vtri vgr vb vbl segl segh vrep ibcore vg vgref vdda 0 gcore
-* s2d input and wire load on VG and VGREF
-XCG vg 0 cparasitic c=38f
-XCR vgref 0 cparasitic c=38f
-* threshold probes: one triode finger at VB and at VB - 50 mV, drain at VDDA
-VP1 vdda pd1 0
-XP1 pd1 vb 0 0 sg13_lv_nmos w=0.75u l=1u
-VP2 vdda pd2 0
-EP2 vb2 0 vb 0 1
-VB2 vb2 vb2a 0.05
-XP2 pd2 vb2a 0 0 sg13_lv_nmos w=0.75u l=1u
-BTK tk 0 V=temper
-.ends
+* ramp of any slope maps it to time. It reads only node voltages, so it runs on the
+* extracted core as well; benches/coreprobe.sp reads the schematic core's devices.
+.include benches/lawcase.inc
 
 VDD vdda 0 {vdd}
 VX xsw 0 dc 0
@@ -48,18 +22,6 @@ Xhi2 xsw vdda lawcase vset=0.44 sl=1 sh=1
 .options method=gear
 .control
 set num_threads=1
-save all @n.xmid0.xg.xmpr1.nsg13_lv_pmos[vds] @n.xmid0.xg.xmpr1.nsg13_lv_pmos[vdss]
-+ @n.xmid0.xg.xmxr.nsg13_lv_nmos[vds] @n.xmid0.xg.xmxr.nsg13_lv_nmos[vdss]
-+ @n.xmid0.xg.xmxs.nsg13_lv_nmos[vds] @n.xmid0.xg.xmxs.nsg13_lv_nmos[vdss]
-+ @n.xmid0.xg.xmps1.nsg13_lv_pmos[vds] @n.xmid0.xg.xmps1.nsg13_lv_pmos[vdss]
-+ @n.xmid0.xg.xmpt.nsg13_lv_pmos[vds] @n.xmid0.xg.xmpt.nsg13_lv_pmos[vdss]
-+ @n.xmid0.xg.xfs.xmf.nsg13_lv_pmos[vds] @n.xmid0.xg.xfs.xmf.nsg13_lv_pmos[vdss]
-+ @n.xmid0.xg.xfs.xms.nsg13_lv_nmos[vds] @n.xmid0.xg.xfs.xms.nsg13_lv_nmos[vdss]
-+ @n.xmid0.xg.xfs.xmn.nsg13_lv_nmos[vds] @n.xmid0.xg.xfs.xmn.nsg13_lv_nmos[vdss]
-+ @n.xmid0.xg.xfr.xmf.nsg13_lv_pmos[vds] @n.xmid0.xg.xfr.xmf.nsg13_lv_pmos[vdss]
-+ @n.xmid0.xg.xfr.xms.nsg13_lv_nmos[vds] @n.xmid0.xg.xfr.xms.nsg13_lv_nmos[vdss]
-+ @n.xmid0.xg.xfr.xmn.nsg13_lv_nmos[vds] @n.xmid0.xg.xfr.xmn.nsg13_lv_nmos[vdss]
-+ @n.xmid0.xg.xmcs.nsg13_lv_nmos[ids] @n.xmid0.xg.xmcc.nsg13_lv_nmos[ids]
 dc VX 0 0.7 0.002
 let x = v(xsw)
 let rmin = 100
@@ -641,83 +603,5 @@ echo "b_max = $&bmax"
 echo "vrest_min_v = $&vrest_min"
 echo "rest_sigma_min = $&rest_sig_min"
 
-* saturation margins at the apex (mid setting, 5 fingers), and the clamp's currents
-let sat_min = 10
-let m_pair_source = @n.xmid0.xg.xmpr1.nsg13_lv_pmos[vds][0] - @n.xmid0.xg.xmpr1.nsg13_lv_pmos[vdss][0]
-let m_pair_source_mv = 1e3*m_pair_source
-echo "sat_margin_pair_source_mv = $&m_pair_source_mv"
-if m_pair_source < sat_min
-  let sat_min = m_pair_source
-end
-let m_pair_diode = @n.xmid0.xg.xmxr.nsg13_lv_nmos[vds][0] - @n.xmid0.xg.xmxr.nsg13_lv_nmos[vdss][0]
-let m_pair_diode_mv = 1e3*m_pair_diode
-echo "sat_margin_pair_diode_mv = $&m_pair_diode_mv"
-if m_pair_diode < sat_min
-  let sat_min = m_pair_diode
-end
-let m_pair_signal = @n.xmid0.xg.xmxs.nsg13_lv_nmos[vds][0] - @n.xmid0.xg.xmxs.nsg13_lv_nmos[vdss][0]
-let m_pair_signal_mv = 1e3*m_pair_signal
-echo "sat_margin_pair_signal_mv = $&m_pair_signal_mv"
-if m_pair_signal < sat_min
-  let sat_min = m_pair_signal
-end
-let m_standing = @n.xmid0.xg.xmps1.nsg13_lv_pmos[vds][0] - @n.xmid0.xg.xmps1.nsg13_lv_pmos[vdss][0]
-let m_standing_mv = 1e3*m_standing
-echo "sat_margin_standing_mv = $&m_standing_mv"
-if m_standing < sat_min
-  let sat_min = m_standing
-end
-let m_ref_standing = @n.xmid0.xg.xmpt.nsg13_lv_pmos[vds][0] - @n.xmid0.xg.xmpt.nsg13_lv_pmos[vdss][0]
-let m_ref_standing_mv = 1e3*m_ref_standing
-echo "sat_margin_ref_standing_mv = $&m_ref_standing_mv"
-if m_ref_standing < sat_min
-  let sat_min = m_ref_standing
-end
-let m_sig_follower = @n.xmid0.xg.xfs.xmf.nsg13_lv_pmos[vds][0] - @n.xmid0.xg.xfs.xmf.nsg13_lv_pmos[vdss][0]
-let m_sig_follower_mv = 1e3*m_sig_follower
-echo "sat_margin_sig_follower_mv = $&m_sig_follower_mv"
-if m_sig_follower < sat_min
-  let sat_min = m_sig_follower
-end
-let m_sig_shunt = @n.xmid0.xg.xfs.xms.nsg13_lv_nmos[vds][0] - @n.xmid0.xg.xfs.xms.nsg13_lv_nmos[vdss][0]
-let m_sig_shunt_mv = 1e3*m_sig_shunt
-echo "sat_margin_sig_shunt_mv = $&m_sig_shunt_mv"
-if m_sig_shunt < sat_min
-  let sat_min = m_sig_shunt
-end
-let m_sig_sink = @n.xmid0.xg.xfs.xmn.nsg13_lv_nmos[vds][0] - @n.xmid0.xg.xfs.xmn.nsg13_lv_nmos[vdss][0]
-let m_sig_sink_mv = 1e3*m_sig_sink
-echo "sat_margin_sig_sink_mv = $&m_sig_sink_mv"
-if m_sig_sink < sat_min
-  let sat_min = m_sig_sink
-end
-let m_ref_follower = @n.xmid0.xg.xfr.xmf.nsg13_lv_pmos[vds][0] - @n.xmid0.xg.xfr.xmf.nsg13_lv_pmos[vdss][0]
-let m_ref_follower_mv = 1e3*m_ref_follower
-echo "sat_margin_ref_follower_mv = $&m_ref_follower_mv"
-if m_ref_follower < sat_min
-  let sat_min = m_ref_follower
-end
-let m_ref_shunt = @n.xmid0.xg.xfr.xms.nsg13_lv_nmos[vds][0] - @n.xmid0.xg.xfr.xms.nsg13_lv_nmos[vdss][0]
-let m_ref_shunt_mv = 1e3*m_ref_shunt
-echo "sat_margin_ref_shunt_mv = $&m_ref_shunt_mv"
-if m_ref_shunt < sat_min
-  let sat_min = m_ref_shunt
-end
-let m_ref_sink = @n.xmid0.xg.xfr.xmn.nsg13_lv_nmos[vds][0] - @n.xmid0.xg.xfr.xmn.nsg13_lv_nmos[vdss][0]
-let m_ref_sink_mv = 1e3*m_ref_sink
-echo "sat_margin_ref_sink_mv = $&m_ref_sink_mv"
-if m_ref_sink < sat_min
-  let sat_min = m_ref_sink
-end
-let sat_min_mv = 1e3*sat_min
-echo "sat_margin_min_mv = $&sat_min_mv"
-let xr = v(xmid0.vapex)[0] - v(xmid0.vrest)[0]
-let ics = @n.xmid0.xg.xmcs.nsg13_lv_nmos[ids]
-let icc = @n.xmid0.xg.xmcc.nsg13_lv_nmos[ids]
-meas dc clamp_rest find icc at=xr
-let clamp_sense_apex_ua = 1e6*ics[0]
-let clamp_rest_ua = 1e6*clamp_rest
-echo "clamp_sense_apex_ua = $&clamp_sense_apex_ua"
-echo "clamp_rest_ua = $&clamp_rest_ua"
 .endc
 .end

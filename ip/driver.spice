@@ -5,7 +5,7 @@
 XMEN1 enb TAILEN VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMEP1 enb TAILEN VDDA VDDA sg13_lv_pmos w=4u l=0.13u
 XMEN2 en enb VSS VSS sg13_lv_nmos w=8u l=0.13u
-XMEP2 en enb VDDA VDDA sg13_lv_pmos w=16u l=0.13u
+XMEP2 en enb VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=2
 
 * reference: IBDRV (200 uA in) into the NMOS diode; 8 um of width holds the
 * tails' seed spread near 2 %, and the current keeps their gates quick after a kick

@@ -2,23 +2,24 @@
 .subckt gcore VTRI VGR VB VBL SEGL SEGH VREP IBCORE VG VGREF VDDA VSS
 
 * bias diode and PMOS mirror bank, 10 uA per unit
-* w=96u keeps the units near weak inversion, so the pair source saturates within 0.1 V at ss_cold
-XMPB IBCORE IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+* w=96u keeps the units near weak inversion, so the pair source saturates within 0.1 V at ss_cold;
+* 10 fingers of 9.6 um, inside the model's 10 um a finger, as drawn
+XMPB IBCORE IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=10
 * pair reference current, 3 units (30 uA)
-XMPR1 PG IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
-XMPR2 PG IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
-XMPR3 PG IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+XMPR1 PG IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=10
+XMPR2 PG IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=10
+XMPR3 PG IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=10
 * signal follower standing current, 6 units (60 uA), above the pair's peak current at ff_hot
-XMPS1 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
-XMPS2 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
-XMPS3 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
-XMPS4 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
-XMPS5 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
-XMPS6 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+XMPS1 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=10
+XMPS2 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=10
+XMPS3 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=10
+XMPS4 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=10
+XMPS5 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=10
+XMPS6 XS IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=10
 * reference follower carries a constant current, one unit is enough
-XMPT XR IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+XMPT XR IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=10
 * NMOS bias line, 5 uA per 32/4 um unit, wide so the follower sinks saturate at ff_hot
-XMPN NB IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=2
+XMPN NB IBCORE VDDA VDDA sg13_lv_pmos w=96u l=1u ng=10
 XMNB1 NB NB VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 XMNB2 NB NB VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 
@@ -83,10 +84,10 @@ XMHRD GSHR SHB VSS VSS sg13_lv_nmos w=0.3u l=4u
 * rest clamp on TS at VREP + n Ut ln 6, about 1.45 VK: the sense device is 6 times the
 * replica diode at the same current, and the clamp takes the rest current that a saturated
 * triode cannot, so TS stays inside the follower's range between pulses
-* sense bias, about 0.15 uA each; more current costs peak, because the sense device feeds
-* it into TS during the pulse (l=2u gave 0.6 uA, about 10 % of the peak)
-XMCB1 VCG IBCORE VDDA VDDA sg13_lv_pmos w=1u l=16u
-XMCB2 CLG IBCORE VDDA VDDA sg13_lv_pmos w=1u l=16u
+* sense bias, 1/96 of a bank unit, about 0.13 uA each; more current costs peak, because the
+* sense device feeds it into TS during the pulse (0.6 uA cost about 10 % of the peak)
+XMCB1 VCG IBCORE VDDA VDDA sg13_lv_pmos w=1u l=1u
+XMCB2 CLG IBCORE VDDA VDDA sg13_lv_pmos w=1u l=1u
 XMCR VCG VCG VREP VSS sg13_lv_nmos w=2u l=1u
 XMCS CLG VCG TS VSS sg13_lv_nmos w=12u l=1u ng=6
 XMCC TS CLG VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
@@ -115,9 +116,9 @@ XRT VDDA VGREF VSS rsil w=0.5u l=141u
 * long sink, 20 uA: the follower device's gm sets the loop's bandwidth (the lag from TS
 * to OUT) and its output resistance (b)
 XMN DRAIN NB VSS VSS sg13_lv_nmos w=128u l=4u ng=16
-* wide, short follower: its VSG sets XR, and PG = XR + the pair's VGS must leave the pair
+* wide, short follower, 8 fingers of 8 um: its VSG sets XR, and PG = XR + the pair's VGS must leave the pair
 * source 50 mV beyond saturation at ss_cold
-XMF DRAIN IN OUT OUT sg13_lv_pmos w=64u l=0.5u ng=4
+XMF DRAIN IN OUT OUT sg13_lv_pmos w=64u l=0.5u ng=8
 * wide shunt in weak inversion: its VGS is the follower's drain, which must stay below XS by
 * the follower's saturation voltage, else the loop gain falls and b rises to 0.3
 XMS OUT SHUNT VSS VSS sg13_lv_nmos w=240u l=0.3u ng=24

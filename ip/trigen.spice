@@ -270,14 +270,14 @@ XCB3 vc2 VSS cap_cmim w=14u l=14u
 .subckt trigen_sink ramp tx ndump gref vc2 g2 n1d n1o na5 nb5 na2 nb2 na3 nb3 na4 nb4 VDDA VSS
 
 * diode side, drain held by its own cascode
-XN1D n1d gref VSS VSS sg13_lv_nmos w=32u l=4u ng=2
+XN1D n1d gref VSS VSS sg13_lv_nmos w=32u l=4u ng=4
 XN2D gref vc2 n1d VSS sg13_lv_nmos w=9u l=0.5u
 
-* segments, 2 fingers a unit, 4 um long to keep the output conductance low at the low drain level
-XNS5 n1o gref VSS VSS sg13_lv_nmos w=160u l=4u ng=10
-XNS2 n12 gref VSS VSS sg13_lv_nmos w=64u l=4u ng=4
-XNS3 n13 gref VSS VSS sg13_lv_nmos w=96u l=4u ng=6
-XNS4 n14 gref VSS VSS sg13_lv_nmos w=128u l=4u ng=8
+* segments, 4 fingers a unit, 4 um long to keep the output conductance low at the low drain level
+XNS5 n1o gref VSS VSS sg13_lv_nmos w=160u l=4u ng=20
+XNS2 n12 gref VSS VSS sg13_lv_nmos w=64u l=4u ng=8
+XNS3 n13 gref VSS VSS sg13_lv_nmos w=96u l=4u ng=12
+XNS4 n14 gref VSS VSS sg13_lv_nmos w=128u l=4u ng=16
 
 * steering at the cascode sources, as on the up side
 XNR5 nr5 na5 n1o VSS sg13_lv_nmos w=10u l=0.13u ng=5

@@ -3,14 +3,14 @@
 
 * bias diode on IBOTA and mirrors; the tail takes 5 uA to keep the unity-gain
 * frequency below 1 MHz, where the VK node (about 0.3 MOhm) still holds still
-XMB IBOTA IBOTA VDDA VDDA sg13_lv_pmos w=24u l=1u
-XMT TAIL IBOTA VDDA VDDA sg13_lv_pmos w=12u l=1u
-XMCB VCN IBOTA VDDA VDDA sg13_lv_pmos w=24u l=1u
+XMB IBOTA IBOTA VDDA VDDA sg13_lv_pmos w=24u l=1u ng=4
+XMT TAIL IBOTA VDDA VDDA sg13_lv_pmos w=12u l=1u ng=2
+XMCB VCN IBOTA VDDA VDDA sg13_lv_pmos w=24u l=1u ng=4
 
 * input pair, 60 um^2 each, 2.5 uA in weak inversion; VREP on the side whose
 * current pulls VB down, so VB rises with VREP
-XMI1 D1 VK TAIL TAIL sg13_lv_pmos w=20u l=3u
-XMI2 D2 VREP TAIL TAIL sg13_lv_pmos w=20u l=3u
+XMI1 D1 VK TAIL TAIL sg13_lv_pmos w=20u l=3u ng=2
+XMI2 D2 VREP TAIL TAIL sg13_lv_pmos w=20u l=3u ng=2
 
 * input loads
 XMN1 D1 D1 VSS VSS sg13_lv_nmos w=10u l=2u

@@ -65,11 +65,11 @@ PAIR_ROW = [
 
 # bias sinks, follower sinks, clamp and group switches
 SINK_ROW = [
-    ("MNB1", "nmos", 32, 4, 2, "NB", "NB", "VSS"),
-    ("MNB2", "nmos", 32, 4, 2, "NB", "NB", "VSS"),
-    ("MNS", "nmos", 128, 4, 8, "DS", "NB", "VSS"),
+    ("MNB1", "nmos", 32, 4, 4, "NB", "NB", "VSS"),
+    ("MNB2", "nmos", 32, 4, 4, "NB", "NB", "VSS"),
+    ("MNS", "nmos", 128, 4, 16, "DS", "NB", "VSS"),
     TIE,
-    ("MNR", "nmos", 128, 4, 8, "DR", "NB", "VSS"),
+    ("MNR", "nmos", 128, 4, 16, "DR", "NB", "VSS"),
     TIE,
     ("MCR", "nmos", 2, 1, 1, "VCG", "VCG", "VREP"),
     ("MCS", "nmos", 12, 1, 6, "CLG", "VCG", "TS"),
@@ -89,28 +89,29 @@ SINK_ROW = [
 
 # PMOS bias bank, bulk at VDDA, in two rows
 BANK_ROW = [
-    ("MPB", "pmos", 96, 1, 6, "IBCORE", "IBCORE", "VDDA"),
-    ("MPR1", "pmos", 96, 1, 6, "PG", "IBCORE", "VDDA"),
-    ("MPR2", "pmos", 96, 1, 6, "PG", "IBCORE", "VDDA"),
+    ("MPB", "pmos", 96, 1, 10, "IBCORE", "IBCORE", "VDDA"),
+    ("MPR1", "pmos", 96, 1, 10, "PG", "IBCORE", "VDDA"),
     TIE,
-    ("MPR3", "pmos", 96, 1, 6, "PG", "IBCORE", "VDDA"),
-    ("MPT", "pmos", 96, 1, 6, "XR", "IBCORE", "VDDA"),
-    ("MPN", "pmos", 96, 1, 6, "NB", "IBCORE", "VDDA"),
+    ("MPR2", "pmos", 96, 1, 10, "PG", "IBCORE", "VDDA"),
+    ("MPR3", "pmos", 96, 1, 10, "PG", "IBCORE", "VDDA"),
+    TIE,
+    ("MPT", "pmos", 96, 1, 10, "XR", "IBCORE", "VDDA"),
+    ("MPN", "pmos", 96, 1, 10, "NB", "IBCORE", "VDDA"),
 ]
 
 # follower standing sources, clamp bias and group switches, bulk at VDDA
 SOURCE_ROW = [
-    ("MPS1", "pmos", 96, 1, 6, "XS", "IBCORE", "VDDA"),
-    ("MPS2", "pmos", 96, 1, 6, "XS", "IBCORE", "VDDA"),
+    ("MPS1", "pmos", 96, 1, 10, "XS", "IBCORE", "VDDA"),
+    ("MPS2", "pmos", 96, 1, 10, "XS", "IBCORE", "VDDA"),
     TIE,
-    ("MPS3", "pmos", 96, 1, 6, "XS", "IBCORE", "VDDA"),
-    ("MPS4", "pmos", 96, 1, 6, "XS", "IBCORE", "VDDA"),
+    ("MPS3", "pmos", 96, 1, 10, "XS", "IBCORE", "VDDA"),
+    ("MPS4", "pmos", 96, 1, 10, "XS", "IBCORE", "VDDA"),
     TIE,
-    ("MPS5", "pmos", 96, 1, 6, "XS", "IBCORE", "VDDA"),
-    ("MPS6", "pmos", 96, 1, 6, "XS", "IBCORE", "VDDA"),
+    ("MPS5", "pmos", 96, 1, 10, "XS", "IBCORE", "VDDA"),
+    ("MPS6", "pmos", 96, 1, 10, "XS", "IBCORE", "VDDA"),
     TIE,
-    ("MCB1", "pmos", 1, 16, 1, "VCG", "IBCORE", "VDDA"),
-    ("MCB2", "pmos", 1, 16, 1, "CLG", "IBCORE", "VDDA"),
+    ("MCB1", "pmos", 1, 1, 1, "VCG", "IBCORE", "VDDA"),
+    ("MCB2", "pmos", 1, 1, 1, "CLG", "IBCORE", "VDDA"),
     TIE,
     ("MLI1", "pmos", 1, 0.13, 1, "SLB", "SEGL", "VDDA"),
     ("MLP", "pmos", 2, 0.13, 1, "GSL", "SLB", "VB"),
@@ -122,8 +123,8 @@ SOURCE_ROW = [
 
 # followers: bulk at their own source, each in a well of its own
 FOLLOWER_ROW = [
-    ("MFS", "pmos", 64, 0.5, 4, "DS", "TS", "XS"),
-    ("MFR", "pmos", 64, 0.5, 4, "DR", "VSS", "XR"),
+    ("MFS", "pmos", 64, 0.5, 8, "DS", "TS", "XS"),
+    ("MFR", "pmos", 64, 0.5, 8, "DR", "VSS", "XR"),
 ]
 
 # load and zero-current twin side by side, four series segments each, so

@@ -37,15 +37,22 @@ Xcore_cga core_vga 0 cparasitic c=38f
 Xcore_cra core_vgrefa 0 cparasitic c=38f
 
 * open-loop copies of the signal follower, in the tail and at the apex: input, bias and load
-* taken from the running core; the pair device and the standing sources are the core's sizes
+* taken from the running core. The follower (gfollow in ip/gcore.spice), the pair device and
+* the standing sources are written out here at the core's sizes, so that the copy stands
+* whether the core is its schematic or its extracted layout; tests/test_loops_copy.py holds
+* them equal to ip/gcore.spice
 .subckt core_fvfopen in nb ibc pg drv vdda inj drain
-XF in out drain shunt nb 0 gfollow
-XPS1 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=2
-XPS2 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=2
-XPS3 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=2
-XPS4 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=2
-XPS5 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=2
-XPS6 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=2
+XMN drain nb 0 0 sg13_lv_nmos w=128u l=4u ng=16
+XMF drain in out out sg13_lv_pmos w=64u l=0.5u ng=8
+XMS out shunt 0 0 sg13_lv_nmos w=240u l=0.3u ng=24
+XRZ drain dz 0 rppd w=0.5u l=15u
+XCD dz 0 cap_cmim w=10u l=10u
+XPS1 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS2 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS3 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS4 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS5 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS6 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
 XPX drv pg out 0 sg13_lv_nmos w=100u l=0.2u ng=20
 * the shunt gate load that the opened drain no longer sees
 XDM dum drain 0 0 sg13_lv_nmos w=240u l=0.3u ng=24

@@ -196,14 +196,23 @@ wider rest comparator input; the undershoot is 15 mV at tt.
 ## Layout
 
 **The extracted core is wider and less Gaussian than its schematic.** With the
-core drawn, core_envelope_error at the 4 ns setting is 4.9 % at tt, 4.6 % at
-ss_cold and 6.5 % at ff_hot, and its sigma 12 % wider than the schematic's
-(4.24 against 3.79 ns at tt). The DC operating points agree within 1 mV, the
-split load and lift resistors change nothing, and the fringe capacitance of the
-model's pre_layout setting changes nothing; with the wiring capacitance removed
-the extracted core still gives 4.06 ns. Two layouts (rows left-aligned, then
-right-aligned with twice the track pitch) gave the same result. Open: the cause
-lies in the drawn devices' geometry, not yet found.
+core drawn, core_envelope_error at the 4 ns setting was 4.9 % at tt, 4.6 % at
+ss_cold and 6.5 % at ff_hot, and its sigma 12 % wider than the schematic's. The
+DC operating points agreed within 1 mV; the split load and lift resistors, the
+junction areas and the model's pre_layout setting changed nothing; with the wiring
+capacitance removed the extracted core still gave 4.18 against 3.92 ns. Cause,
+found by putting one device group of the extracted netlist at a time into the
+schematic core (no wiring capacitance): the PMOS bias bank alone gave 4.17 ns and
+4.05 %. The schematic drew each 96 um unit as 2 fingers of 48 um, the layout as 6
+of 16 um, and the kit's PSP models hold for W = 0.15 to 10 um a finger: outside it
+sg13_lv_pmos at 10 uA per 96 um (l = 1 um) needs VSG 0.60 V at 96 um a finger, 0.54 V
+at 48 um and 0.36 V at 1 to 16 um (0.35 to 0.36 V over 1 to 16 um). The clamp's sense
+bias, a 1/16 um PMOS on the bank's gate line, so took 0.12 uA in the schematic and
+0.01 uA in the layout. Fix: every MOS finger in every block is at most 10 um wide and
+10 um long, the same in schematic and layout (bank units 10 fingers of 9.6 um, the
+followers 8 of 8 um, their sinks 16 of 8 um; the sense bias 1/1 um, 0.13 uA); ptat's
+40 um pull-up is four 10 um devices in series. The extracted core then gives 3.1 %
+(tt), 2.9 % (ss_cold) and 4.0 % (ff_hot), signoff run signoff/gcore.toml.
 
 ## Whole path
 
