@@ -1,98 +1,65 @@
-osage-pulse finger switch: VSET steps across the low finger threshold, pulses 20 ns and 200 ns later
+osage-pulse finger switch: VSET crosses the low finger threshold; the core fires 20 ns, 200 ns, 1 us and 2.5 us after the switch
 
-.param r1=1 r0=0 wen=120n tb=205.3n tstop=330n
+* The core alone (core_blocks.inc) at code 0. An operating point first reads the low finger
+* threshold, the PTAT reference on ISEGL that vref compares VSET with (it moves with the
+* comparator's state, so it is read once, with VSET below it). VSET then steps at tstep from
+* 25 mV below that threshold to 25 mV above it, across the comparator's hysteresis (3 %) at
+* every corner and temperature. A second run holds VSET above from the start (tstep < 0):
+* its one pulse is the settled sigma that each pulse after the switch is compared with
+* (meas.post switch).
+.include benches/core_blocks.inc
 
-.include ip/osage_pulse_analog.spice
+.param tstep=5n vth=0.38
+BVSET vset_s 0 V = {vth} - 25m + 50m*(time > {tstep})
 
-* supply
-VDDA vdda 0 {vdd}
-
-* macro under test
-Xip vdda 0 ibias vset lop lon rst_n trig pol en holdq rng1 rng0 done outp outn
-+ osage_pulse_analog
-
-* bias current and sigma setting, through 50 ohm
-IIB 0 ibias_s dc 10u
-RIB ibias_s ibias 50
-* VSET steps at 3 ns from 25 mV below to 25 mV above the low finger threshold, taken as
-* linear in temperature between its measured values at ss_cold and ff_hot (0.279 and
-* 0.491 V); its own hysteresis is 3 %
-BVSET vset_s 0 V=0.279 + 1.696m*(temper + 40) - 25m + 50m*(time > 3n)
-RVSET vset_s vset 50
-
-* LO: 915 MHz, 200 mV peak differential, 20 ns envelope ramp, through 50 ohm
-BLOP lop_s 0 V = 0.1*min(time/20n, 1)*sin(2*3.14159265358979*915e6*time)
-BLON lon_s 0 V = -0.1*min(time/20n, 1)*sin(2*3.14159265358979*915e6*time)
-RLOP lop_s lop 50
-RLON lon_s lon 50
-
-* reset released at 2 ns, as the sequencer's is
+* reset released at 2 ns, code 0. SEGL may toggle a few times before it settles, so the
+* triggers are timed from its last rise: TM counts nanoseconds while SEGL is above half the
+* supply and falls to zero whenever SEGL is below it, and TRIG is high 10 ns from TM = 20,
+* 200, 1000 and 2500
 VRST rst_s 0 pwl(0 0 2n 0 2.1n {vdd})
 RRST rst_s rst_n 50
-
-* loads: 100 ohm differential and 0.3 pF each side; DONE into the sequencer's synchroniser
-RLOAD outp outn 100
-CLP outp 0 0.3p
-CLN outn 0 0.3p
-CDONE done 0 5f
-
-
-VEN en_s 0 pwl(0 0 25.3n 0 25.4n {vdd} {25.3n+wen} {vdd} {25.4n+wen} 0
-+ {tb} 0 {tb+0.1n} {vdd} {tb+wen} {vdd} {tb+wen+0.1n} 0)
-REN en_s en 50
-VTRIG trig_s 0 pwl(0 0 35.3n 0 35.4n {vdd} 45.3n {vdd} 45.4n 0
-+ {tb+10n} 0 {tb+10.1n} {vdd} {tb+20n} {vdd} {tb+20.1n} 0)
+BTM 0 tm I = (v(segl) > {vdd/2}) ? 1m*(time > 0) : -v(tm)
+CTM tm 0 1p
+RTM tm 0 1e12
+.func win(x, a) {min(1, max(0, (x - a)/0.1)) - min(1, max(0, (x - a - 10)/0.1))}
+BTRIG trig_s 0 V = {vdd}*(win(v(tm), 20) + win(v(tm), 200) + win(v(tm), 1000) + win(v(tm), 2500))
 RTRIG trig_s trig 50
-VPOL pol_s 0 pwl(0 0 25.3n 0 25.4n {vdd} {25.3n+wen} {vdd} {25.4n+wen} 0)
-RPOL pol_s pol 50
-VR1 r1_s 0 pwl(0 0 25.3n 0 25.4n {r1*vdd})
-RR1 r1_s rng1 50
-VR0 r0_s 0 pwl(0 0 25.3n 0 25.4n {r0*vdd})
-RR0 r0_s rng0 50
-VHLD hld_s 0 dc 0
-RHLD hld_s holdq 50
+VRNG rng_s 0 dc 0
+RRNG1 rng_s rng1 50
+RRNG0 rng_s rng0 50
+VEN en_s 0 dc 0
+REN en_s en 50
 
-* record length for the control section
-.csparam tstop={tstop}
-.csparam vhalf={vdd/2}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(lop) v(lon) v(trig) v(pol) v(xip.vb) v(xip.vtri) v(xip.vapex) v(xip.vrest)
-+ v(xip.vg) v(xip.vgref) v(vset) v(xip.segl)
-tran 20p $&tstop 0 50p
-meas tran vb_lo min v(xip.vb) from=30n to=$&tstop
-meas tran vb_hi max v(xip.vb) from=30n to=$&tstop
-meas tran vtri_top max v(xip.vtri) from=30n to=$&tstop
-meas tran vtri_low min v(xip.vtri) from=30n to=$&tstop
-meas tran vapex_at avg v(xip.vapex) from=30n to=$&tstop
-meas tran vrest_at avg v(xip.vrest) from=30n to=$&tstop
-let vb_swing_mv = 1e3*(vb_hi - vb_lo)
-let apex_mv = 1e3*(vtri_top - vapex_at)
-let vtri_low_v = vtri_low
-let vrest_v = vrest_at
-echo "vb_swing_mv = $&vb_swing_mv"
-echo "apex_mv = $&apex_mv"
-echo "vtri_low_v = $&vtri_low_v"
-echo "vrest_v = $&vrest_v"
-meas tran vset_before find v(vset) at=2.5n
+save v(vg) v(vgref) v(vtri) v(vb) v(trig) v(segl) v(vset) v(isegl) v(tm)
+op
+let th = v(isegl)
+set thv = "$&th"
+echo "threshold_v = $&th"
+alterparam vth = $thv
+reset
+* 100 ps steps at most: a 4 ns Gaussian takes 80 or more points over +-2 sigma
+tran 20p 2900n 0 100p
+meas tran vset_before find v(vset) at=3n
 meas tran vset_after find v(vset) at=30n
-meas tran segl_switch_ns when v(xip.segl)=$&vhalf rise=1
-meas tran vb_first find v(xip.vb) at=35n
-meas tran vb_second find v(xip.vb) at=215n
-meas tran vb_final find v(xip.vb) at=325n
-let switch_ns = segl_switch_ns*1e9
-let vb_step_first_mv = 1e3*(vb_first - vb_final)
-let vb_step_second_mv = 1e3*(vb_second - vb_final)
+meas tran vb_first find v(vb) when v(tm)=20 rise=1
+meas tran vb_last find v(vb) when v(tm)=2500 rise=1
 echo "vset_before_v = $&vset_before"
 echo "vset_after_v = $&vset_after"
-echo "switch_ns = $&switch_ns"
-let first_after_ns = 35.3 - switch_ns
-let second_after_ns = 215.3 - switch_ns
-echo "first_fire_after_switch_ns = $&first_after_ns"
-echo "second_fire_after_switch_ns = $&second_after_ns"
-echo "vb_error_first_mv = $&vb_step_first_mv"
-echo "vb_error_second_mv = $&vb_step_second_mv"
-wrdata wave.txt v(outp)-v(outn) v(lop)-v(lon) v(trig) v(pol) v(xip.vgref)-v(xip.vg) v(xip.vtri) v(vset)
+let vb_move_mv = 1e3*(vb_last - vb_first)
+echo "vb_move_first_to_last_mv = $&vb_move_mv"
+set vbfirst = "$&vb_first"
+wrdata wave.txt v(vgref)-v(vg) v(vtri) v(trig) v(segl)
+alterparam tstep=-1n
+reset
+tran 20p 110n 0 100p
+meas tran vset_ref find v(vset) at=30n
+meas tran vb_ref find v(vb) when v(tm)=20 rise=1
+let vb_err_first_mv = 1e3*($vbfirst - vb_ref)
+echo "vset_ref_v = $&vset_ref"
+echo "vb_error_first_mv = $&vb_err_first_mv"
+wrdata wave_ref.txt v(vgref)-v(vg) v(vtri) v(trig) v(segl)
 .endc
-
+.end

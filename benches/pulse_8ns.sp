@@ -1,7 +1,8 @@
 osage-pulse pulse pair at the 8 ns setting
 
 * mid setting: code 2, VSET for 8.0 ns at tt; the second strobe follows the
-* first pulse's DONE at the slowest corner
-.param vset=0.370 r1=1 r0=0 ts2=120n tstop=205n supply_power=0
+* first pulse's DONE at the slowest corner; the record runs 35 ns past the second pulse
+* at ss_cold (180 ns), past 3 sigma of its 8.7 ns
+.param vset=0.370 r1=1 r0=0 ts2=120n tstop=215n supply_power=0
 .include benches/pulse_pair.inc
 .end

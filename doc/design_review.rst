@@ -6,10 +6,11 @@ its revision (RV-1 to RV-10), and the first cut was reviewed twice: once by
 reading the plan against the first circuits (R2-1 to R2-4) and once from the
 first cut's CI run (C-1 to C-9). Each finding below names its failing case, its
 severity, the fix, the bench, row or test that answers it, and what that run
-shows now. Unless a row says otherwise, figures are from the schematic, made by
-the whole ``signoff run`` of CI run 2 (the commit that adds this table, run as
-``bash .ci/run`` in a fresh clone); the extracted figures are from the same run
-of ``signoff/gcore.toml``.
+shows now. Unless a row says otherwise, figures are from CI run 3 (``bash
+.ci/run`` of commit e974bd0 in a fresh clone: the whole ``signoff run``, every
+block a schematic but the Gaussian core, which is its extracted layout), and the
+block figures at tt over -40 to 85 C from ``signoff sim ... --corner tt --at
+temp=-40,27,85`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +27,9 @@ of ``signoff/gcore.toml``.
      - Flipped-voltage followers hold the pair's sources; the follower's shunt
        runs in weak inversion so its output resistance stays low.
      - corelaw (b_max)
-     - b at most 0.036 over every VSET end and finger state, -40 to 85 C at
-       tt (corelaw, ``signoff sim --at``); 0.032 to 0.043 at the corners.
+     - b at most 0.038 over every VSET end and finger state, -40 to 85 C at
+       tt (corelaw, ``signoff sim --at``); 0.033 to 0.045 at ss_cold and
+       ff_hot; 0.042 at ff, 1.08 V, 85 C.
    * - DR-2. The triode's overdrive spans more than its near-linear window
        over VSET and temperature.
      - high
@@ -35,8 +37,10 @@ of ``signoff/gcore.toml``.
        VSET with PTAT thresholds and hysteresis.
      - corelaw (vov_ut, vbl_margin_v)
      - At the mid setting the chosen state keeps 15 to 20 Ut over -40 to 85 C
-       at tt. At a VSET end inside a state the window reaches 8.7 Ut (85 C) and
-       31 Ut (-40 C); the lifted gate stays 0.17 V or more below VDDA.
+       at tt and 15 to 18 Ut at ss_cold and ff_hot. At the VSET ends (0.29 and
+       0.44 V), in the state chosen there, 10.3 to 26.7 Ut over every corner and
+       temperature run; the lifted gate stays 78 mV (tt, 1.08 V, 85 C, VSET
+       0.44 V) or more below VDDA.
    * - DR-3. Window against ramp length, a strobe while busy, a reset mid-pulse.
      - high
      - Rest at VREST, RAMP and DONE from trigen, a held strobe fired after DONE,
@@ -54,8 +58,10 @@ of ``signoff/gcore.toml``.
      - medium
      - 20 pF of MIM on VB.
      - pulse benches (vb_kick_mv)
-     - 1.2 to 1.5 mV at the 4 ns setting against the 1 mV budget. Open (signoff/pending,
-       vb_kick); sigma_mid meets its row with it.
+     - 0.45 mV at tt, 0.63 mV at ss_cold and 0.50 mV at ff_hot at the 4 ns
+       setting, against 1 mV (``signoff sim`` of pulse_4ns, extracted core).
+       The 1.2 to 1.5 mV on the earlier pending list came from a cut before
+       the second; commit 5e2d7cb gives 0.52 mV at tt. Closed.
    * - DR-6. LO feedthrough: one POL state can hide the worse one; 20 seeds.
      - high
      - Both POL states held and checked; both leak terms printed per seed.
@@ -70,9 +76,11 @@ of ``signoff/gcore.toml``.
      - medium
      - Resistor-ratio gains in the carrier path; crossings run.
      - peak rows; doc/crossings.md
-     - Peak at the output meets 100 mV at every corner and crossing that was run;
-       the core's own peak spans 52 to 124 mV against the plan's 60 to 120 mV (open,
-       core_peak_window).
+     - Peak at the output meets 100 mV at every corner (129 to 168 mV) and at
+       the crossings (doc/crossings.md); over the 20 feedthrough seeds at tt it
+       spreads -5.4 and +7.7 % about its mean. The core's own peak at the 4 ns
+       setting spans 56 mV (ss_cold) to 129 mV (ff_hot) on the extracted core,
+       against the plan's 60 to 120 mV (open, core_peak_window).
    * - DR-9. The sigma budget adds linearly; mismatch adds about 2 %.
      - medium
      - PTAT and OTA input devices of 60 um^2 or more.
@@ -86,9 +94,11 @@ of ``signoff/gcore.toml``.
    * - RV-1. The lift and a deeper rest saturate the signal triode at rest.
      - high
      - A clamp on TS referenced to VREP takes the rest current.
-     - corelaw (ts_rest_v, clamp_rest_ua)
-     - TS rests at 0.15 to 0.23 V; the clamp takes 21 to 33 uA at rest and
-       0.15 uA at the apex.
+     - corelaw (ts_rest_v); coreprobe (clamp_rest_ua, clamp_sense_apex_ua),
+       which reads the schematic core's devices
+     - TS rests at 0.14 to 0.22 V over the corners; at tt the clamp takes 19.7
+       to 31.3 uA at rest (-40 to 85 C), 16.7 uA at ss_cold and 35.1 uA at ff,
+       1.08 V, 85 C, and 0.13 uA at the apex.
    * - RV-2. A 200 mV swing at VG breaks the pole, b and inversion budgets.
      - high
      - The swing is left at about 100 mV; offset is cut with input area VG does
@@ -100,9 +110,10 @@ of ``signoff/gcore.toml``.
      - Rest at 3.2 sigma of the measured law (VREST = VAPEX - 1.15 VSET); the
        trigen sink's compliance lowered.
      - corelaw (rest_sigma_min, vrest_min_v), trigen (compliance)
-     - Rest at 3.26 to 3.29 sigma over -40 to 85 C at tt. The sink holds its
-       current down to 0.19 V at ss_cold, against a lowest VREST of 0.16 to
-       0.20 V at the top VSET there (open by about 30 mV at the very top).
+     - Rest at 3.21 to 3.24 sigma over -40 to 85 C at tt. The sink holds its
+       current down to 0.190 V at ss_cold (0.199 V at tt, 0.157 V at ff_hot),
+       against a lowest VREST of 0.158 V at VSET 0.44 V there: open by 32 mV at
+       the very top (signoff/pending, trigen_compliance).
    * - RV-4. The run-time budget did not hold with the whole IP at ss_cold.
      - medium
      - The analog macro for the short benches, pulses spaced by DONE, the
@@ -119,14 +130,22 @@ of ``signoff/gcore.toml``.
      - The decision is static on VSET; a switch happens only when VSET or
        temperature crosses a threshold.
      - fingerswitch
-     - The bench exists but does not yet state the settling time (open,
-       fingerswitch).
+     - fingerswitch (core alone, extracted core, ``signoff sim`` at tt,
+       ss_cold and ff_hot): VSET steps 25 mV past the low threshold; SEGL
+       toggles 5 to 9 times over 64 to 153 ns before it settles, and the core
+       fires 20 ns, 200 ns, 1 us and 2.5 us after its last rise. sigma is 6.0 to
+       9.9 % off at 20 and 200 ns, 4.3 to 7.0 % at 1 us and 1.5 to 2.2 % at
+       2.5 us: within 3 % again by 2.5 us. Open (fingerswitch): the decision
+       chatters, and the loop settles in microseconds.
    * - RV-7. At 1.08 V and 85 C the band's top is above VB's ceiling.
      - high
      - No decision on VB; thresholds proportional to temperature.
      - corelaw at 1.08 V, 85 C
-     - Not run at 1.08 V, 85 C in this cut; the crossing ff, 1.08 V, 85 C in
-       doc/crossings.md runs the whole macro there.
+     - corelaw at 1.08 V, 85 C (``--at vdd=1.08 --at temp=85``) at tt, ss and
+       ff: the mid setting takes 5 fingers with 15.1 to 15.7 Ut; at the VSET
+       ends, in the state chosen there, the overdrive spans 10.3 to 24.1 Ut and
+       the lifted gate stays 78 mV (tt), 206 mV (ss) and 111 mV (ff) below VDDA;
+       r at the mid setting is 1.03 to 1.06 and b at most 0.042. Closed.
    * - RV-8. The r budget and the code overlap do not close.
      - medium
      - The lift (about 0.7 VK, tuned with the real pair); VSET spans 0.28 to
@@ -174,8 +193,9 @@ of ``signoff/gcore.toml``.
      - Replica gate lifted by about 0.7 VK (PTAT copy in rhigh), finger states,
        clamp.
      - corelaw (r_mid), sigma_mid (law_ratio)
-     - r at the mid setting is 1.046 at tt, -4.0 % at ss_cold -40 C (budget
-       -3 %, open: law_ratio_ss_cold) and -1.6 % at ff_hot.
+     - r at the mid setting is 1.056 at tt, -4.0 % from it at ss_cold, -40 C
+       (budget -3 %, open: law_ratio_ss_cold) and -0.4 % at ff_hot (corelaw,
+       extracted core).
    * - C-2. The ramp rested near 2.6 sigma.
      - high
      - VREST from the measured law.
@@ -197,7 +217,8 @@ of ``signoff/gcore.toml``.
      - high
      - 20 uA follower with a lead RC, then a wide short follower device.
      - row local_loops_phase_margin (bench loops)
-     - Worst 51 degrees at tt over -40 to 85 C; the reference follower, the
+     - Worst 54 degrees at tt over -40 to 85 C (extracted core around a
+       schematic copy of the opened follower); the reference follower, the
        clamp loop and vref's amplifiers are not opened yet (open,
        local_loops_coverage).
    * - C-6. sigma_mid at ss_cold, -40 C failed its operating point; the peak at
@@ -216,7 +237,16 @@ of ``signoff/gcore.toml``.
      - medium
      - As DR-4 and DR-5.
      - As DR-4 and DR-5
-     - DR-4 closed; DR-5 open.
+     - DR-4 and DR-5 closed.
+   * - L-1. The drawn core missed core_envelope_error at ff_hot (6.5 %), its
+       sigma 12 % wider than the schematic's.
+     - high
+     - Every MOS finger inside the model's 10 um range and drawn as the
+       schematic gives it; the clamp's sense bias a 1/1 um device
+       (doc/failures.md, Layout).
+     - signoff/gcore.toml (core_envelope_error); tests/test_device_range.py
+     - 3.1 % at tt, 2.9 % at ss_cold and 4.0 % at ff_hot on the extracted core.
+       Closed.
    * - C-9. Two review tables.
      - low
      - This table.

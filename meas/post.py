@@ -27,7 +27,9 @@ COLUMNS = {
     "feedthrough": ["out", "lo", "strobe", "data", "hold", "pol"],
     "range": ["out", "lo", "strobe", "data", "core", "vtri", "vset"],
     "core": ["core", "vtri", "strobe"],
+    "switch": ["core", "vtri", "strobe", "segl"],
 }
+SWITCH_BAND_PCT = 3.0
 CODES = (0, 1, 2, 3)
 
 
@@ -249,12 +251,68 @@ def report_core(time, waves, figures):
     figures["updown_pct"] = abs(100.0 * (up / -down - 1))
 
 
+def report_switch(time, waves, ref_time, ref_waves, figures):
+    """sigma of each core pulse after a finger switch against the settled sigma.
+
+    SEGL may toggle before it settles: the switch is its last rise through half
+    its swing before the first trigger, and chatter_ns the time from its first
+    rise to that one. SEGL must not fall again once the first trigger has come.
+    The settled sigma is the first pulse of the reference run, which holds the new
+    finger state from the start. settle_ns is the time from the switch to the first
+    fire from which on every pulse is within SWITCH_BAND_PCT; it fails if the last
+    one is not.
+    """
+    segl = waves["segl"]
+    level = 0.5 * (float(np.min(segl)) + float(np.max(segl)))
+    if float(np.max(segl)) - float(np.min(segl)) < 0.5 * max(float(np.max(segl)), 1e-3):
+        raise MeasureError("SEGL does not switch in the record")
+    segl_rises = edges(time, segl, level, rising=True)
+    segl_falls = edges(time, segl, level, rising=False)
+    if not segl_rises.size:
+        raise MeasureError("SEGL does not rise in the record")
+    rises = edges(time, waves["strobe"], logic_level(waves), rising=True)
+    if not rises.size:
+        raise MeasureError("no trigger in the record")
+    if rises[0] <= segl_rises[0]:
+        raise MeasureError("the first trigger comes before the switch")
+    if np.any(segl_falls > rises[0]):
+        raise MeasureError("SEGL falls again after the first trigger")
+    switch = float(segl_rises[segl_rises < rises[0]][-1])
+    figures["segl_rises"] = int(segl_rises.size)
+    figures["chatter_ns"] = 1e9 * (switch - float(segl_rises[0]))
+    ref_rises = edges(ref_time, ref_waves["strobe"], logic_level(ref_waves), rising=True)
+    if not ref_rises.size:
+        raise MeasureError("no trigger in the reference record")
+    ref_fit, _ = core_pulse(ref_time, ref_waves["core"], ref_rises[0], ref_time[-1])
+    bounds = list(rises[1:]) + [time[-1]]
+    after, errors = [], []
+    for index, (start, end) in enumerate(zip(rises, bounds)):
+        fit, _ = core_pulse(time, waves["core"], start, end)
+        after.append(1e9 * (start - switch))
+        errors.append(100.0 * (fit.sigma / ref_fit.sigma - 1.0))
+        figures[f"fire{index}_after_switch_ns"] = after[-1]
+        figures[f"sigma_err{index}_pct"] = errors[-1]
+    if abs(errors[-1]) > SWITCH_BAND_PCT:
+        raise MeasureError(f"sigma is {errors[-1]:.2f} % off at the last pulse")
+    first = len(errors) - 1
+    while first > 0 and abs(errors[first - 1]) <= SWITCH_BAND_PCT:
+        first -= 1
+    figures["switch_ns"] = 1e9 * switch
+    figures["settled_sigma_ns"] = 1e9 * ref_fit.sigma
+    figures["sigma_err_max_pct"] = max(errors, key=abs)
+    figures["settle_ns"] = after[first]
+
+
 def run(kind, directory):
     figures = {}
     if kind == "range":
         report_range(directory, figures)
         return figures
     time, waves = load(os.path.join(directory, "wave.txt"), kind)
+    if kind == "switch":
+        ref_time, ref_waves = load(os.path.join(directory, "wave_ref.txt"), kind)
+        report_switch(time, waves, ref_time, ref_waves, figures)
+        return figures
     if kind == "pulses":
         report_pulses(time, waves, figures)
     elif kind == "sequence":

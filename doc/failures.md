@@ -256,3 +256,24 @@ wants the core alone, which needs a bench form that signoff can run as one deck.
 for each seed, so it is the offset ahead of the swap, in the 6 um^2 s2d input
 pair and the mixer's lower pair, that sets it. Open: larger input devices need a
 lower-capacitance way to keep the core's output pole.
+
+**pulse_8ns at ss_cold: the second pulse ran off the record.** With the extracted
+core the second pulse at ss_cold sits at 180 ns with sigma 8.7 ns, and the record
+ended at 205 ns, so its +-3 sigma window was cut and the rows fires, peak_8ns and
+envelope_error_8ns had no value there (CI run 3). Fix: the record runs to 215 ns.
+
+**Mean power 6.62 mW at tt against 6.5 mW.** pulse_12ns at tt (CI run 3; the cut
+before, commit 5e2d7cb, gives 6.63 mW). The supply averages 1.98 mW idle and
+12.9 mW for the 84 ns in which TAILEN is high. An operating point at tt with each
+block fed through its own ammeter gives 1.59 mA idle: s2d 0.54 mA, gcore 0.41 mA,
+bias with the RF reference sources 0.32 mA, gilbert 0.12 mA, trigen 0.10 mA, vref
+0.05 mA, vbota, driver and ptat 0.07 mA together. Cutting 0.13 mW needs either
+an idle s2d (its 0.53 mA keeps YP and YN settled) or a shorter TAILEN hold (6 ns;
+each ns is worth 0.055 mW, and cutting the trailing tail cost up to 2 % of
+envelope error at ff_hot). Open, no attempt recorded yet.
+
+**The finger decision chatters.** fingerswitch: VSET stepped 25 mV past the low
+threshold makes SEGL toggle 5 to 9 times over 64 to 153 ns before it settles (tt,
+ss_cold, ff_hot). Found with the bench rewritten on the core alone, triggered from
+SEGL's last rise; the first version drove VSET from the ISEGL node itself, which
+moves with the comparator's state, and stepped VSET to 0.51 V. Open.
