@@ -76,10 +76,11 @@ temp=-40,27,85`` on the same commit.
      - medium
      - Resistor-ratio gains in the carrier path; crossings run.
      - peak rows; doc/crossings.md
-     - Peak at the output meets 100 mV at every corner (129 to 168 mV) and at
-       the crossings (doc/crossings.md); over the 20 feedthrough seeds at tt it
-       spreads -5.4 and +7.7 % about its mean. The core's own peak at the 4 ns
-       setting spans 56 mV (ss_cold) to 129 mV (ff_hot) on the extracted core,
+     - Peak at the output meets 100 mV at every corner (129 to 168 mV) and over
+       the 20 feedthrough seeds at tt spreads -5.4 and +7.7 % about its mean; at
+       two crossings it does not: 47 to 55 mV at ff, 1.08 V, 85 C, wcs and 90 to
+       95 mV at ss, 1.08 V, -40 C, bcs (doc/crossings.md; open,
+       crossing_peak). The core's own peak at the 4 ns setting spans 56 mV (ss_cold) to 129 mV (ff_hot) on the extracted core,
        against the plan's 60 to 120 mV (open, core_peak_window).
    * - DR-9. The sigma budget adds linearly; mismatch adds about 2 %.
      - medium
@@ -227,12 +228,15 @@ temp=-40,27,85`` on the same commit.
      - Where the DC solution fails, the operating point comes from a 20 us
        transient from zero (optran); cause open.
      - every bench at ss_cold; doc/crossings.md
-     - Every deck solves at every corner in CI run 2.
+     - Every deck solves at every corner in CI run 4; the whole-IP decks at
+       ss_cold spend about 8 minutes of one core on the failed DC steps and the
+       transient before it (README, Run time; open, op_fallback and ci_runtime).
    * - C-7. CI took 77 minutes.
      - high
      - The analog macro; whole-IP pulses spaced by DONE; default reltol.
      - CI run time (README)
-     - See the README's run-time table.
+     - CI run 4 took 42.5 minutes on 8 cores and 186 CPU minutes, over the
+       30 minute budget (README, Run time; open, ci_runtime).
    * - C-8. DR-4 and DR-5 open.
      - medium
      - As DR-4 and DR-5.

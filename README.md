@@ -11,8 +11,13 @@ apex sits at its threshold, a triode NMOS turns that current into a voltage, and
 a weak-inversion pair makes its exponential. A replica loop sets the triode's
 gate so that sigma = VSET / (3 s), with s the ramp's slope.
 
-This is the first cut: every block is a hand-written schematic, the whole path
-runs at every corner, and nothing is drawn yet.
+This is the second cut. Every block is a hand-written schematic; the Gaussian
+core is drawn by a KLayout script, passes DRC and LVS, and its extracted layout
+(wiring capacitance) stands in for its schematic in every bench of the models
+configuration. With the extracted core the whole path meets its transistor rows
+at the three corners but mean power (6.62 mW against 6.5 mW at tt); at two
+crossings of the ranges the output peak misses 100 mV (doc/crossings.md). The real-number model, the sequencer's Icarus bench and
+its OpenROAD flow are not built yet; what is open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -20,26 +25,16 @@ runs at every corner, and nothing is drawn yet.
  STROBE DATA RANGE1:0 HOLD CLK RST_N
     |
   [seq] --TRIG, RNG--> [trigen] --VTRI--> [gcore] --VG, VGREF--> [s2d] --YP, YN--> [gilbert] --MP, MN--> [driver] --> OUTP, OUTN
-    |  <------DONE------'   ^  ^           ^  ^  |                 ^ POL              ^ LOP, LON
-    |  --POL--------------- | -|---------- | -|--|-----------------'
-    |  --EN, HOLDQ--> [bias] <--RAMP--     |  |  '--VREP--> [vbota] <--VK-- [ptat]
- IBIAS ---------> [bias] --> branch currents; TAILEN = EN and (RAMP or HOLDQ) to s2d, gilbert, driver
- VSET ----------> [vref] --VAPEX, VREST--> trigen;  --VGR, SEG--> gcore;  vbota --VB--> gcore
+    |  <------DONE------'   ^  ^           ^ ^ ^  |                 ^ POL              ^ LOP, LON
+    |  --POL--------------- | -|---------- | | |--|-----------------'
+    |  --EN, HOLDQ--> [bias] <--RAMP--     | | |  '--VREP--> [vbota] <--VK-- [ptat] --ILIFT (VBL)--> gcore
+ IBIAS ---------> [bias] --> branch currents; TAILEN = EN and (RAMP held 6 ns, or HOLDQ) to gilbert, driver
+ VSET ----------> [vref] --VAPEX, VREST--> trigen;  --VGR, SEGL, SEGH--> gcore;  vbota --VB--> gcore
+                  [ptat] --ISEGL, ISEGH (PTAT thresholds)--> vref
 ```
 
-| block | file | function |
-|---|---|---|
-| seq | rtl/seq.sv | strobe to EN, POL, RANGE and TRIG; held strobe, OVERRUN, HOLD, reset |
-| bias | ip/bias.spice | IBIAS mirror bank, tail enable |
-| vref | ip/vref.spice | VAPEX (squarer threshold replica), VGR = VAPEX - VSET, VREST = VAPEX - 16/15 VSET, SEG |
-| trigen | ip/trigen.spice | current-steered triangle on a MIM capacitor, 4 range codes, apex lead compensation |
-| gcore | ip/gcore.spice | squarer, triode groups, follower-isolated exponential pair, rsil load and twin |
-| ptat | ip/ptat.spice | weak-inversion PTAT cell with start-up, VK = Ut ln 90 |
-| vbota | ip/vbota.spice | single-stage OTA with 20 pF on VB, sets VREP = VK |
-| s2d | ip/s2d.spice | degenerated pair, transmission-gate polarity swap |
-| gilbert | ip/gilbert.spice | folded MOS Gilbert cell, on-chip LO coupling and bias |
-| driver | ip/driver.spice | resistively loaded pair into 100 ohm |
-| top | ip/osage_pulse.spice | wires the blocks, with estimated wire loads |
+Below the top level, ip/osage_pulse_analog.spice wires the nine analog blocks
+and their estimated wire loads; ip/osage_pulse.spice adds the sequencer.
 
 ## Signals
 
@@ -61,6 +56,12 @@ runs at every corner, and nothing is drawn yet.
 
 ## Key parameters
 
+Figures are from CI run 4 (`bash .ci/run` of commit 06748e9 in a fresh clone:
+the whole `signoff run`, every block a schematic but the Gaussian core, which is
+its extracted layout), except the settling after a finger switch, which is from
+`signoff sim signoff/osage_pulse.toml fingerswitch --corner tt,ss_cold,ff_hot`
+(no row uses that bench, so CI does not run it).
+
 | parameter | min | typ | max | unit | source |
 |---|---|---|---|---|---|
 | supply VDDA = VDDD | 1.08 | 1.20 | 1.32 | V | specification |
@@ -69,91 +70,256 @@ runs at every corner, and nothing is drawn yet.
 | LO input, peak differential | | 200 | | mV | architecture |
 | IBIAS | | 10 | | uA | architecture |
 | VSET | 0.28 | | 0.44 | V | architecture |
-| sigma covered, tt | 3.74 | | 12.61 | ns | schematic, sigma_range at tt |
-| peak differential output into 100 ohm | 116.9 | 157.9 | 165.9 | mV | schematic, pulse benches (min ss_cold 4 ns, typ tt 8 ns, max ff_hot 12 ns) |
-| envelope RMS error over +-3 sigma | | 3.91 | 7.09 | % of peak | schematic, pulse_8ns at tt; pulse_4ns at ff_hot |
-| mean power, one 12 ns pulse per 200 ns | 3.28 | 3.55 | 3.79 | mW | schematic, pulse_12ns (ss_cold, tt, ff_hot) |
-| area | | | | | not reported: nothing is drawn yet |
+| VSET for 4, 8 and 12 ns at tt (codes 0, 2, 3) | | 0.356, 0.370, 0.406 | | V | pulse benches at tt |
+| sigma covered | 3.58 | | 12.46 | ns | sigma_range (worst corner) |
+| sigma at the mid setting, -40 to 85 C, all corners | 7.24 | 8.17 | 8.87 | ns | sigma_mid |
+| peak differential output into 100 ohm | 128.9 | 166.9 | 167.9 | mV | pulse benches |
+| envelope RMS error over +-3 sigma | | 2.58 | 3.71 | % of peak | pulse_8ns at tt; worst pulse bench |
+| LO feedthrough below peak, worst of 20 seeds | 29.0 | | | dB | feedthrough at tt |
+| mean power, one 12 ns pulse per 200 ns, tt | | 6.62 | | mW | pulse_12ns |
+| sigma within 3 % again after a finger switch | | | 2.5 | us | fingerswitch, core alone (tt, ss_cold, ff_hot) |
+| Gaussian core area | | 65,769 | | um^2 | layout, signoff/gcore.toml (reported, not bound) |
 
 ## Results
 
-Every row of the locked limits and the project's own rows, from one whole
-`signoff run signoff/osage_pulse.toml` in CI on the schematic (no block is
-drawn, so no figure is extracted). A row stands on the pending list until it holds
-at every corner.
+Every row of the locked limits and the project's own rows, from CI run 4:
+`signoff run signoff/osage_pulse.toml` (schematics, the Gaussian core extracted)
+and `signoff run signoff/gcore.toml` (the extracted core alone; its row is also
+given on the schematic core, from `signoff sim signoff/gcore.toml core
+--schematic`). A row stands on the pending list until it holds at every corner.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| fires_typical (pulse_8ns.pulse_errors) | 0 | 0 | | | met |
-| fires (pulse_8ns.pulse_errors) | 0 | 0 | 0 | 0 | met |
-| envelope_error_4ns (%) | <= 5 | 4.66 | 3.62 | 7.09 | pending |
-| envelope_error_8ns (%) | <= 5 | 3.91 | 2.44 | 5.33 | pending |
-| envelope_error_12ns (%) | <= 5 | 3.23 | 2.18 | 5.06 | pending |
-| sigma_low (sigma_range.sigma_min_ns) | <= 4 | 3.74 | no figure (time limit) | 3.78 | pending |
-| sigma_high (sigma_range.sigma_max_ns) | >= 12 | 12.61 | no figure (time limit) | 10.98 | pending |
-| sigma_overlap (%) | >= 0 | 14.9 | no figure (time limit) | 11.7 | pending |
-| sigma_mid (ns at -40 / 27 / 85 C) | 6.8 to 9.2 | 6.26 / 6.27 / 6.34 | no op / 6.99 / 7.05 | 5.52 / 5.53 / 5.66 | pending |
-| peak_4ns (mV) | >= 100 | 156.6 | 116.9 | 158.2 | met |
-| peak_8ns (mV) | >= 100 | 157.9 | 117.9 | 163.0 | met |
-| peak_12ns (mV) | >= 100 | 158.7 | 118.1 | 165.9 | met |
-| lo_feedthrough (dB, worst of 20 seeds at tt) | >= 25 | 15.4 | | | pending |
-| lo_feedthrough_stretch (dB) | >= 35 (stretch) | 15.4 | | | printed only |
-| power (mW) | <= 6.5 | 3.55 | | | met |
-| vb_loop_phase_margin (deg) | >= 60 | 76.4 | 80.3 | 70.4 | met |
-| ptat_startup (us, 1 us ramp) | <= 10 | 2.12 | 5.62 | 2.35 | met |
-| ptat_startup_slow (us after a 1 ms ramp) | <= 10 | 0 | 0 | 0 | met (project row) |
-| ptat_startup_forced (us after release) | <= 10 | 3.63 | 4.53 | 1.07 | met (project row) |
-| sequence (pulse_errors) | 0 | 0 | 0 | 0 | met (project row; see below) |
-| model_sigma (%) | <= 8 | | | | pending: model not built |
-| seq_bench, seq_reset | 0 | | | | pending: Icarus bench around the model not built |
-| seq_routed, seq_setup, seq_hold | 0, >= 0 | | | | pending: flow script not built |
+| row | limit | unit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| fires_typical | <= 0 | strobes | 0 |  |  | met |
+| fires | <= 0 | strobes | 0 | 0 | 0 | met |
+| envelope_error_4ns | <= 5 | % | 3.037 | 2.661 | 3.71 | met |
+| envelope_error_8ns | <= 5 | % | 2.579 | 2.211 | 3.153 | met |
+| envelope_error_12ns | <= 5 | % | 2.478 | 1.958 | 2.788 | met |
+| sigma_low | <= 4 | ns | 3.241 | 3.578 | 3.244 | met |
+| sigma_high | >= 12 | ns | 13.18 | 14.63 | 12.46 | met |
+| sigma_overlap | >= 0 | % | 0.6341 | 8.135 | 19.15 | met |
+| sigma_mid | >= 6.8 and <= 9.2 | ns | 7.991 to 8.173 | 8.72 to 8.869 | 7.239 to 7.518 | met |
+| peak_4ns | >= 100 | mV | 167.9 | 131.8 | 162.3 | met |
+| peak_8ns | >= 100 | mV | 166.9 | 130 | 163.9 | met |
+| peak_12ns | >= 100 | mV | 166.6 | 128.9 | 164.4 | met |
+| lo_feedthrough | >= 25 | dB | 28.97 to 46.23 |  |  | met |
+| lo_feedthrough_stretch | >= 35 | dB | 28.97 to 46.23 |  |  | missed (stretch) |
+| power | <= 6.5 | mW | 6.622 |  |  | missed, pending |
+| vb_loop_phase_margin | >= 60 | deg | 80.93 | 84.17 | 80.63 | met |
+| local_loops_phase_margin | >= 45 | deg | 53.99 | 52.26 | 61.31 | met |
+| ptat_startup | <= 10 | us | 5.964 | 7.445 | 3.357 | met |
+| model_sigma | <= 8 |  | | | | pending: not built yet |
+| seq_bench | <= 0 |  | | | | pending: not built yet |
+| seq_reset | <= 0 |  | | | | pending: not built yet |
+| seq_routed | <= 0 |  | | | | pending: not built yet |
+| seq_setup | >= 0 |  | | | | pending: not built yet |
+| seq_hold | >= 0 |  | | | | pending: not built yet |
+| sigma_mid_seeds | >= 6.8 and <= 9.2 | ns | 7.419 to 9.302 |  |  | missed (stretch) |
+| sequence | <= 0 | strobes | 0 | 0 | 0 | met |
+| ramp_up_down | <= 1 | % | 0.3443 | 0.5716 | 0.9381 | met |
+| ramp_after_code_change | <= 1 | % | 0.4184 | 0.4445 | 0.4079 | met |
+| core_b | <= 0.05 |  | 0.03467 | 0.03289 | 0.04508 | met |
+| ptat_startup_slow | <= 10 | us | 0 | 0 | 0 | met |
+| ptat_startup_forced | <= 10 | us | 5.216 | 6.499 | 0.4425 | met |
+| core_envelope_error (extracted core alone) | <= 5 | % | 3.139 | 2.892 | 3.985 | met |
 
-Other figures of the same run: vb_kick_mv 0.43 to 0.82 at tt and up to 2.27 at
-ff_hot (pulse_8ns), against the plan's 1 mV; apex overshoot (apex_mv) -1.9 to
-7.8 mV; carrier phase behind the LO about 48 degrees; VB margin below
-VDDA - 0.12 V 449 mV at tt. At ss_cold the sigma_range bench, eight whole-path
-runs, is stopped by signoff's 30 minute limit, and the sigma_mid run at -40 C
-there fails its operating point, so those cells carry no figure. The sequence
-figures are the present post script's, run on that CI run's waveforms: the run
-itself printed 1 at each corner, because its script did not judge a strobe that
-arrives 45 ns after a reset's release and so counted that strobe's pulse as one
-without a strobe.
-The plot below is the pulse_8ns pair at tt (schematic), made by `make pulse` from an
-earlier run of the same deck with a 50 ps step (sigma 6.49 and 8.01 ns there):
+signoff labels these figures "on the schematic", as all blocks but the core are
+schematics; every bench that holds the core simulates its extracted layout. On
+the schematic core, core_envelope_error is 2.77 % at tt, 2.41 % at ss_cold and
+3.47 % at ff_hot (`signoff sim signoff/gcore.toml core --schematic`, commit
+e974bd0).
 
-![pulse_8ns at tt](doc/pulse_8ns_tt.png)
+Two stretch rows are missed: LO feedthrough is 29.0 dB below the peak in the
+worst of 20 seeds (35 dB is the stretch goal), and sigma at the mid setting over
+the 20 seeds reaches 9.30 ns in one seed (6.8 to 9.2 ns is the stretch bound).
+
+The mid-setting pulse pair at tt, CI run 4, with the extracted core (written by
+`python3 -m meas.plot build/signoff/osage_pulse/spec/pulse_8ns/tt
+doc/pulse_8ns_tt.png`; `make pulse` writes the same plot to build/):
+
+![pulse pair at the mid setting, tt](doc/pulse_8ns_tt.png)
+
+## Blocks
+
+Each block's bench figures below are from `signoff sim signoff/osage_pulse.toml
+BENCH --corner tt --at temp=-40,27,85` on commit e974bd0: the blocks' schematics,
+with the Gaussian core extracted where a bench holds it (corelaw, loops, vbloop,
+startup). The clamp currents are from `signoff sim crossings/crossings.toml
+coreprobe --corner tt --at temp=-40,27,85`, which reads the schematic core's
+devices by name.
+
+**gcore** (ip/gcore.spice). The squarer's current kp/2 (s t)^2 flows in the signal
+triode of resistance R, and the exponential pair gives I_ref exp(-R kp s^2 t^2 / 2 Ut).
+The replica squarer at overdrive VSET drops VK = Ut ln 90 across the replica
+triode, whose gate sits 0.7 VK above VB, so R kp = 2 ln 90 Ut / VSET^2 and
+sigma = VSET / (3 s) times the law ratio r. The benches corelaw (DC, core alone)
+and loops give:
+
+| | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| law ratio r at VSET 0.36 V | 1.031 | 1.056 | 1.047 |
+| finger state at VSET 0.36 V (fingers a side) | 9 | 5 | 5 |
+| triode overdrive there (Ut) | 16.9 | 20.1 | 15.3 |
+| b, worst over VSET ends and states | 0.038 | 0.035 | 0.036 |
+| rest, least over VSET ends and states (sigma) | 3.24 | 3.23 | 3.21 |
+| clamp current at rest (uA, schematic core) | 19.7 | 28.0 | 31.3 |
+| clamp sense bias at the apex (uA, schematic core) | 0.13 | 0.13 | 0.13 |
+| signal follower phase margin (deg) | 54.0 | 54.0 | 54.7 |
+
+After VSET crosses a finger threshold, the finger decision (SEGL) toggles 5 to
+9 times over 64 to 153 ns before it settles, and the VB loop then takes
+microseconds: pulses fired 20 ns and 200 ns after the last toggle are 6.0 to
+9.9 % off the settled sigma, 1 us after it 4.3 to 7.0 %, 2.5 us after it 1.5 to
+2.2 % (fingerswitch, core alone with the extracted core, at tt, ss_cold and
+ff_hot). Both are open (signoff/pending, fingerswitch).
+
+**vbota and ptat** (ip/vbota.spice, ip/ptat.spice). A single-stage OTA drives VB
+with 20 pF of MIM until the replica triode drops VK = Ut ln(18 x 5). vbloop and
+startup give:
+
+| | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| VB loop phase margin (deg, worst case) | 83.6 | 80.9 | 79.3 |
+| PTAT settled after a 1 us supply ramp (us) | 6.46 | 5.96 | 4.75 |
+| VB settled (us) | 8.24 | 7.47 | 6.35 |
+
+**trigen** (ip/trigen.spice). The ramp runs at s = I_unit N / C_ramp, N = 5, 7, 10,
+14 by code; every segment always runs and is steered to the ramp or a dump. The
+trigen bench gives:
+
+| | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| slope, code 0, up / down (mV/ns) | 32.67 / 32.69 | 32.84 / 32.77 | 32.98 / 32.90 |
+| slope, code 1 | 23.37 / 23.43 | 23.44 / 23.52 | 23.51 / 23.64 |
+| slope, code 2 | 16.51 / 16.48 | 16.56 / 16.55 | 16.59 / 16.61 |
+| slope, code 3 | 11.86 / 11.81 | 11.90 / 11.87 | 11.93 / 11.87 |
+| up against down, worst code (%) | 0.48 | 0.34 | 0.53 |
+| first ramp after a code change against the second (%) | 0.39 | 0.42 | 0.46 |
+| ramp top against VAPEX, over all ramps (mV) | 0.6 to 2.1 | -0.7 to 0.7 | -1.4 to 0.4 |
+| down sink compliance, 1 % current loss (V) | 0.197 | 0.199 | 0.176 |
+
+**vref** (ip/vref.spice). VAPEX replicates the squarer unit's threshold, VGR =
+VAPEX - VSET, VREST = VAPEX - 1.15 VSET (rest at 3.2 sigma of the measured law),
+and two comparators on VSET against PTAT references (about 0.38 and 0.43 V at
+27 C, proportional to temperature) choose the finger state.
+
+**s2d** (ip/s2d.spice). NMOS followers of 80 um^2 buffer VG and VGREF into a
+degenerated NMOS pair of 160 um^2 a side; the gain is the ratio of the 1.2 kOhm
+loads to the 390 ohm degeneration, and transmission gates swap the outputs by POL.
+
+**gilbert** (ip/gilbert.spice). A folded MOS Gilbert cell: a degenerated NMOS lower
+pair (79 ohm rsil), rsil-degenerated PMOS fold sources of 0.9 mA, a PMOS quad
+driven by the AC-coupled LO and 1.34 kOhm loads to VSS.
+
+**driver** (ip/driver.spice). A degenerated pair (10 ohm between the sources) with
+140 ohm rsil loads into the 100 ohm load, its tails on only while TAILEN is high.
+
+**bias** (ip/bias.spice). The IBIAS mirror bank and TAILEN = EN and (RAMP, held
+6 ns past its fall, or HOLDQ).
+
+## Layout
+
+layout/gcore.py draws the Gaussian core from the kit's PCells in rows: the
+squarer and the replica squarer interleaved ABBA ABBA, the signal and replica
+triode fingers mirrored about the centre with each finger group common-centroid,
+the exponential pair split ABBA, each array with dummies, the rsil load beside
+its twin, substrate and well ties within 20 um of every device. Every finger is
+drawn as the schematic gives it, and no finger is wider or longer than 10 um, the
+kit model's range (tests/test_device_range.py holds the schematics, benches and
+layout script to it; doc/failures.md, Layout, tells why). `make layout` writes
+build/gds/gcore.gds and `make layout-png` the picture below. signoff/gcore.toml
+passes DRC (the kit's full deck) and LVS, and meets its one row, the core's own
+envelope error at the 4 ns setting, on the extracted core at every corner;
+signoff/osage_pulse.toml simulates the extracted core in every bench that holds
+it. The loops bench's open-loop copy of the signal follower is written out at the
+schematic's sizes (tests/test_loops_copy.py), so its phase margin is taken with
+the extracted core around a schematic follower copy. The estimated wire loads
+between the blocks stay, as no top level is drawn.
+
+![gcore layout](doc/gcore_layout.png)
+
+## Run time
+
+CI run 4 (`bash .ci/run` of commit 06748e9 in a fresh clone, 8 cores) took 42.5
+minutes and 186 CPU minutes in all, against the budget of 30 minutes on 8 cores
+and 200 CPU minutes; a one-core side job shared the machine for about 8 of those
+minutes. The time of each bench's runs, from its run folders (start to last
+write, so runs that shared the cores count their waiting too):
+
+| configuration | bench | runs | longest run (min) | all runs (CPU min) |
+|---|---|---|---|---|
+| osage_pulse | sequence | 3 | 24.5 | 34.8 |
+| osage_pulse | pulse_12ns | 3 | 18.2 | 31.4 |
+| osage_pulse | feedthrough | 20 | 1.8 | 31.1 |
+| osage_pulse | pulse_8ns | 3 | 19.7 | 27.3 |
+| osage_pulse | sigma_range | 3 | 6.0 | 15.8 |
+| osage_pulse | sigma_mid_seeds | 20 | 0.9 | 15.6 |
+| osage_pulse | sigma_mid | 9 | 1.8 | 8.2 |
+| osage_pulse | trigen | 3 | 1.7 | 5.0 |
+| osage_pulse | pulse_4ns | 3 | 1.5 | 3.2 |
+| osage_pulse | corelaw | 3 | 1.2 | 3.0 |
+| osage_pulse | startup | 3 | 1.0 | 2.4 |
+| osage_pulse | startup_slow | 3 | 0.9 | 2.4 |
+| osage_pulse | startup_forced | 3 | 0.8 | 2.1 |
+| gcore | core | 3 | 0.9 | 1.6 |
+| osage_pulse | loops | 3 | 0.5 | 1.0 |
+| osage_pulse | vbloop | 3 | 0.4 | 0.9 |
+
+sum of all bench runs: 186 CPU minutes
+
+The three whole-IP benches with the sequencer at ss_cold dominate: their DC
+operating point fails and is taken from a transient (dynamic gmin stepping
+102 s, true gmin stepping 44 s, source stepping 55 s, then the transient about
+5 minutes, on one core), and the sequence row, a project row, starts only after
+the locked rows' runs, about 14 minutes in. Skipping gmin and source stepping
+makes the transient operating point fail ("timestep too small"). The wall-time
+budget is open (signoff/pending, ci_runtime).
+
+The benches run at ngspice's default reltol (1e-3) with gear integration. The
+same pulse_4ns run at tt (CI run 4's folder) with reltol=1e-4 gives an envelope
+error of 3.02 % against 3.04 %, a peak of 169.6 against 167.9 mV and sigma 4.118
+against 4.125 ns.
 
 ## Running it
 
 You need the tools of the IHP SG13G2 analog flow on PATH: `signoff` (the
-project's sign-off command), ngspice 45 with the kit's OSDI models, yosys and
-Icarus Verilog, the kit under `$PDK_ROOT`, and Python 3 with numpy, scipy,
-matplotlib and pytest. `signoff` judges the whole configuration; its last line is
-the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the list in `signoff/pending`.
+project's sign-off command), ngspice 45 with the kit's OSDI models, KLayout,
+Magic and netgen (which signoff's DRC and LVS call), yosys and Icarus Verilog, the
+kit under `$PDK_ROOT`, and Python 3. `signoff` judges each configuration in
+`signoff/`; its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the list in
+`signoff/pending`.
 
 The main job, the mid-setting pulse pair at tt with its figures and a plot of the
-output and its envelope (doc/pulse_8ns_tt.png):
+output and its envelope (written to build/pulse_8ns_tt.png):
 
     make pulse
 
 The tests (unit tests of the measurement and netlist code, the sequencer's RTL
-test, then `signoff run` on signoff/osage_pulse.toml):
+test, then `signoff run` on signoff/osage_pulse.toml and signoff/gcore.toml):
 
     make test
 
-CI runs `bash .ci/run`, which installs the Python packages, runs `make test` and
-prints `signoff/pending`.
+Both install the Python packages they import (numpy, scipy, matplotlib,
+pytest). CI runs `bash .ci/run`, which runs `make test` and prints
+`signoff/pending`. Outside CI, `make crossings` runs each block's shortest bench
+at the crossings of the ranges (doc/crossings.md), `signoff sim
+crossings/crossings.toml coreprobe` reads the schematic core's saturation margins
+and clamp currents, `signoff sim signoff/osage_pulse.toml fingerswitch` runs the
+finger-switch bench (no row uses these two, so `signoff run` skips them), and
+`make sigma-seeds` the 20-seed sigma_mid run.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| ip/ | one SPICE subcircuit a block, and the top level |
+| ip/ | one SPICE subcircuit a block, the analog macro and the top level |
 | rtl/ | the sequencer in SystemVerilog |
+| layout/ | the Gaussian core's layout script and its picture script |
 | benches/ | ngspice decks that signoff runs at every corner |
-| meas/ | measurement: envelope fit, pulse count and polarity, feedthrough |
+| meas/ | measurement: envelope fit, pulse count and polarity, feedthrough, ramp slopes |
 | scripts/ | build step that writes the synthesised sequencer as SPICE |
-| signoff/ | configuration, the locked limits and the pending list |
-| tests/ | unit tests, the sequencer testbench and test inputs (tests/cases/) |
-| doc/ | design review, failures, plots |
+| signoff/ | configurations, the locked limits and the pending list |
+| crossings/ | the configuration for the crossings, run outside CI |
+| tests/ | unit tests, the sequencer testbench, test inputs (tests/cases/) and planted faults (tests/faults/) |
+| doc/ | design review, failures, crossings, plots |
