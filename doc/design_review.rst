@@ -89,7 +89,8 @@ temp=-40,27,85`` on the same commit.
      - See the README's results table.
    * - DR-10. A linear driver's power over a clock-count window.
      - medium
-     - Tails on only while the ramp runs, held 6 ns past RAMP.
+     - Tails on only while the ramp runs, held 3 ns past RAMP (6 ns until
+       the power row was found missed at 6.62 mW).
      - row power
      - See the README's results table.
    * - RV-1. The lift and a deeper rest saturate the signal triode at rest.

@@ -20,16 +20,17 @@ XMP1 IBS2D pref VDDA VDDA sg13_lv_pmos w=4u l=2u
 XMP2 IBGIL pref VDDA VDDA sg13_lv_pmos w=40u l=2u ng=10
 XMP3 IBDRV pref VDDA VDDA sg13_lv_pmos w=80u l=2u ng=20
 
-* Hold RAMP's fall about 6 ns (10 uA discharging 0.1 pF to the OAI threshold)
+* Hold RAMP's fall about 3 ns (10 uA discharging 0.05 pF to the OAI threshold)
 * before the tails turn off. RAMP falls as the ramp reaches its rest, while
 * the pulse still lags through the core and s2d, and cutting its trailing tail
-* there added up to 2 % of envelope error at ff_hot.
+* there added up to 2 % of envelope error at ff_hot; 3 ns keeps it within 0.05 %
+* of a 6 ns hold and saves 0.15 mW of mean power at tt.
 XMH1 rampb RAMP VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMH2 rampb RAMP VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XMH3 rhold rampb VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XMH4 rhold rampb hsink VSS sg13_lv_nmos w=1u l=0.13u
 XMH5 hsink IBIAS VSS VSS sg13_lv_nmos w=2u l=4u
-XCH rhold VSS cap_cmim w=8u l=8u
+XCH rhold VSS cap_cmim w=5.7u l=5.7u
 
 * TAILEN = EN and (RAMP held or HOLDQ): OAI21 then three inverters
 XMA1 oai rhold na VDDA sg13_lv_pmos w=2u l=0.13u

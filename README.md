@@ -28,7 +28,7 @@ its OpenROAD flow are not built yet; what is open is listed in `signoff/pending`
     |  <------DONE------'   ^  ^           ^ ^ ^  |                 ^ POL              ^ LOP, LON
     |  --POL--------------- | -|---------- | | |--|-----------------'
     |  --EN, HOLDQ--> [bias] <--RAMP--     | | |  '--VREP--> [vbota] <--VK-- [ptat] --ILIFT (VBL)--> gcore
- IBIAS ---------> [bias] --> branch currents; TAILEN = EN and (RAMP held 6 ns, or HOLDQ) to gilbert, driver
+ IBIAS ---------> [bias] --> branch currents; TAILEN = EN and (RAMP held 3 ns, or HOLDQ) to gilbert, driver
  VSET ----------> [vref] --VAPEX, VREST--> trigen;  --VGR, SEGL, SEGH--> gcore;  vbota --VB--> gcore
                   [ptat] --ISEGL, ISEGH (PTAT thresholds)--> vref
 ```
@@ -215,7 +215,7 @@ driven by the AC-coupled LO and 1.34 kOhm loads to VSS.
 140 ohm rsil loads into the 100 ohm load, its tails on only while TAILEN is high.
 
 **bias** (ip/bias.spice). The IBIAS mirror bank and TAILEN = EN and (RAMP, held
-6 ns past its fall, or HOLDQ).
+3 ns past its fall, or HOLDQ).
 
 ## Layout
 

@@ -99,6 +99,14 @@ operating point from a 20 us transient from zero (optran, in every
 configuration's [spice] init), which is the circuit's own start-up path. The
 cause in the solver's stepping path is open.
 
+With the sequencer in the deck this costs about 8 minutes of one core at ss_cold
+(pulse_8ns, operating point alone, 1 ns record): dynamic gmin stepping 102 s, true
+gmin stepping 44 s, source stepping 55 s, then the transient. Skipping gmin and
+source stepping (optran 1 0 0) or source stepping alone (optran 1 1 0) makes the
+transient operating point fail with "timestep too small", at tt as well; a
+nodeset of SEGL and SEGH at VDDA takes the same path. Open (op_fallback,
+ci_runtime).
+
 ## Carrier path and bias
 
 **Stacked Gilbert cell does not fit 1.08 V.** y would have to sit near 0.7 V while
@@ -270,7 +278,11 @@ bias with the RF reference sources 0.32 mA, gilbert 0.12 mA, trigen 0.10 mA, vre
 0.05 mA, vbota, driver and ptat 0.07 mA together. Cutting 0.13 mW needs either
 an idle s2d (its 0.53 mA keeps YP and YN settled) or a shorter TAILEN hold (6 ns;
 each ns is worth 0.055 mW, and cutting the trailing tail cost up to 2 % of
-envelope error at ff_hot). Open, no attempt recorded yet.
+envelope error at ff_hot). Fix: the hold is about 3 ns (its capacitor 5.7 um
+square against 8). Run on CI run 4's folders: at 4 ns of hold pulse_12ns gives
+6.52 mW at tt, at 3 ns 6.48 mW, with the envelope error of pulse_12ns at tt
+(2.48 %), of pulse_4ns at ff_hot (3.71 to 3.75 %) and at ss_cold (2.66 to
+2.67 %) unchanged within 0.05 %.
 
 **The finger decision chatters.** fingerswitch: VSET stepped 25 mV past the low
 threshold makes SEGL toggle 5 to 9 times over 64 to 153 ns before it settles (tt,
