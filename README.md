@@ -15,8 +15,8 @@ This is the second cut. Every block is a hand-written schematic; the Gaussian
 core is drawn by a KLayout script, passes DRC and LVS, and its extracted layout
 (wiring capacitance) stands in for its schematic in every bench of the models
 configuration. With the extracted core the whole path meets its transistor rows
-at the three corners but mean power (6.62 mW against 6.5 mW at tt); at two
-crossings of the ranges the output peak misses 100 mV (doc/crossings.md). The real-number model, the sequencer's Icarus bench and
+at the three corners (mean power 6.48 mW at tt against 6.5 mW); at two crossings of the ranges the output peak
+misses 100 mV (doc/crossings.md). The real-number model, the sequencer's Icarus bench and
 its OpenROAD flow are not built yet; what is open is listed in `signoff/pending`.
 
 ## Block diagram
@@ -56,7 +56,7 @@ and their estimated wire loads; ip/osage_pulse.spice adds the sequencer.
 
 ## Key parameters
 
-Figures are from CI run 4 (`bash .ci/run` of commit 06748e9 in a fresh clone:
+Figures are from CI run 5 (`bash .ci/run` of commit f6cebf1 in a fresh clone:
 the whole `signoff run`, every block a schematic but the Gaussian core, which is
 its extracted layout), except the settling after a finger switch, which is from
 `signoff sim signoff/osage_pulse.toml fingerswitch --corner tt,ss_cold,ff_hot`
@@ -74,15 +74,15 @@ its extracted layout), except the settling after a finger switch, which is from
 | sigma covered | 3.58 | | 12.46 | ns | sigma_range (worst corner) |
 | sigma at the mid setting, -40 to 85 C, all corners | 7.24 | 8.17 | 8.87 | ns | sigma_mid |
 | peak differential output into 100 ohm | 128.9 | 166.9 | 167.9 | mV | pulse benches |
-| envelope RMS error over +-3 sigma | | 2.58 | 3.71 | % of peak | pulse_8ns at tt; worst pulse bench |
+| envelope RMS error over +-3 sigma | | 2.58 | 3.75 | % of peak | pulse_8ns at tt; worst pulse bench |
 | LO feedthrough below peak, worst of 20 seeds | 29.0 | | | dB | feedthrough at tt |
-| mean power, one 12 ns pulse per 200 ns, tt | | 6.62 | | mW | pulse_12ns |
+| mean power, one 12 ns pulse per 200 ns, tt | | 6.48 | | mW | pulse_12ns |
 | sigma within 3 % again after a finger switch | | | 2.5 | us | fingerswitch, core alone (tt, ss_cold, ff_hot) |
 | Gaussian core area | | 65,769 | | um^2 | layout, signoff/gcore.toml (reported, not bound) |
 
 ## Results
 
-Every row of the locked limits and the project's own rows, from CI run 4:
+Every row of the locked limits and the project's own rows, from CI run 5:
 `signoff run signoff/osage_pulse.toml` (schematics, the Gaussian core extracted)
 and `signoff run signoff/gcore.toml` (the extracted core alone; its row is also
 given on the schematic core, from `signoff sim signoff/gcore.toml core
@@ -92,19 +92,19 @@ given on the schematic core, from `signoff sim signoff/gcore.toml core
 |---|---|---|---|---|---|---|
 | fires_typical | <= 0 | strobes | 0 |  |  | met |
 | fires | <= 0 | strobes | 0 | 0 | 0 | met |
-| envelope_error_4ns | <= 5 | % | 3.037 | 2.661 | 3.71 | met |
-| envelope_error_8ns | <= 5 | % | 2.579 | 2.211 | 3.153 | met |
-| envelope_error_12ns | <= 5 | % | 2.478 | 1.958 | 2.788 | met |
-| sigma_low | <= 4 | ns | 3.241 | 3.578 | 3.244 | met |
-| sigma_high | >= 12 | ns | 13.18 | 14.63 | 12.46 | met |
-| sigma_overlap | >= 0 | % | 0.6341 | 8.135 | 19.15 | met |
-| sigma_mid | >= 6.8 and <= 9.2 | ns | 7.991 to 8.173 | 8.72 to 8.869 | 7.239 to 7.518 | met |
+| envelope_error_4ns | <= 5 | % | 3.039 | 2.665 | 3.752 | met |
+| envelope_error_8ns | <= 5 | % | 2.58 | 2.208 | 3.157 | met |
+| envelope_error_12ns | <= 5 | % | 2.478 | 1.957 | 2.789 | met |
+| sigma_low | <= 4 | ns | 3.242 | 3.581 | 3.243 | met |
+| sigma_high | >= 12 | ns | 13.17 | 14.63 | 12.46 | met |
+| sigma_overlap | >= 0 | % | 0.6768 | 8.114 | 19.03 | met |
+| sigma_mid | >= 6.8 and <= 9.2 | ns | 7.991 to 8.173 | 8.72 to 8.87 | 7.239 to 7.517 | met |
 | peak_4ns | >= 100 | mV | 167.9 | 131.8 | 162.3 | met |
 | peak_8ns | >= 100 | mV | 166.9 | 130 | 163.9 | met |
 | peak_12ns | >= 100 | mV | 166.6 | 128.9 | 164.4 | met |
-| lo_feedthrough | >= 25 | dB | 28.97 to 46.23 |  |  | met |
-| lo_feedthrough_stretch | >= 35 | dB | 28.97 to 46.23 |  |  | missed (stretch) |
-| power | <= 6.5 | mW | 6.622 |  |  | missed, pending |
+| lo_feedthrough | >= 25 | dB | 28.97 to 46.24 |  |  | met |
+| lo_feedthrough_stretch | >= 35 | dB | 28.97 to 46.24 |  |  | missed (stretch) |
+| power | <= 6.5 | mW | 6.477 |  |  | met |
 | vb_loop_phase_margin | >= 60 | deg | 80.93 | 84.17 | 80.63 | met |
 | local_loops_phase_margin | >= 45 | deg | 53.99 | 52.26 | 61.31 | met |
 | ptat_startup | <= 10 | us | 5.964 | 7.445 | 3.357 | met |
@@ -114,10 +114,10 @@ given on the schematic core, from `signoff sim signoff/gcore.toml core
 | seq_routed | <= 0 |  | | | | pending: not built yet |
 | seq_setup | >= 0 |  | | | | pending: not built yet |
 | seq_hold | >= 0 |  | | | | pending: not built yet |
-| sigma_mid_seeds | >= 6.8 and <= 9.2 | ns | 7.419 to 9.302 |  |  | missed (stretch) |
+| sigma_mid_seeds | >= 6.8 and <= 9.2 | ns | 7.42 to 9.303 |  |  | missed (stretch) |
 | sequence | <= 0 | strobes | 0 | 0 | 0 | met |
-| ramp_up_down | <= 1 | % | 0.3443 | 0.5716 | 0.9381 | met |
-| ramp_after_code_change | <= 1 | % | 0.4184 | 0.4445 | 0.4079 | met |
+| ramp_up_down | <= 1 | % | 0.3408 | 0.5687 | 0.9458 | met |
+| ramp_after_code_change | <= 1 | % | 0.4358 | 0.4466 | 0.4219 | met |
 | core_b | <= 0.05 |  | 0.03467 | 0.03289 | 0.04508 | met |
 | ptat_startup_slow | <= 10 | us | 0 | 0 | 0 | met |
 | ptat_startup_forced | <= 10 | us | 5.216 | 6.499 | 0.4425 | met |
@@ -133,7 +133,7 @@ Two stretch rows are missed: LO feedthrough is 29.0 dB below the peak in the
 worst of 20 seeds (35 dB is the stretch goal), and sigma at the mid setting over
 the 20 seeds reaches 9.30 ns in one seed (6.8 to 9.2 ns is the stretch bound).
 
-The mid-setting pulse pair at tt, CI run 4, with the extracted core (written by
+The mid-setting pulse pair at tt, CI run 5, with the extracted core (written by
 `python3 -m meas.plot build/signoff/osage_pulse/spec/pulse_8ns/tt
 doc/pulse_8ns_tt.png`; `make pulse` writes the same plot to build/):
 
@@ -240,32 +240,32 @@ between the blocks stay, as no top level is drawn.
 
 ## Run time
 
-CI run 4 (`bash .ci/run` of commit 06748e9 in a fresh clone, 8 cores) took 42.5
-minutes and 186 CPU minutes in all, against the budget of 30 minutes on 8 cores
-and 200 CPU minutes; a one-core side job shared the machine for about 8 of those
-minutes. The time of each bench's runs, from its run folders (start to last
-write, so runs that shared the cores count their waiting too):
+CI run 5 (`bash .ci/run` of commit f6cebf1 in a fresh clone, 8 cores, nothing
+else running) took 40.6 minutes and 165 CPU minutes in all, against the budget
+of 30 minutes on 8 cores and 200 CPU minutes. The time of each bench's runs,
+from its run folders (start to last write, so runs that shared the cores count
+their waiting too):
 
 | configuration | bench | runs | longest run (min) | all runs (CPU min) |
 |---|---|---|---|---|
-| osage_pulse | sequence | 3 | 24.5 | 34.8 |
-| osage_pulse | pulse_12ns | 3 | 18.2 | 31.4 |
-| osage_pulse | feedthrough | 20 | 1.8 | 31.1 |
-| osage_pulse | pulse_8ns | 3 | 19.7 | 27.3 |
-| osage_pulse | sigma_range | 3 | 6.0 | 15.8 |
-| osage_pulse | sigma_mid_seeds | 20 | 0.9 | 15.6 |
-| osage_pulse | sigma_mid | 9 | 1.8 | 8.2 |
-| osage_pulse | trigen | 3 | 1.7 | 5.0 |
-| osage_pulse | pulse_4ns | 3 | 1.5 | 3.2 |
-| osage_pulse | corelaw | 3 | 1.2 | 3.0 |
-| osage_pulse | startup | 3 | 1.0 | 2.4 |
-| osage_pulse | startup_slow | 3 | 0.9 | 2.4 |
-| osage_pulse | startup_forced | 3 | 0.8 | 2.1 |
-| gcore | core | 3 | 0.9 | 1.6 |
-| osage_pulse | loops | 3 | 0.5 | 1.0 |
-| osage_pulse | vbloop | 3 | 0.4 | 0.9 |
+| osage_pulse | sequence | 3 | 25.4 | 34.7 |
+| osage_pulse | pulse_12ns | 3 | 16.6 | 27.2 |
+| osage_pulse | feedthrough | 20 | 1.3 | 25.0 |
+| osage_pulse | pulse_8ns | 3 | 18.1 | 24.2 |
+| osage_pulse | sigma_mid_seeds | 20 | 0.7 | 13.2 |
+| osage_pulse | sigma_range | 3 | 4.5 | 12.4 |
+| osage_pulse | sigma_mid | 9 | 1.3 | 7.3 |
+| osage_pulse | trigen | 3 | 1.8 | 5.5 |
+| osage_pulse | pulse_4ns | 3 | 1.4 | 3.2 |
+| osage_pulse | corelaw | 3 | 1.1 | 3.0 |
+| gcore | core | 3 | 1.0 | 2.1 |
+| osage_pulse | startup_slow | 3 | 0.7 | 2.0 |
+| osage_pulse | startup_forced | 3 | 0.5 | 1.6 |
+| osage_pulse | startup | 3 | 0.5 | 1.5 |
+| osage_pulse | vbloop | 3 | 0.4 | 0.8 |
+| osage_pulse | loops | 3 | 0.4 | 0.7 |
 
-sum of all bench runs: 186 CPU minutes
+sum of all bench runs: 164 CPU minutes
 
 The three whole-IP benches with the sequencer at ss_cold dominate: their DC
 operating point fails and is taken from a transient (dynamic gmin stepping
@@ -276,7 +276,7 @@ makes the transient operating point fail ("timestep too small"). The wall-time
 budget is open (signoff/pending, ci_runtime).
 
 The benches run at ngspice's default reltol (1e-3) with gear integration. The
-same pulse_4ns run at tt (CI run 4's folder) with reltol=1e-4 gives an envelope
+same pulse_4ns run at tt (CI run 4's folder, commit 06748e9) with reltol=1e-4 gives an envelope
 error of 3.02 % against 3.04 %, a peak of 169.6 against 167.9 mV and sigma 4.118
 against 4.125 ns.
 
