@@ -289,3 +289,11 @@ threshold makes SEGL toggle 5 to 9 times over 64 to 153 ns before it settles (tt
 ss_cold, ff_hot). Found with the bench rewritten on the core alone, triggered from
 SEGL's last rise; the first version drove VSET from the ISEGL node itself, which
 moves with the comparator's state, and stepped VSET to 0.51 V. Open.
+
+**Benches that named the core's devices broke on the extracted core.** With gcore
+extracted in the models configuration, corelaw's saturation and clamp probes
+(@n.xmid0.xg.xmpr1...) came back empty at ss_cold and ff_hot, and loops failed on
+"unknown subckt gfollow", as the extracted netlist is flat and renumbered. Fix:
+corelaw reads node voltages only and the device probes moved to coreprobe, run on
+the schematic core (crossings/crossings.toml); loops writes the follower out at
+the schematic's sizes, held equal by tests/test_loops_copy.py.
