@@ -1,79 +1,82 @@
 osage-pulse local feedback loops
 
 * Each local feedback amplifier is opened where its loop closes: DC closed
-* through a large inductor, AC injected through a large capacitor. The worst
-* phase margin over all of them is the row's figure.
+* through a large inductor (the rest clamp, on a node of about 0.1 uA, through a
+* buffer instead), AC injected through a large capacitor. The worst phase
+* margin over all of them is the row's figure.
 VDD vdda 0 {vdd}
 .include benches/loops/core.cir
 .include benches/loops/trigen.cir
+.include benches/loops/vref.cir
 
 .control
 set num_threads=1
+set loops = ( core_follower_tail core_follower_apex core_reference_tail core_reference_apex core_clamp_rest trigen_boost_lo trigen_boost_hi vref_apex vref_rest_lo vref_rest_hi )
 op
 let ts_tail = v(xcore_gr.ts)
 let ts_apex = v(xcore_ga.ts)
+let ts_rest = v(core_tsr)
 echo "ts_tail_v = $&ts_tail"
 echo "ts_apex_v = $&ts_apex"
+echo "ts_rest_v = $&ts_rest"
+let clamp_rest = 1e6*@n.xcore_cl.xcc.nsg13_lv_nmos[ids]
+echo "core_clamp_rest_ua = $&clamp_rest"
 let tgoff_lo = 1e3*(v(tgn1oslo) - v(tgn1dlo))
 let tgoff_hi = 1e3*(v(tgn1oshi) - v(tgn1dhi))
 echo "trigen_boost_lo_offset_mv = $&tgoff_lo"
 echo "trigen_boost_hi_offset_mv = $&tgoff_hi"
+let vrest_lo = v(xvf_rlo.vrest)
+let vrest_hi = v(xvf_rhi.vrest)
+echo "vref_vrest_lo_v = $&vrest_lo"
+echo "vref_vrest_hi_v = $&vrest_hi"
+
 ac dec 40 1 20G
 
 * loop gain of each case, from its injection back to the opened node
-let t1 = -v(core_dt)/v(xcore_lr.shunt)
-let t2 = -v(core_da)/v(xcore_la.shunt)
-let t3 = -v(tgn1oslo)/v(tgn1oalo)
-let t4 = -v(tgn1oshi)/v(tgn1oahi)
-let m1 = db(t1)
-let m2 = db(t2)
-let m3 = db(t3)
-let m4 = db(t4)
-let p1 = 180/pi*cph(t1)
-let p2 = 180/pi*cph(t2)
-let p3 = 180/pi*cph(t3)
-let p4 = 180/pi*cph(t4)
+let t_core_follower_tail = -v(core_dt)/v(xcore_lr.shunt)
+let t_core_follower_apex = -v(core_da)/v(xcore_la.shunt)
+let t_core_reference_tail = -v(core_drt)/v(xcore_rr.shunt)
+let t_core_reference_apex = -v(core_dra)/v(xcore_ra.shunt)
+let t_core_clamp_rest = -v(core_clg)/v(xcore_cl.gate)
+let t_trigen_boost_lo = -v(tgn1oslo)/v(tgn1oalo)
+let t_trigen_boost_hi = -v(tgn1oshi)/v(tgn1oahi)
+let t_vref_apex = -v(vf_apex)/v(vf_sense)
+let t_vref_rest_lo = -v(vf_o1blo)/v(vf_drivelo)
+let t_vref_rest_hi = -v(vf_o1bhi)/v(vf_drivehi)
 
-* margin at each unity-gain crossing
-let u1 = -1
-let u2 = -1
-let u3 = -1
-let u4 = -1
-meas ac u1 when m1=0 fall=1
-meas ac u2 when m2=0 fall=1
-meas ac u3 when m3=0 fall=1
-meas ac u4 when m4=0 fall=1
-if (u1 > 0) & (u2 > 0) & (u3 > 0) & (u4 > 0)
-  meas ac q1 find p1 at=u1
-  meas ac q2 find p2 at=u2
-  meas ac q3 find p3 at=u3
-  meas ac q4 find p4 at=u4
-  let core_follower_tail_pm_deg = 180 + q1
-  let core_follower_apex_pm_deg = 180 + q2
-  let trigen_boost_lo_pm_deg = 180 + q3
-  let trigen_boost_hi_pm_deg = 180 + q4
-  let core_follower_tail_ugf_mhz = u1/1e6
-  let core_follower_apex_ugf_mhz = u2/1e6
-  let trigen_boost_lo_ugf_mhz = u3/1e6
-  let trigen_boost_hi_ugf_mhz = u4/1e6
-  echo "core_follower_tail_ugf_mhz = $&core_follower_tail_ugf_mhz"
-  echo "core_follower_apex_ugf_mhz = $&core_follower_apex_ugf_mhz"
-  echo "trigen_boost_lo_ugf_mhz = $&trigen_boost_lo_ugf_mhz"
-  echo "trigen_boost_hi_ugf_mhz = $&trigen_boost_hi_ugf_mhz"
-  echo "core_follower_tail_pm_deg = $&core_follower_tail_pm_deg"
-  echo "core_follower_apex_pm_deg = $&core_follower_apex_pm_deg"
-  echo "trigen_boost_lo_pm_deg = $&trigen_boost_lo_pm_deg"
-  echo "trigen_boost_hi_pm_deg = $&trigen_boost_hi_pm_deg"
-  let margins = vector(4)
-  let margins[0] = core_follower_tail_pm_deg
-  let margins[1] = core_follower_apex_pm_deg
-  let margins[2] = trigen_boost_lo_pm_deg
-  let margins[3] = trigen_boost_hi_pm_deg
-  let worst_pm_deg = vecmin(margins)
-  echo "worst_pm_deg = $&worst_pm_deg"
-else
-  echo "a loop gain does not cross unity"
+let worst_pm_deg = 360
+let failed = 0
+foreach loop $loops
+  * find the margin at the unity-gain crossing
+  let m = db(t_{$loop})
+  let p = 180/pi*cph(t_{$loop})
+  let u = -1
+  meas ac u when m=0 fall=1
+  if u > 0
+    meas ac q find p at=u
+    * fold the unwrapped phase into one turn before taking the margin
+    let pm = 180 + q - 360*floor((q + 180)/360)
+    let ugf = u/1e6
+    echo "{$loop}_ugf_mhz = $&ugf"
+    echo "{$loop}_pm_deg = $&pm"
+    if pm < worst_pm_deg
+      let worst_pm_deg = pm
+    end
+    * fail a margin that leads by more than half a turn: the loop gain there is not a
+    * loop's, and the solution is not to be trusted
+    if pm > 180
+      echo "$loop: margin beyond 180 degrees, loop gain not valid"
+      let failed = failed + 1
+    end
+  else
+    echo "$loop: the loop gain does not cross unity"
+    let failed = failed + 1
+  end
+end
+
+if failed > 0
   quit 1
 end
+echo "worst_pm_deg = $&worst_pm_deg"
 .endc
 .end

@@ -1,18 +1,16 @@
-osage-pulse strobe sequences
+osage-pulse back-to-back strobes
 
 * 4 ns setting. Strobe A (DATA 1) at 20 ns and strobe B (DATA 0) at 40 ns,
 * held while A runs; DATA and RANGE change right after B, so B must fire
-* with its own. Strobe C at 160 ns is cut by a reset at 185 ns, mid-ramp;
-* strobe D (DATA 0) at 240 ns must still give one pulse.
-.param vset=0.356 tr=185n
+* with its own. The reset case is benches/sequence_reset.sp.
+.param vset=0.356 tr=400n
 .include benches/harness.inc
 
-VSTB stb_s 0 pwl(0 0 20n 0 20.1n {vddd} 30n {vddd} 30.1n 0 40n 0 40.1n {vddd} 50n {vddd} 50.1n 0
-+ 160n 0 160.1n {vddd} 170n {vddd} 170.1n 0 240n 0 240.1n {vddd} 250n {vddd} 250.1n 0)
+VSTB stb_s 0 pwl(0 0 20n 0 20.1n {vddd} 30n {vddd} 30.1n 0 40n 0 40.1n {vddd} 50n {vddd} 50.1n 0)
 RSTB stb_s strobe 50
-VDAT dat_s 0 pwl(0 0 15n 0 15.1n {vddd} 35n {vddd} 35.1n 0 55n 0 55.1n {vddd} 175n {vddd} 175.1n 0)
+VDAT dat_s 0 pwl(0 0 15n 0 15.1n {vddd} 35n {vddd} 35.1n 0 55n 0 55.1n {vddd})
 RDAT dat_s data 50
-VRNG rng_s 0 pwl(0 0 55n 0 55.1n {vddd} 130n {vddd} 130.1n 0)
+VRNG rng_s 0 pwl(0 0 55n 0 55.1n {vddd})
 RR1 rng_s range1 50
 RR0 rng_s range0 50
 VHLD hld_s 0 dc 0
@@ -21,7 +19,7 @@ RHLD hld_s hold 50
 .control
 set num_threads=1
 save v(outp) v(outn) v(lop) v(lon) v(strobe) v(data) v(rst_n)
-tran 20p 295n 0 75p
+tran 20p 160n 0 75p
 wrdata wave.txt v(outp)-v(outn) v(lop)-v(lon) v(strobe) v(data) v(rst_n)
 .endc
 .end

@@ -257,12 +257,15 @@ XCB2 pg VDDA cap_cmim w=18u l=18u
 XPF1 pf pg VDDA VDDA sg13_lv_pmos w=36u l=2u ng=9
 XPF2 gref IBTRI pf VDDA sg13_lv_pmos w=9u l=0.5u
 
-* cascode bias: 2 uA into 270 k with no diode under it, so the sink mirror drains sit
-* one cascode Vgs below it, about 0.19 V at ss and -40 C where the ramp rests lowest.
-* At ff and 85 C they settle just under the mirror gate, about 0.12 V
+* cascode bias: 2 uA into 230 k with no diode under it, so the sink mirror drains sit
+* one cascode Vgs below it, about 0.12 V (6 Ut) at ss and -40 C and 0.17 V at tt.
+* At ff and 85 C they settle just under the mirror gate, about 0.14 V.
+* Keep the drains this low: they set the sink's compliance, and the ramp rests as low
+* as 0.16 V at ss and -40 C. A sink out of compliance at rest drives g2 to its top,
+* and the next down ramp runs 4 to 6 % fast
 XPV1 pv pg VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4
 XPV2 vc2 IBTRI pv VDDA sg13_lv_pmos w=4u l=0.5u
-XRV vc2 VSS VSS rppd w=0.5u l=525u
+XRV vc2 VSS VSS rppd w=0.5u l=450u
 XCB3 vc2 VSS cap_cmim w=14u l=14u
 .ends trigen_bias
 

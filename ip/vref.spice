@@ -48,6 +48,9 @@ XRTLA ISEGL vtlm VSS rhigh w=0.5u l=14.8u
 XRTLB vtlm VSS VSS rhigh w=0.5u l=478u
 * hysteresis: the top section is shorted while SEGL is high
 XSHL ISEGL SEGL vtlm VSS sg13_lv_nmos w=2u l=0.13u
+* 0.5 pF on the threshold: the switch's gate overlap couples SEGL's edge into this
+* 1.3 Mohm node; without it the kick (about 30 mV) outran the hysteresis and SEGL chattered
+XCTL ISEGL VSS cap_cmim w=18u l=18u
 
 * low finger comparator
 XSTL stl IBREF VDDA VDDA sg13_lv_pmos w=2u l=2u ng=2
@@ -65,6 +68,8 @@ XRTHA ISEGH vthm VSS rhigh w=0.5u l=16.7u
 XRTHB vthm VSS VSS rhigh w=0.5u l=543.3u
 * hysteresis: the top section is shorted while SEGH is high
 XSHH ISEGH SEGH vthm VSS sg13_lv_nmos w=2u l=0.13u
+* 0.5 pF on the threshold against the switch's kick, as on the low threshold
+XCTH ISEGH VSS cap_cmim w=18u l=18u
 
 * high finger comparator
 XSTH sth IBREF VDDA VDDA sg13_lv_pmos w=2u l=2u ng=2

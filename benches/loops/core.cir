@@ -36,33 +36,123 @@ Xcore_cr1 core_vgref1 0 cparasitic c=38f
 Xcore_cga core_vga 0 cparasitic c=38f
 Xcore_cra core_vgrefa 0 cparasitic c=38f
 
-* open-loop copies of the signal follower, in the tail and at the apex: input, bias and load
-* taken from the running core. The follower (gfollow in ip/gcore.spice), the pair device and
-* the standing sources are written out here at the core's sizes, so that the copy stands
-* whether the core is its schematic or its extracted layout; tests/test_loops_copy.py holds
-* them equal to ip/gcore.spice
-.subckt core_fvfopen in nb ibc pg drv vdda inj drain
-XMN drain nb 0 0 sg13_lv_nmos w=128u l=4u ng=16
+* the follower (gfollow in ip/gcore.spice), the pair devices, the standing sources and the
+* rest clamp are written out here at the core's sizes, so that the copies stand whether the
+* core is its schematic or its extracted layout; tests/test_loops_copy.py holds them equal
+* to ip/gcore.spice
+.subckt core_gfollow in out drain shunt nb vss
+XMN drain nb vss vss sg13_lv_nmos w=128u l=4u ng=16
 XMF drain in out out sg13_lv_pmos w=64u l=0.5u ng=8
-XMS out shunt 0 0 sg13_lv_nmos w=240u l=0.3u ng=24
-XRZ drain dz 0 rppd w=0.5u l=15u
-XCD dz 0 cap_cmim w=10u l=10u
-XPS1 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
-XPS2 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
-XPS3 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
-XPS4 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
-XPS5 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
-XPS6 out ibc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
-XPX drv pg out 0 sg13_lv_nmos w=100u l=0.2u ng=20
+XMS out shunt vss vss sg13_lv_nmos w=240u l=0.3u ng=24
+XRZ drain dz vss rppd w=0.5u l=15u
+XCD dz vss cap_cmim w=10u l=10u
+.ends
+
+* open-loop copies of the signal follower, in the tail and at the apex: input, bias and load
+* taken from the running core
+.subckt core_fvfopen in nb ibc pg drv vdda inj drain
+Xf in out drain shunt nbc 0 core_gfollow
+XPS1 out ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS2 out ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS3 out ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS4 out ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS5 out ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS6 out ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPX drv pgc out 0 sg13_lv_nmos w=100u l=0.2u ng=20
 * the shunt gate load that the opened drain no longer sees
 XDM dum drain 0 0 sg13_lv_nmos w=240u l=0.3u ng=24
 EDM dum 0 out 0 1
+* bias lines through buffers, so that no copy's injection reaches another's
+EIB ibcc 0 ibc 0 1
+ENB nbc 0 nb 0 1
+EPG pgc 0 pg 0 1
 LB drain shunt 1G
 CB inj shunt 1
 .ends
 Xcore_lr xcore_gr.ts xcore_gr.nb core_ibcore xcore_gr.pg core_vgr1 vdda core_injt core_dt
 + core_fvfopen
-VIRcore core_injt 0 dc 0 ac 1
+VIcore_follower_tail core_injt 0 dc 0 ac 1
 Xcore_la xcore_ga.ts xcore_ga.nb core_ibcore xcore_ga.pg core_vga vdda core_inja core_da
 + core_fvfopen
-VIAcore core_inja 0 dc 0 ac 1
+VIcore_follower_apex core_inja 0 dc 0 ac 1
+
+* open-loop copies of the reference follower, beside the tail and the apex core: its input at
+* VSS, its own standing source and pair diode, and the signal pair's gate on the diode, that
+* device's drain and source held at the running core's levels
+.subckt core_rfopen nb ibc xs vg vdda inj drain
+Xf 0 out drain shunt nbc 0 core_gfollow
+XPT out ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPR1 pg ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPR2 pg ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPR3 pg ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPD pg pg out 0 sg13_lv_nmos w=100u l=0.2u ng=20
+XPX vgc pg xsc 0 sg13_lv_nmos w=100u l=0.2u ng=20
+EXS xsc 0 xs 0 1
+EVG vgc 0 vg 0 1
+* the shunt gate load that the opened drain no longer sees
+XDM dum drain 0 0 sg13_lv_nmos w=240u l=0.3u ng=24
+EDM dum 0 out 0 1
+* bias lines through buffers, so that no copy's injection reaches another's
+EIB ibcc 0 ibc 0 1
+ENB nbc 0 nb 0 1
+LB drain shunt 1G
+CB inj shunt 1
+.ends
+Xcore_rr xcore_gr.nb core_ibcore xcore_gr.xs core_vgr1 vdda core_injrt core_drt core_rfopen
+VIcore_reference_tail core_injrt 0 dc 0 ac 1
+Xcore_ra xcore_ga.nb core_ibcore xcore_ga.xs core_vga vdda core_injra core_dra core_rfopen
+VIcore_reference_apex core_injra 0 dc 0 ac 1
+
+* open-loop copy of the rest clamp, opened at the clamp device's gate, with the whole of TS
+* written out: squarer held at VREST, triode and finger groups, the signal follower closed
+* with its standing sources and pair device. Gates, replica level and pair gate are taken
+* from the tail core; the pair is off at rest, so its drain sits on VDDA
+.subckt core_clampopen vtri vb gsl gsh vrep ibc nb pg vdda inj clg ts
+XQS1 ts vtri vdda vdda sg13_lv_pmos w=5u l=1u
+XQS2 ts vtri vdda vdda sg13_lv_pmos w=5u l=1u
+XQS3 ts vtri vdda vdda sg13_lv_pmos w=5u l=1u
+XQS4 ts vtri vdda vdda sg13_lv_pmos w=5u l=1u
+XTS1 ts vb 0 0 sg13_lv_nmos w=0.75u l=1u
+XTS2 ts vb 0 0 sg13_lv_nmos w=0.75u l=1u
+XTS3 ts vb 0 0 sg13_lv_nmos w=0.75u l=1u
+XTS4 ts vb 0 0 sg13_lv_nmos w=0.75u l=1u
+XTS5 ts vb 0 0 sg13_lv_nmos w=0.75u l=1u
+XTS6 ts gsl 0 0 sg13_lv_nmos w=0.75u l=1u
+XTS7 ts gsl 0 0 sg13_lv_nmos w=0.75u l=1u
+XTS8 ts gsh 0 0 sg13_lv_nmos w=0.75u l=1u
+XTS9 ts gsh 0 0 sg13_lv_nmos w=0.75u l=1u
+
+* clamp
+XCB1 vcg ibcc vdda vdda sg13_lv_pmos w=1u l=1u
+XCB2 clg ibcc vdda vdda sg13_lv_pmos w=1u l=1u
+XCR vcg vcg vrepc 0 sg13_lv_nmos w=2u l=1u
+XCS clg vcg ts 0 sg13_lv_nmos w=12u l=1u ng=6
+XCC ts gate 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+EVR vrepc 0 vrep 0 1
+
+* signal follower on TS
+Xf ts xs ds ds nbc 0 core_gfollow
+XPS1 xs ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS2 xs ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS3 xs ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS4 xs ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS5 xs ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPS6 xs ibcc vdda vdda sg13_lv_pmos w=96u l=1u ng=10
+XPX vdda pgc xs 0 sg13_lv_nmos w=100u l=0.2u ng=20
+
+* the clamp gate load that the opened node no longer sees
+XDM dum clg 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+EDM dum 0 ts 0 1
+* bias lines through buffers, so that no copy's injection reaches another's
+EIB ibcc 0 ibc 0 1
+ENB nbc 0 nb 0 1
+EPG pgc 0 pg 0 1
+* close the gate to CLG at DC through a buffer, not an inductor: CLG runs on about 0.1 uA,
+* and a 1 GH inductor on so high a node costs the sparse solver its precision at ss_cold
+EHB hold 0 clg 0 1
+RHB hold gate 1meg
+CB inj gate 1
+.ends
+Xcore_cl core_vrest core_vb xcore_gr.gsl xcore_gr.gsh core_vrep core_ibcore xcore_gr.nb
++ xcore_gr.pg vdda core_injc core_clg core_tsr core_clampopen
+VIcore_clamp_rest core_injc 0 dc 0 ac 1

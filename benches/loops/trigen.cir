@@ -17,7 +17,7 @@ Xtgalo tgn1dlo tgn1oalo tgg2lo tgpglo vdda 0 trigen_boost
 VDNtglo tgdnlo 0 0.25
 LBtglo tgn1oslo tgn1oalo 1G
 CBtglo tginjlo tgn1oalo 1
-VItglo tginjlo 0 dc 0 ac 1
+VItrigen_boost_lo tginjlo 0 dc 0 ac 1
 
 * case hi: own bias bank, so the two injections never meet on a bias line
 IIBtghi 0 tgibhi_s dc 10u
@@ -35,7 +35,7 @@ Xtgahi tgn1dhi tgn1oahi tgg2hi tgpghi vdda 0 trigen_boost
 VDNtghi tgdnhi 0 0.9
 LBtghi tgn1oshi tgn1oahi 1G
 CBtghi tginjhi tgn1oahi 1
-VItghi tginjhi 0 dc 0 ac 1
+VItrigen_boost_hi tginjhi 0 dc 0 ac 1
 
 * whole block held in reset on the spare sink of the lo bank, which also
 * brings the block's subcircuits into the netlist

@@ -104,8 +104,23 @@ With the sequencer in the deck this costs about 8 minutes of one core at ss_cold
 gmin stepping 44 s, source stepping 55 s, then the transient. Skipping gmin and
 source stepping (optran 1 0 0) or source stepping alone (optran 1 1 0) makes the
 transient operating point fail with "timestep too small", at tt as well; a
-nodeset of SEGL and SEGH at VDDA takes the same path. Open (op_fallback,
-ci_runtime).
+nodeset of SEGL and SEGH at VDDA takes the same path.
+
+Further attempts on the macro at ss_cold, each run to the operating point alone:
+the DC point solves with the comparators' threshold inputs held at their solved
+values, with gcore's decision inputs tied high, low or at mid-rail, and with gcore
+fed from an ideal tanh comparator of VSET against ISEGL of gain 3,000 or more; it
+fails with the real comparator's output driving gcore, buffered or clamped to the
+rails, and without the hysteresis switch. The solved state is the same either way
+(ISEGL moves 2 uV with the decisions), so no DC loop is closed; the comparator's
+internal nodes and gcore's loops fail to converge together. More DC iterations
+(itl1=2000), spice3 gmin stepping, a gmin factor of 3 (solves some cases and
+breaks others) and nodesets on the PTAT core did not give a robust DC solution. A
+coarser transient for the fallback (25 ns steps against 10 ns) ended in "timestep
+too small" on the whole-IP sequence bench at ss_cold, so the fallback keeps 10 ns
+steps. What helped the run time is the solver: with KLU the whole-IP sequence
+bench at ss_cold (160 ns, fallback included) ran in 4.4 minutes against 9.9 with
+SPARSE, with the same figures. Open (op_fallback).
 
 ## Carrier path and bias
 
@@ -195,6 +210,17 @@ the comparators.
 resistor and a diode put it at 0.23 V at ss_cold and 0.12 V at ff_hot, and the
 down sink's compliance was 0.26 to 0.31 V at ss_cold. Fix: the diode under vc2
 removed; the drain sits at 0.19 V at ss_cold and the compliance is 0.19 V.
+
+**The down sink was out of compliance at rest at the top VSET.** The sink mirror
+drains sat at 0.19 V at ss_cold, so the sink held its current only down to 0.19 V,
+while VREST falls to 0.158 V at VSET 0.44 V. At rest the cascode boost drove g2 to
+its top, the 5 pF on g2 could not recover within a ramp, and at ss_cold and VSET
+0.44 V the down ramp ran 4 to 6 % fast and undershot VREST by up to 53 mV. The rows
+missed it because the trigen bench runs at VSET 0.28 V only. Fix: vc2's resistor
+from 270 to 230 kOhm, which puts the drains at 0.12 V (6 Ut) at ss_cold. The
+compliance is 0.124 V at ss_cold, 0.171 V at tt and 0.157 V at ff_hot, and at VSET
+0.44 V up and down agree within about 1 %. A 220 kOhm resistor gained only 7 mV more
+and brings the drains nearer the mirror's saturation edge.
 
 **A lone narrow lead finger starved the down lead.** VTRI fell 48 mV below VREST
 at the end of a ramp. Fix: every sink cascode built from 1 um fingers and a
@@ -288,7 +314,13 @@ square against 8). Run on CI run 4's folders: at 4 ns of hold pulse_12ns gives
 threshold makes SEGL toggle 5 to 9 times over 64 to 153 ns before it settles (tt,
 ss_cold, ff_hot). Found with the bench rewritten on the core alone, triggered from
 SEGL's last rise; the first version drove VSET from the ISEGL node itself, which
-moves with the comparator's state, and stepped VSET to 0.51 V. Open.
+moves with the comparator's state, and stepped VSET to 0.51 V. Cause: the
+hysteresis switch's gate overlap couples SEGL's edge into ISEGL, a 1.3 Mohm node
+with tens of fF on it, and the kick (about 30 mV) outran both the 25 mV overdrive
+and the 3 % hysteresis. Fix: 0.5 pF MIM on ISEGL and on ISEGH. SEGL now rises once
+at tt, ss_cold and ff_hot. What is left is the VB loop's own settling after the
+step: sigma is 7 to 11 % off 20 ns after the switch and back within 3 % by 200 ns
+(ss_cold), 1 us (tt) and 2.5 us (ff_hot) (signoff/pending, fingerswitch).
 
 **Benches that named the core's devices broke on the extracted core.** With gcore
 extracted in the models configuration, corelaw's saturation and clamp probes
