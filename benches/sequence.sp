@@ -6,6 +6,11 @@ osage-pulse back-to-back strobes
 .param vset=0.356 tr=400n
 .include benches/harness.inc
 
+* KLU solves the whole IP, sequencer cells and all, in about half the time of
+* SPARSE. It is kept to the decks whose operating points it solved at every
+* corner; with it pulse_12ns's and the macro benches' failed ("timestep too small")
+.options klu
+
 VSTB stb_s 0 pwl(0 0 20n 0 20.1n {vddd} 30n {vddd} 30.1n 0 40n 0 40.1n {vddd} 50n {vddd} 50.1n 0)
 RSTB stb_s strobe 50
 VDAT dat_s 0 pwl(0 0 15n 0 15.1n {vddd} 35n {vddd} 35.1n 0 55n 0 55.1n {vddd})

@@ -112,10 +112,11 @@ temp=-40,27,85`` on the same commit.
      - Rest at 3.2 sigma of the measured law (VREST = VAPEX - 1.15 VSET); the
        trigen sink's compliance lowered.
      - corelaw (rest_sigma_min, vrest_min_v), trigen (compliance)
-     - Rest at 3.21 to 3.24 sigma over -40 to 85 C at tt. The sink holds its
-       current down to 0.190 V at ss_cold (0.199 V at tt, 0.157 V at ff_hot),
-       against a lowest VREST of 0.158 V at VSET 0.44 V there: open by 32 mV at
-       the very top (signoff/pending, trigen_compliance).
+     - Rest at 3.21 to 3.24 sigma over -40 to 85 C at tt. With the sink's
+       cascode bias lowered (vc2 into 230 kOhm), the sink holds its current down
+       to 0.124 V at ss_cold (0.171 V at tt, 0.157 V at ff_hot; trigen bench,
+       ``signoff sim`` of commit 09d3659), below the lowest VREST there, 0.158 V
+       at VSET 0.44 V. Closed.
    * - RV-4. The run-time budget did not hold with the whole IP at ss_cold.
      - medium
      - The analog macro for the short benches, pulses spaced by DONE, the
@@ -133,12 +134,12 @@ temp=-40,27,85`` on the same commit.
        temperature crosses a threshold.
      - fingerswitch
      - fingerswitch (core alone, extracted core, ``signoff sim`` at tt,
-       ss_cold and ff_hot): VSET steps 25 mV past the low threshold; SEGL
-       toggles 5 to 9 times over 64 to 153 ns before it settles, and the core
-       fires 20 ns, 200 ns, 1 us and 2.5 us after its last rise. sigma is 6.0 to
-       9.9 % off at 20 and 200 ns, 4.3 to 7.0 % at 1 us and 1.5 to 2.2 % at
-       2.5 us: within 3 % again by 2.5 us. Open (fingerswitch): the decision
-       chatters, and the loop settles in microseconds.
+       ss_cold and ff_hot of commit 09d3659): VSET steps 25 mV past the low
+       threshold and the core fires 20 ns, 200 ns, 1 us and 2.5 us after SEGL's
+       last rise. With 0.5 pF on each threshold SEGL rises once (it toggled 5 to
+       9 times before). sigma is 11.2, 7.2 and 8.2 % off at 20 ns (tt, ss_cold,
+       ff_hot), 3.9, 1.6 and 5.5 % at 200 ns, and within 3 % by 1 us, 200 ns and
+       2.5 us. Open (fingerswitch): the VB loop settles in microseconds.
    * - RV-7. At 1.08 V and 85 C the band's top is above VB's ceiling.
      - high
      - No decision on VB; thresholds proportional to temperature.
@@ -219,10 +220,12 @@ temp=-40,27,85`` on the same commit.
      - high
      - 20 uA follower with a lead RC, then a wide short follower device.
      - row local_loops_phase_margin (bench loops)
-     - Worst 54 degrees at tt over -40 to 85 C (extracted core around a
-       schematic copy of the opened follower); the reference follower, the
-       clamp loop and vref's amplifiers are not opened yet (open,
-       local_loops_coverage).
+     - loops opens ten loops: the signal and reference followers (tail and
+       apex), the rest clamp, trigen's two boost cases, vref's apex amplifier
+       and its rest amplifier at both VSET ends. Worst 50.8, 48.8 and 57.2
+       degrees at tt, ss_cold and ff_hot, the signal follower at the tail each
+       time; the clamp 95.5 degrees or more, vref's amplifiers 78.9 or more
+       (``signoff sim`` of commit 09d3659). Closed.
    * - C-6. sigma_mid at ss_cold, -40 C failed its operating point; the peak at
        ss, 1.08 V, 85 C was near 100 mV.
      - medium

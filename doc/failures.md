@@ -120,7 +120,11 @@ coarser transient for the fallback (25 ns steps against 10 ns) ended in "timeste
 too small" on the whole-IP sequence bench at ss_cold, so the fallback keeps 10 ns
 steps. What helped the run time is the solver: with KLU the whole-IP sequence
 bench at ss_cold (160 ns, fallback included) ran in 4.4 minutes against 9.9 with
-SPARSE, with the same figures. Open (op_fallback).
+SPARSE, with the same figures. KLU for every deck (CI run 6, commit 09d3659) made
+the transient operating point fail ("timestep too small") in pulse_12ns at tt,
+sigma_range at tt and ss_cold and sigma_mid at tt, -40 C, and vbloop's AC
+measures at ss_cold; so only pulse_8ns and the two sequence decks, which solved at
+every corner with it, set KLU themselves. Open (op_fallback).
 
 ## Carrier path and bias
 
