@@ -22,9 +22,17 @@ RR0 r0_s range0 50
 .csparam tstop={tstop}
 .csparam ts2={ts2}
 .csparam supply_power={supply_power}
+.csparam supply_v={vdd}
+.csparam klu_below={klu_below}
 
 .control
 set num_threads=1
+
+* take the KLU solver below the supply the deck names
+if supply_v < klu_below
+  option klu
+end
+
 save v(outp) v(outn) v(lop) v(lon) v(strobe) v(data) v(xip.xa.vb) v(xip.xa.vtri) v(xip.xa.vapex)
 + v(xip.xa.vrest) v(xip.xa.vg) v(xip.xa.vgref) v(vset) v(vdda) v(vddd) i(vdda) i(vddd)
 tran 20p $&tstop 0 75p

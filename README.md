@@ -60,7 +60,7 @@ Figures are from CI run 5 (`bash .ci/run` of commit f6cebf1 in a fresh clone:
 the whole `signoff run`, every block a schematic but the Gaussian core, which is
 its extracted layout), except the settling after a finger switch, which is from
 `signoff sim signoff/osage_pulse.toml fingerswitch --corner tt,ss_cold,ff_hot`
-(no row uses that bench, so CI does not run it).
+on commit 09d3659 (no row uses that bench, so CI does not run it).
 
 | parameter | min | typ | max | unit | source |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ its extracted layout), except the settling after a finger switch, which is from
 | envelope RMS error over +-3 sigma | | 2.58 | 3.75 | % of peak | pulse_8ns at tt; worst pulse bench |
 | LO feedthrough below peak, worst of 20 seeds | 29.0 | | | dB | feedthrough at tt |
 | mean power, one 12 ns pulse per 200 ns, tt | | 6.48 | | mW | pulse_12ns |
-| sigma within 3 % again after a finger switch | | | 2.5 | us | fingerswitch, core alone (tt, ss_cold, ff_hot) |
+| sigma within 3 % again after a finger switch | 0.2 | 1 | 2.5 | us | fingerswitch, core alone (ss_cold, tt, ff_hot) |
 | Gaussian core area | | 65,769 | | um^2 | layout, signoff/gcore.toml (reported, not bound) |
 
 ## Results
@@ -166,12 +166,14 @@ and loops give:
 | clamp sense bias at the apex (uA, schematic core) | 0.13 | 0.13 | 0.13 |
 | signal follower phase margin (deg) | 54.0 | 54.0 | 54.7 |
 
-After VSET crosses a finger threshold, the finger decision (SEGL) toggles 5 to
-9 times over 64 to 153 ns before it settles, and the VB loop then takes
-microseconds: pulses fired 20 ns and 200 ns after the last toggle are 6.0 to
-9.9 % off the settled sigma, 1 us after it 4.3 to 7.0 %, 2.5 us after it 1.5 to
-2.2 % (fingerswitch, core alone with the extracted core, at tt, ss_cold and
-ff_hot). Both are open (signoff/pending, fingerswitch).
+After VSET crosses a finger threshold, the finger decision (SEGL) switches once
+(0.5 pF on each PTAT threshold keeps the hysteresis switch's kick below the
+hysteresis), and the VB loop then takes microseconds to follow the new finger
+count: pulses fired 20 ns after the switch are 7.2 to 11.2 % off the settled
+sigma, 200 ns after it 1.6 to 5.5 %, and sigma is within 3 % again by 200 ns at
+ss_cold, 1 us at tt and 2.5 us at ff_hot (fingerswitch, core alone with the
+extracted core, `signoff sim` of commit 09d3659). This is open (signoff/pending,
+fingerswitch).
 
 **vbota and ptat** (ip/vbota.spice, ip/ptat.spice). A single-stage OTA drives VB
 with 20 pF of MIM until the replica triode drops VK = Ut ln(18 x 5). vbloop and

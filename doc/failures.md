@@ -124,7 +124,18 @@ SPARSE, with the same figures. KLU for every deck (CI run 6, commit 09d3659) mad
 the transient operating point fail ("timestep too small") in pulse_12ns at tt,
 sigma_range at tt and ss_cold and sigma_mid at tt, -40 C, and vbloop's AC
 measures at ss_cold; so only pulse_8ns and the two sequence decks, which solved at
-every corner with it, set KLU themselves. Open (op_fallback).
+every corner with it, set KLU themselves. CI run 7 (commit 2b5f0c9) then took 29.8
+minutes: pulse_12ns at ss_cold, on SPARSE, took 10 minutes for its fallback and 19
+for its record. It takes KLU below 1.1 V (6.5 minutes in CI run 6) and stays on
+SPARSE at 1.2 V, where KLU's transient operating point failed.
+
+Replacing every kit resistor (rhigh, rppd, rsil) by an ideal one of the same value
+lets the macro's DC point at ss_cold solve at once, with no stepping; replacing
+any one kind alone does not. The kit's r3_cmc resistors (their OSDI module logs
+"V(i1,c) voltage is greater than specified by vmax" during the DC steps, and the
+solver reports a singular matrix at the node between two rhigh segments of the
+core's lift resistor) are part of what the DC steps trip on; not pursued further,
+as the kit's models are not the project's. Open (op_fallback).
 
 ## Carrier path and bias
 
