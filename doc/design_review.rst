@@ -139,7 +139,8 @@ temp=-40,27,85`` on the same commit.
        last rise. With 0.5 pF on each threshold SEGL rises once (it toggled 5 to
        9 times before). sigma is 11.2, 7.2 and 8.2 % off at 20 ns (tt, ss_cold,
        ff_hot), 3.9, 1.6 and 5.5 % at 200 ns, and within 3 % by 1 us, 200 ns and
-       2.5 us. Open (fingerswitch): the VB loop settles in microseconds.
+       2.5 us. Open (fingerswitch): the VB loop settles in microseconds;
+       three attempts on vbota are in doc/failures.md.
    * - RV-7. At 1.08 V and 85 C the band's top is above VB's ceiling.
      - high
      - No decision on VB; thresholds proportional to temperature.

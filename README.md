@@ -142,7 +142,8 @@ doc/pulse_8ns_tt.png`; `make pulse` writes the same plot to build/):
 ## Blocks
 
 Each block's bench figures below are from `signoff sim signoff/osage_pulse.toml
-BENCH --corner tt --at temp=-40,27,85` on commit e974bd0: the blocks' schematics,
+BENCH --corner tt --at temp=-40,27,85` on commit e974bd0, or on the commit that a
+table or row names: the blocks' schematics,
 with the Gaussian core extracted where a bench holds it (corelaw, loops, vbloop,
 startup). The clamp currents are from `signoff sim crossings/crossings.toml
 coreprobe --corner tt --at temp=-40,27,85`, which reads the schematic core's
@@ -164,7 +165,9 @@ and loops give:
 | rest, least over VSET ends and states (sigma) | 3.24 | 3.23 | 3.21 |
 | clamp current at rest (uA, schematic core) | 19.7 | 28.0 | 31.3 |
 | clamp sense bias at the apex (uA, schematic core) | 0.13 | 0.13 | 0.13 |
-| signal follower phase margin (deg) | 54.0 | 54.0 | 54.7 |
+| signal follower phase margin (deg, loops, commit 9348364) | 50.8 | 50.8 | 51.3 |
+| reference follower phase margin (deg) | 58.0 | 58.6 | 63.3 |
+| rest clamp loop phase margin (deg) | 95.6 | 100.2 | 109.0 |
 
 After VSET crosses a finger threshold, the finger decision (SEGL) switches once
 (0.5 pF on each PTAT threshold keeps the hysteresis switch's kick below the
@@ -187,23 +190,27 @@ startup give:
 
 **trigen** (ip/trigen.spice). The ramp runs at s = I_unit N / C_ramp, N = 5, 7, 10,
 14 by code; every segment always runs and is steered to the ramp or a dump. The
-trigen bench gives:
+down sink holds its current down to 0.124 V at ss_cold, below the lowest rest
+level there (0.158 V at VSET 0.44 V). The trigen bench gives (commit 9348364):
 
 | | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| slope, code 0, up / down (mV/ns) | 32.67 / 32.69 | 32.84 / 32.77 | 32.98 / 32.90 |
-| slope, code 1 | 23.37 / 23.43 | 23.44 / 23.52 | 23.51 / 23.64 |
-| slope, code 2 | 16.51 / 16.48 | 16.56 / 16.55 | 16.59 / 16.61 |
-| slope, code 3 | 11.86 / 11.81 | 11.90 / 11.87 | 11.93 / 11.87 |
-| up against down, worst code (%) | 0.48 | 0.34 | 0.53 |
-| first ramp after a code change against the second (%) | 0.39 | 0.42 | 0.46 |
-| ramp top against VAPEX, over all ramps (mV) | 0.6 to 2.1 | -0.7 to 0.7 | -1.4 to 0.4 |
-| down sink compliance, 1 % current loss (V) | 0.197 | 0.199 | 0.176 |
+| slope, code 0, up / down (mV/ns) | 32.69 / 32.76 | 32.84 / 32.80 | 32.99 / 32.91 |
+| slope, code 1 | 23.37 / 23.48 | 23.44 / 23.54 | 23.51 / 23.64 |
+| slope, code 2 | 16.52 / 16.51 | 16.56 / 16.57 | 16.59 / 16.61 |
+| slope, code 3 | 11.87 / 11.83 | 11.91 / 11.88 | 11.93 / 11.88 |
+| up against down, worst code (%) | 0.44 | 0.44 | 0.57 |
+| first ramp after a code change against the second (%) | 0.37 | 0.44 | 0.48 |
+| ramp top against VAPEX, over all ramps (mV) | 0.6 to 2.2 | -0.7 to 0.7 | -1.3 to 0.3 |
+| down sink compliance, 1 % current loss (V) | 0.136 | 0.171 | 0.171 |
 
 **vref** (ip/vref.spice). VAPEX replicates the squarer unit's threshold, VGR =
 VAPEX - VSET, VREST = VAPEX - 1.15 VSET (rest at 3.2 sigma of the measured law),
 and two comparators on VSET against PTAT references (about 0.38 and 0.43 V at
-27 C, proportional to temperature) choose the finger state.
+27 C, proportional to temperature) choose the finger state. Each reference
+carries 0.5 pF, so the hysteresis switch's kick stays below the 3 % hysteresis.
+The apex amplifier keeps 81.9 to 87.9 degrees of phase margin and the rest
+amplifier 96.1 to 109.1 over -40 to 85 C at tt (loops, commit 9348364).
 
 **s2d** (ip/s2d.spice). NMOS followers of 80 um^2 buffer VG and VGREF into a
 degenerated NMOS pair of 160 um^2 a side; the gain is the ratio of the 1.2 kOhm

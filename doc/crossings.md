@@ -36,9 +36,12 @@ The envelope, sigma and sequencing hold at every crossing. The peak (at least
 - **ff, 1.08 V, 85 C, wcs: 47 to 55 mV.** The core's own swing there is 129 mV
   (VGREF - VG, pulse_4ns), larger than at tt (98 mV), but the output is 53 mV: the
   carrier path's gain falls from 1.6 at tt to 0.4. At the low supply and high
-  temperature with the high-resistance corner the s2d loads (1.2 kOhm rppd) and
-  the mixer's loads drop more, and the path runs out of headroom. Not yet
-  diagnosed device by device.
+  temperature with the high-resistance corner the path runs out of headroom: the
+  Gilbert and driver loads are rsil (+3100 ppm/K, 14 % high at wcs), their drops
+  grow 35 %, the driver pair leaves saturation by 0.25 V and the quad by 0.13 to
+  0.15 V, and the gains at the peak fall from 1.70 to 1.06 (Gilbert) and 0.75 to
+  0.27 (driver), from a scratch copy of pulse_4ns read at the peak. rppd loads
+  give 131 mV there but 180 mV at tt (doc/failures.md).
 - **ss, 1.08 V, -40 C, bcs: 90 to 95 mV.** Here the core's own swing is only
   47 mV (the low end of core_peak_window), and the carrier path's gain of about 2
   does not make up for it.

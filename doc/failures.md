@@ -139,6 +139,25 @@ as the kit's models are not the project's. Open (op_fallback).
 
 ## Carrier path and bias
 
+**The output peak collapses at ff, 1.08 V, 85 C with wcs.** 47 mV at the 4 ns
+setting against 168 at tt, with the core's own swing at 129 mV. Read at the
+pulse's peak in a scratch copy of pulse_4ns on the crossings configuration: the
+driver's gain falls from 0.75 to 0.27 and the Gilbert cell's from 1.70 to 1.06.
+Cause: the Gilbert (1.34 kOhm) and driver (140 ohm) loads are rsil, whose
+resistance rises 3100 ppm/K and whose wcs sheet is 14 % high, so the drops on the
+loads grow 35 % at 85 C; at 1.08 V the driver pair is 0.25 V out of saturation and
+the quad 0.13 to 0.15 V. Three attempts, in scratch copies: (1) both loads rppd
+(1.34 kOhm and 120 ohm): 131 mV at the crossing and 113 mV at ss, 1.08 V, -40 C,
+bcs, but power at tt 6.491 mW; (2) the driver load kept at 140 ohm rppd: 112 mV at
+the crossing, the driver still 0.18 V out of saturation; (3) as (1) with 94 driver
+tail fingers against 95: 131 and 134 mV at the crossing (4 and 8 ns), 113 mV at
+ss, 1.08 V, -40 C, bcs, power 6.458 mW at tt, every locked peak and envelope row
+met where run (pulse_12ns at ss_cold and ff_hot and feedthrough beyond two seeds
+were not run). Not adopted: rppd's smaller capacitance lifts the tt peak to 180
+mV and ff_hot's to 171, above the 120 to 170 mV the peak is held to, and the
+loads' current density was not checked. Open (crossing_peak): the rppd loads with
+a smaller driver load to bring the tt peak back under 170 mV.
+
 **Stacked Gilbert cell does not fit 1.08 V.** y would have to sit near 0.7 V while
 the s2d output, driven from VG near VDDA, sits near VDDA - 0.13 V. Fix: a folded
 Gilbert cell (NMOS lower pair, PMOS fold sources, PMOS quad, loads to VSS).
@@ -336,6 +355,23 @@ and the 3 % hysteresis. Fix: 0.5 pF MIM on ISEGL and on ISEGH. SEGL now rises on
 at tt, ss_cold and ff_hot. What is left is the VB loop's own settling after the
 step: sigma is 7 to 11 % off 20 ns after the switch and back within 3 % by 200 ns
 (ss_cold), 1 us (tt) and 2.5 us (ff_hot) (signoff/pending, fingerswitch).
+
+**The VB loop could not settle the finger step within 200 ns.** Three attempts on
+vbota, each run with fingerswitch and vbloop (scratch copies, not kept). A tail of
+12.5 against 5 uA: 200 ns errors 4.2 % at tt and 5.2 % at ff_hot, the margin down
+to 70 to 73 degrees, and the settled VB moved 8 to 20 mV by the OTA's offset. A
+pull-down boost that compares the OTA's two output currents (four times, on top of
+the larger tail): 4.2 % at tt, 4.5 % at ff_hot and 6.1 % at ss_cold (1.6 % before),
+25 uA more standing current. The same with 1 pF from VBL to VB (tried in the core
+bench only): 2.1 % at tt, 3.6 % at ff_hot, -3.3 % at ss_cold, 12.2 % at 20 ns at
+ss_cold. Cause, from the waveforms: the new replica gates charge from VBL through
+the 340 kOhm lift resistor, so VBL dips 190 to 310 mV for 50 to 100 ns, VREP jumps
+(500 mV at ss_cold) and the loop first drives VB the wrong way; VGR follows the
+VSET step with 65 to 100 ns, which is most of the 20 ns error; and the net VB move
+is -34 mV at tt, -110 at ff_hot and about 0 at ss_cold, where the VSET step and
+the finger step cancel, so no fixed feedforward charge fits all three. Open: a
+bypass on VBL (in gcore or a VBL port on vbota), a faster rest amplifier in vref,
+then a boost both ways.
 
 **Benches that named the core's devices broke on the extracted core.** With gcore
 extracted in the models configuration, corelaw's saturation and clamp probes
