@@ -45,7 +45,7 @@ temp=-40,27,85`` on the same commit.
      - high
      - Rest at VREST, RAMP and DONE from trigen, a held strobe fired after DONE,
        RST_N forcing rest.
-     - row sequence (project)
+     - rows sequence and sequence_reset (project)
      - See the results table of the README (pulse_errors per corner).
    * - DR-4. Apex comparator delay widens the 4 ns pulse.
      - high
@@ -233,15 +233,18 @@ temp=-40,27,85`` on the same commit.
      - Where the DC solution fails, the operating point comes from a 20 us
        transient from zero (optran); cause open.
      - every bench at ss_cold; doc/crossings.md
-     - Every deck solves at every corner in CI run 4; the whole-IP decks at
-       ss_cold spend about 8 minutes of one core on the failed DC steps and the
-       transient before it (README, Run time; open, op_fallback and ci_runtime).
+     - Every deck solves at every corner in CI run 8 (commit fc3bbe4). The DC
+       steps still fail at ss_cold and at -40 C and the 20 us transient takes
+       over; the DC point solves at once with the kit's resistors replaced by
+       ideal ones (doc/failures.md; open, op_fallback).
    * - C-7. CI took 77 minutes.
      - high
      - The analog macro; whole-IP pulses spaced by DONE; default reltol.
      - CI run time (README)
-     - CI run 4 took 42.5 minutes on 8 cores and 186 CPU minutes, over the
-       30 minute budget (README, Run time; open, ci_runtime).
+     - CI run 8 (commit fc3bbe4) took 20.1 minutes on 8 cores and about 142
+       CPU minutes: KLU in the whole-IP decks (pulse_12ns below 1.1 V), the
+       strobe sequences split in two and listed first (README, Run time).
+       Closed.
    * - C-8. DR-4 and DR-5 open.
      - medium
      - As DR-4 and DR-5.

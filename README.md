@@ -15,7 +15,7 @@ This is the second cut. Every block is a hand-written schematic; the Gaussian
 core is drawn by a KLayout script, passes DRC and LVS, and its extracted layout
 (wiring capacitance) stands in for its schematic in every bench of the models
 configuration. With the extracted core the whole path meets its transistor rows
-at the three corners (mean power 6.48 mW at tt against 6.5 mW); at two crossings of the ranges the output peak
+at the three corners (mean power 6.47 mW at tt against 6.5 mW); at two crossings of the ranges the output peak
 misses 100 mV (doc/crossings.md). The real-number model, the sequencer's Icarus bench and
 its OpenROAD flow are not built yet; what is open is listed in `signoff/pending`.
 
@@ -56,7 +56,7 @@ and their estimated wire loads; ip/osage_pulse.spice adds the sequencer.
 
 ## Key parameters
 
-Figures are from CI run 5 (`bash .ci/run` of commit f6cebf1 in a fresh clone:
+Figures are from CI run 8 (`bash .ci/run` of commit fc3bbe4 in a fresh clone:
 the whole `signoff run`, every block a schematic but the Gaussian core, which is
 its extracted layout), except the settling after a finger switch, which is from
 `signoff sim signoff/osage_pulse.toml fingerswitch --corner tt,ss_cold,ff_hot`
@@ -71,18 +71,18 @@ on commit 09d3659 (no row uses that bench, so CI does not run it).
 | IBIAS | | 10 | | uA | architecture |
 | VSET | 0.28 | | 0.44 | V | architecture |
 | VSET for 4, 8 and 12 ns at tt (codes 0, 2, 3) | | 0.356, 0.370, 0.406 | | V | pulse benches at tt |
-| sigma covered | 3.58 | | 12.46 | ns | sigma_range (worst corner) |
+| sigma covered | 3.58 | | 12.45 | ns | sigma_range (worst corner) |
 | sigma at the mid setting, -40 to 85 C, all corners | 7.24 | 8.17 | 8.87 | ns | sigma_mid |
-| peak differential output into 100 ohm | 128.9 | 166.9 | 167.9 | mV | pulse benches |
-| envelope RMS error over +-3 sigma | | 2.58 | 3.75 | % of peak | pulse_8ns at tt; worst pulse bench |
-| LO feedthrough below peak, worst of 20 seeds | 29.0 | | | dB | feedthrough at tt |
-| mean power, one 12 ns pulse per 200 ns, tt | | 6.48 | | mW | pulse_12ns |
+| peak differential output into 100 ohm | 129.0 | 166.9 | 168.0 | mV | pulse benches |
+| envelope RMS error over +-3 sigma | | 2.59 | 3.75 | % of peak | pulse_8ns at tt; worst pulse bench |
+| LO feedthrough below peak, worst of 20 seeds | 27.4 | | | dB | feedthrough at tt |
+| mean power, one 12 ns pulse per 200 ns, tt | | 6.47 | | mW | pulse_12ns |
 | sigma within 3 % again after a finger switch | 0.2 | 1 | 2.5 | us | fingerswitch, core alone (ss_cold, tt, ff_hot) |
 | Gaussian core area | | 65,769 | | um^2 | layout, signoff/gcore.toml (reported, not bound) |
 
 ## Results
 
-Every row of the locked limits and the project's own rows, from CI run 5:
+Every row of the locked limits and the project's own rows, from CI run 8:
 `signoff run signoff/osage_pulse.toml` (schematics, the Gaussian core extracted)
 and `signoff run signoff/gcore.toml` (the extracted core alone; its row is also
 given on the schematic core, from `signoff sim signoff/gcore.toml core
@@ -92,21 +92,21 @@ given on the schematic core, from `signoff sim signoff/gcore.toml core
 |---|---|---|---|---|---|---|
 | fires_typical | <= 0 | strobes | 0 |  |  | met |
 | fires | <= 0 | strobes | 0 | 0 | 0 | met |
-| envelope_error_4ns | <= 5 | % | 3.039 | 2.665 | 3.752 | met |
-| envelope_error_8ns | <= 5 | % | 2.58 | 2.208 | 3.157 | met |
-| envelope_error_12ns | <= 5 | % | 2.478 | 1.957 | 2.789 | met |
-| sigma_low | <= 4 | ns | 3.242 | 3.581 | 3.243 | met |
-| sigma_high | >= 12 | ns | 13.17 | 14.63 | 12.46 | met |
-| sigma_overlap | >= 0 | % | 0.6768 | 8.114 | 19.03 | met |
-| sigma_mid | >= 6.8 and <= 9.2 | ns | 7.991 to 8.173 | 8.72 to 8.87 | 7.239 to 7.517 | met |
-| peak_4ns | >= 100 | mV | 167.9 | 131.8 | 162.3 | met |
+| envelope_error_4ns | <= 5 | % | 3.048 | 2.682 | 3.753 | met |
+| envelope_error_8ns | <= 5 | % | 2.586 | 2.215 | 3.157 | met |
+| envelope_error_12ns | <= 5 | % | 2.494 | 1.955 | 2.79 | met |
+| sigma_low | <= 4 | ns | 3.242 | 3.58 | 3.241 | met |
+| sigma_high | >= 12 | ns | 13.17 | 14.7 | 12.45 | met |
+| sigma_overlap | >= 0 | % | 0.6524 | 11.11 | 19 | met |
+| sigma_mid | >= 6.8 and <= 9.2 | ns | 7.987 to 8.172 | 8.721 to 8.866 | 7.235 to 7.513 | met |
+| peak_4ns | >= 100 | mV | 168 | 131.9 | 162.3 | met |
 | peak_8ns | >= 100 | mV | 166.9 | 130 | 163.9 | met |
-| peak_12ns | >= 100 | mV | 166.6 | 128.9 | 164.4 | met |
-| lo_feedthrough | >= 25 | dB | 28.97 to 46.24 |  |  | met |
-| lo_feedthrough_stretch | >= 35 | dB | 28.97 to 46.24 |  |  | missed (stretch) |
-| power | <= 6.5 | mW | 6.477 |  |  | met |
+| peak_12ns | >= 100 | mV | 166.5 | 129 | 164.4 | met |
+| lo_feedthrough | >= 25 | dB | 27.38 to 53.67 |  |  | met |
+| lo_feedthrough_stretch | >= 35 | dB | 27.38 to 53.67 |  |  | missed (stretch) |
+| power | <= 6.5 | mW | 6.474 |  |  | met |
 | vb_loop_phase_margin | >= 60 | deg | 80.93 | 84.17 | 80.63 | met |
-| local_loops_phase_margin | >= 45 | deg | 53.99 | 52.26 | 61.31 | met |
+| local_loops_phase_margin | >= 45 | deg | 50.78 | 48.8 | 57.19 | met |
 | ptat_startup | <= 10 | us | 5.964 | 7.445 | 3.357 | met |
 | model_sigma | <= 8 |  | | | | pending: not built yet |
 | seq_bench | <= 0 |  | | | | pending: not built yet |
@@ -114,14 +114,15 @@ given on the schematic core, from `signoff sim signoff/gcore.toml core
 | seq_routed | <= 0 |  | | | | pending: not built yet |
 | seq_setup | >= 0 |  | | | | pending: not built yet |
 | seq_hold | >= 0 |  | | | | pending: not built yet |
-| sigma_mid_seeds | >= 6.8 and <= 9.2 | ns | 7.42 to 9.303 |  |  | missed (stretch) |
+| sigma_mid_seeds | >= 6.8 and <= 9.2 | ns | 7.279 to 9.058 |  |  | met (stretch) |
 | sequence | <= 0 | strobes | 0 | 0 | 0 | met |
-| ramp_up_down | <= 1 | % | 0.3408 | 0.5687 | 0.9458 | met |
-| ramp_after_code_change | <= 1 | % | 0.4358 | 0.4466 | 0.4219 | met |
+| sequence_reset | <= 0 | strobes | 0 | 0 | 0 | met |
+| ramp_up_down | <= 1 | % | 0.4368 | 0.4459 | 0.9094 | met |
+| ramp_after_code_change | <= 1 | % | 0.4387 | 0.4431 | 0.4233 | met |
 | core_b | <= 0.05 |  | 0.03467 | 0.03289 | 0.04508 | met |
 | ptat_startup_slow | <= 10 | us | 0 | 0 | 0 | met |
 | ptat_startup_forced | <= 10 | us | 5.216 | 6.499 | 0.4425 | met |
-| core_envelope_error (extracted core alone) | <= 5 | % | 3.139 | 2.892 | 3.985 | met |
+| core_envelope_error (extracted core alone) | <= 5 | % | 3.147 | 2.912 | 3.988 | met |
 
 signoff labels these figures "on the schematic", as all blocks but the core are
 schematics; every bench that holds the core simulates its extracted layout. On
@@ -129,11 +130,11 @@ the schematic core, core_envelope_error is 2.77 % at tt, 2.41 % at ss_cold and
 3.47 % at ff_hot (`signoff sim signoff/gcore.toml core --schematic`, commit
 e974bd0).
 
-Two stretch rows are missed: LO feedthrough is 29.0 dB below the peak in the
-worst of 20 seeds (35 dB is the stretch goal), and sigma at the mid setting over
-the 20 seeds reaches 9.30 ns in one seed (6.8 to 9.2 ns is the stretch bound).
+One stretch row is missed: LO feedthrough is 27.4 dB below the peak in the worst
+of 20 seeds (35 dB is the stretch goal). sigma at the mid setting over the 20
+seeds stays within 7.28 to 9.06 ns, inside its stretch bound.
 
-The mid-setting pulse pair at tt, CI run 5, with the extracted core (written by
+The mid-setting pulse pair at tt, CI run 8, with the extracted core (written by
 `python3 -m meas.plot build/signoff/osage_pulse/spec/pulse_8ns/tt
 doc/pulse_8ns_tt.png`; `make pulse` writes the same plot to build/):
 
@@ -249,40 +250,41 @@ between the blocks stay, as no top level is drawn.
 
 ## Run time
 
-CI run 5 (`bash .ci/run` of commit f6cebf1 in a fresh clone, 8 cores, nothing
-else running) took 40.6 minutes and 165 CPU minutes in all, against the budget
-of 30 minutes on 8 cores and 200 CPU minutes. The time of each bench's runs,
-from its run folders (start to last write, so runs that shared the cores count
-their waiting too):
+CI run 8 (`bash .ci/run` of commit fc3bbe4 in a fresh clone, 8 cores, nothing
+else running) took 20.1 minutes and about 142 CPU minutes in all, against the
+budget of 30 minutes on 8 cores and 200 CPU minutes. The time of each bench's
+runs, from its run folders (start to last write, so runs that shared the cores
+count their waiting too):
 
 | configuration | bench | runs | longest run (min) | all runs (CPU min) |
 |---|---|---|---|---|
-| osage_pulse | sequence | 3 | 25.4 | 34.7 |
-| osage_pulse | pulse_12ns | 3 | 16.6 | 27.2 |
-| osage_pulse | feedthrough | 20 | 1.3 | 25.0 |
-| osage_pulse | pulse_8ns | 3 | 18.1 | 24.2 |
-| osage_pulse | sigma_mid_seeds | 20 | 0.7 | 13.2 |
-| osage_pulse | sigma_range | 3 | 4.5 | 12.4 |
-| osage_pulse | sigma_mid | 9 | 1.3 | 7.3 |
-| osage_pulse | trigen | 3 | 1.8 | 5.5 |
-| osage_pulse | pulse_4ns | 3 | 1.4 | 3.2 |
-| osage_pulse | corelaw | 3 | 1.1 | 3.0 |
-| gcore | core | 3 | 1.0 | 2.1 |
-| osage_pulse | startup_slow | 3 | 0.7 | 2.0 |
-| osage_pulse | startup_forced | 3 | 0.5 | 1.6 |
-| osage_pulse | startup | 3 | 0.5 | 1.5 |
+| osage_pulse | feedthrough | 20 | 1.8 | 29.9 |
+| osage_pulse | pulse_12ns | 3 | 7.3 | 18.8 |
+| osage_pulse | sigma_range | 3 | 6.0 | 16.6 |
+| osage_pulse | sigma_mid_seeds | 20 | 0.9 | 14.1 |
+| osage_pulse | pulse_8ns | 3 | 5.2 | 11.5 |
+| osage_pulse | sigma_mid | 9 | 1.8 | 10.6 |
+| osage_pulse | sequence | 3 | 4.1 | 8.6 |
+| osage_pulse | sequence_reset | 3 | 3.5 | 7.3 |
+| osage_pulse | trigen | 3 | 2.1 | 5.9 |
+| osage_pulse | pulse_4ns | 3 | 2.0 | 4.8 |
+| osage_pulse | corelaw | 3 | 1.2 | 3.3 |
+| osage_pulse | startup_slow | 3 | 0.9 | 2.4 |
+| gcore | core | 3 | 1.1 | 2.1 |
+| osage_pulse | startup | 3 | 0.9 | 2.0 |
+| osage_pulse | loops | 3 | 0.8 | 1.9 |
+| osage_pulse | startup_forced | 3 | 0.6 | 1.7 |
 | osage_pulse | vbloop | 3 | 0.4 | 0.8 |
-| osage_pulse | loops | 3 | 0.4 | 0.7 |
 
-sum of all bench runs: 164 CPU minutes
-
-The three whole-IP benches with the sequencer at ss_cold dominate: their DC
-operating point fails and is taken from a transient (dynamic gmin stepping
-102 s, true gmin stepping 44 s, source stepping 55 s, then the transient about
-5 minutes, on one core), and the sequence row, a project row, starts only after
-the locked rows' runs, about 14 minutes in. Skipping gmin and source stepping
-makes the transient operating point fail ("timestep too small"). The wall-time
-budget is open (signoff/pending, ci_runtime).
+The whole-IP benches, with the sequencer's cells, are the long ones. Their DC
+operating point fails at ss_cold and is taken from a 20 us transient (op_fallback
+in signoff/pending). pulse_8ns and the two sequence decks use the KLU solver at
+every corner, and pulse_12ns below 1.1 V: KLU solves these decks in about half
+the time of SPARSE (pulse_12ns at ss_cold 6.5 against 29 minutes). Every other
+deck stays on SPARSE, because with KLU their transient operating points failed
+(CI run 6, doc/failures.md). The strobe sequences are two benches of 160 ns that
+run side by side, and their rows come first among the project's rows, since
+signoff starts runs in row order.
 
 The benches run at ngspice's default reltol (1e-3) with gear integration. The
 same pulse_4ns run at tt (CI run 4's folder, commit 06748e9) with reltol=1e-4 gives an envelope
