@@ -30,6 +30,11 @@ let vrest_hi = v(xvf_rhi.vrest)
 echo "vref_vrest_lo_v = $&vrest_lo"
 echo "vref_vrest_hi_v = $&vrest_hi"
 
+* keep the loop nodes only
+save v(core_dt) v(xcore_lr.shunt) v(core_da) v(xcore_la.shunt) v(core_drt) v(xcore_rr.shunt)
++ v(core_dra) v(xcore_ra.shunt) v(core_clg) v(xcore_cl.gate) v(tgn1oslo) v(tgn1oalo)
++ v(tgn1oshi) v(tgn1oahi) v(vf_apex) v(vf_sense) v(vf_o1blo) v(vf_drivelo) v(vf_o1bhi)
++ v(vf_drivehi)
 ac dec 40 1 20G
 
 * loop gain of each case, from its injection back to the opened node

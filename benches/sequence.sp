@@ -7,8 +7,8 @@ osage-pulse back-to-back strobes
 .include benches/harness.inc
 
 * KLU solves the whole IP, sequencer cells and all, in about half the time of
-* SPARSE. It is kept to the decks whose operating points it solved at every
-* corner; with it pulse_12ns's and the macro benches' failed ("timestep too small")
+* SPARSE, and this deck's operating point solved with it at every corner. The
+* macro benches stay on SPARSE: with KLU their transient operating points failed
 .options klu
 
 VSTB stb_s 0 pwl(0 0 20n 0 20.1n {vddd} 30n {vddd} 30.1n 0 40n 0 40.1n {vddd} 50n {vddd} 50.1n 0)

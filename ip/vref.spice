@@ -49,7 +49,7 @@ XRTLB vtlm VSS VSS rhigh w=0.5u l=478u
 * hysteresis: the top section is shorted while SEGL is high
 XSHL ISEGL SEGL vtlm VSS sg13_lv_nmos w=2u l=0.13u
 * 0.5 pF on the threshold: the switch's gate overlap couples SEGL's edge into this
-* 1.3 Mohm node; without it the kick (about 30 mV) outran the hysteresis and SEGL chattered
+* 1.3 Mohm node; without it the kick (estimated near 30 mV) outran the hysteresis and SEGL chattered
 XCTL ISEGL VSS cap_cmim w=18u l=18u
 
 * low finger comparator

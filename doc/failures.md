@@ -253,8 +253,8 @@ its top, the 5 pF on g2 could not recover within a ramp, and at ss_cold and VSET
 missed it because the trigen bench runs at VSET 0.28 V only. Fix: vc2's resistor
 from 270 to 230 kOhm, which puts the drains at 0.12 V (6 Ut) at ss_cold. The
 compliance is 0.124 V at ss_cold, 0.171 V at tt and 0.157 V at ff_hot, and at VSET
-0.44 V up and down agree within about 1 %. A 220 kOhm resistor gained only 7 mV more
-and brings the drains nearer the mirror's saturation edge.
+0.44 V up and down agree within about 1 %. A 440 um resistor (about 225 kOhm) gained
+only 7 mV more and brings the drains nearer the mirror's saturation edge.
 
 **A lone narrow lead finger starved the down lead.** VTRI fell 48 mV below VREST
 at the end of a ramp. Fix: every sink cascode built from 1 um fingers and a
@@ -350,8 +350,8 @@ ss_cold, ff_hot). Found with the bench rewritten on the core alone, triggered fr
 SEGL's last rise; the first version drove VSET from the ISEGL node itself, which
 moves with the comparator's state, and stepped VSET to 0.51 V. Cause: the
 hysteresis switch's gate overlap couples SEGL's edge into ISEGL, a 1.3 Mohm node
-with tens of fF on it, and the kick (about 30 mV) outran both the 25 mV overdrive
-and the 3 % hysteresis. Fix: 0.5 pF MIM on ISEGL and on ISEGH. SEGL now rises once
+with tens of fF on it, and the kick (estimated near 30 mV from those values) outran
+the 25 mV overdrive and the 3 % hysteresis. Fix: 0.5 pF MIM on ISEGL and on ISEGH. SEGL now rises once
 at tt, ss_cold and ff_hot. What is left is the VB loop's own settling after the
 step: sigma is 7 to 11 % off 20 ns after the switch and back within 3 % by 200 ns
 (ss_cold), 1 us (tt) and 2.5 us (ff_hot) (signoff/pending, fingerswitch).
@@ -372,6 +372,14 @@ is -34 mV at tt, -110 at ff_hot and about 0 at ss_cold, where the VSET step and
 the finger step cancel, so no fixed feedforward charge fits all three. Open: a
 bypass on VBL (in gcore or a VBL port on vbota), a faster rest amplifier in vref,
 then a boost both ways.
+
+**The rest clamp's loop gain came out as noise at ss_cold.** The loops bench opened
+the clamp at its gate with a 1 GH inductor on CLG, a node of about 11 Mohm on
+0.1 uA; in the full deck the default solver lost its precision there (gain jumping
+between 7 and 50 dB, phase climbing several turns) from a correct operating point.
+Fix: the gate is held through a buffer of CLG and 1 Mohm instead of the inductor;
+the clamp shows 95.5 degrees at ss_cold, and tests/test_loops_copy.py keeps the
+inductor out.
 
 **Benches that named the core's devices broke on the extracted core.** With gcore
 extracted in the models configuration, corelaw's saturation and clamp probes
