@@ -134,7 +134,8 @@ temp=-40,27,85`` on the same commit.
        temperature crosses a threshold.
      - fingerswitch
      - fingerswitch (core alone, extracted core, ``signoff sim`` at tt,
-       ss_cold and ff_hot of commit 09d3659): VSET steps 25 mV past the low
+       ss_cold and ff_hot, on the tree that became commit 09d3659, trigen's
+       sink bias changing during the last two): VSET steps 25 mV past the low
        threshold and the core fires 20 ns, 200 ns, 1 us and 2.5 us after SEGL's
        last rise. With 0.5 pF on each threshold SEGL rises once (it toggled 5 to
        9 times before). sigma is 11.2, 7.2 and 8.2 % off at 20 ns (tt, ss_cold,
@@ -233,7 +234,7 @@ temp=-40,27,85`` on the same commit.
      - Where the DC solution fails, the operating point comes from a 20 us
        transient from zero (optran); cause open.
      - every bench at ss_cold; doc/crossings.md
-     - Every deck solves at every corner in CI run 8 (commit fc3bbe4). The DC
+     - Every deck solves at every corner in CI run 9 (commit 2cc1ee1). The DC
        steps still fail at ss_cold and at -40 C and the 20 us transient takes
        over; the DC point solves at once with the kit's resistors replaced by
        ideal ones (doc/failures.md; open, op_fallback).
@@ -241,7 +242,7 @@ temp=-40,27,85`` on the same commit.
      - high
      - The analog macro; whole-IP pulses spaced by DONE; default reltol.
      - CI run time (README)
-     - CI run 8 (commit fc3bbe4) took 20.1 minutes on 8 cores and about 142
+     - CI run 9 (commit 2cc1ee1) took 19.5 minutes on 8 cores and about 138
        CPU minutes: KLU in the whole-IP decks (pulse_12ns below 1.1 V), the
        strobe sequences split in two and listed first (README, Run time).
        Closed.

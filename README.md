@@ -56,11 +56,13 @@ and their estimated wire loads; ip/osage_pulse.spice adds the sequencer.
 
 ## Key parameters
 
-Figures are from CI run 8 (`bash .ci/run` of commit fc3bbe4 in a fresh clone:
+Figures are from CI run 9 (`bash .ci/run` of commit 2cc1ee1 in a fresh clone:
 the whole `signoff run`, every block a schematic but the Gaussian core, which is
 its extracted layout), except the settling after a finger switch, which is from
 `signoff sim signoff/osage_pulse.toml fingerswitch --corner tt,ss_cold,ff_hot`
-on commit 09d3659 (no row uses that bench, so CI does not run it).
+on the working tree that became commit 09d3659, with vref's threshold capacitors in;
+trigen's sink bias was changed during the ss_cold and ff_hot runs (no row uses that
+bench, so CI does not run it).
 
 | parameter | min | typ | max | unit | source |
 |---|---|---|---|---|---|
@@ -82,7 +84,7 @@ on commit 09d3659 (no row uses that bench, so CI does not run it).
 
 ## Results
 
-Every row of the locked limits and the project's own rows, from CI run 8:
+Every row of the locked limits and the project's own rows, from CI run 9:
 `signoff run signoff/osage_pulse.toml` (schematics, the Gaussian core extracted)
 and `signoff run signoff/gcore.toml` (the extracted core alone; its row is also
 given on the schematic core, from `signoff sim signoff/gcore.toml core
@@ -134,7 +136,7 @@ One stretch row is missed: LO feedthrough is 27.4 dB below the peak in the worst
 of 20 seeds (35 dB is the stretch goal). sigma at the mid setting over the 20
 seeds stays within 7.28 to 9.06 ns, inside its stretch bound.
 
-The mid-setting pulse pair at tt, CI run 8, with the extracted core (written by
+The mid-setting pulse pair at tt, CI run 9, with the extracted core (written by
 `python3 -m meas.plot build/signoff/osage_pulse/spec/pulse_8ns/tt
 doc/pulse_8ns_tt.png`; `make pulse` writes the same plot to build/):
 
@@ -176,7 +178,7 @@ hysteresis), and the VB loop then takes microseconds to follow the new finger
 count: pulses fired 20 ns after the switch are 7.2 to 11.2 % off the settled
 sigma, 200 ns after it 1.6 to 5.5 %, and sigma is within 3 % again by 200 ns at
 ss_cold, 1 us at tt and 2.5 us at ff_hot (fingerswitch, core alone with the
-extracted core, `signoff sim` of commit 09d3659). This is open (signoff/pending,
+extracted core, the `signoff sim` runs named above). This is open (signoff/pending,
 fingerswitch).
 
 **vbota and ptat** (ip/vbota.spice, ip/ptat.spice). A single-stage OTA drives VB
@@ -250,31 +252,31 @@ between the blocks stay, as no top level is drawn.
 
 ## Run time
 
-CI run 8 (`bash .ci/run` of commit fc3bbe4 in a fresh clone, 8 cores, nothing
-else running) took 20.1 minutes and about 142 CPU minutes in all, against the
+CI run 9 (`bash .ci/run` of commit 2cc1ee1 in a fresh clone, 8 cores, nothing
+else running) took 19.5 minutes and about 138 CPU minutes in all, against the
 budget of 30 minutes on 8 cores and 200 CPU minutes. The time of each bench's
 runs, from its run folders (start to last write, so runs that shared the cores
 count their waiting too):
 
 | configuration | bench | runs | longest run (min) | all runs (CPU min) |
 |---|---|---|---|---|
-| osage_pulse | feedthrough | 20 | 1.8 | 29.9 |
-| osage_pulse | pulse_12ns | 3 | 7.3 | 18.8 |
-| osage_pulse | sigma_range | 3 | 6.0 | 16.6 |
-| osage_pulse | sigma_mid_seeds | 20 | 0.9 | 14.1 |
-| osage_pulse | pulse_8ns | 3 | 5.2 | 11.5 |
-| osage_pulse | sigma_mid | 9 | 1.8 | 10.6 |
-| osage_pulse | sequence | 3 | 4.1 | 8.6 |
-| osage_pulse | sequence_reset | 3 | 3.5 | 7.3 |
-| osage_pulse | trigen | 3 | 2.1 | 5.9 |
-| osage_pulse | pulse_4ns | 3 | 2.0 | 4.8 |
-| osage_pulse | corelaw | 3 | 1.2 | 3.3 |
-| osage_pulse | startup_slow | 3 | 0.9 | 2.4 |
-| gcore | core | 3 | 1.1 | 2.1 |
-| osage_pulse | startup | 3 | 0.9 | 2.0 |
-| osage_pulse | loops | 3 | 0.8 | 1.9 |
-| osage_pulse | startup_forced | 3 | 0.6 | 1.7 |
-| osage_pulse | vbloop | 3 | 0.4 | 0.8 |
+| osage_pulse | feedthrough | 20 | 1.8 | 31.0 |
+| osage_pulse | pulse_12ns | 3 | 5.8 | 16.2 |
+| osage_pulse | sigma_range | 3 | 5.3 | 14.7 |
+| osage_pulse | sigma_mid_seeds | 20 | 0.9 | 14.0 |
+| osage_pulse | pulse_8ns | 3 | 4.6 | 10.8 |
+| osage_pulse | sigma_mid | 9 | 1.7 | 9.7 |
+| osage_pulse | sequence | 3 | 3.9 | 8.7 |
+| osage_pulse | sequence_reset | 3 | 4.1 | 8.4 |
+| osage_pulse | trigen | 3 | 1.9 | 5.8 |
+| osage_pulse | pulse_4ns | 3 | 1.8 | 4.0 |
+| osage_pulse | corelaw | 3 | 1.3 | 3.3 |
+| osage_pulse | startup_slow | 3 | 0.8 | 2.3 |
+| gcore | core | 3 | 1.2 | 2.2 |
+| osage_pulse | loops | 3 | 0.9 | 2.1 |
+| osage_pulse | startup_forced | 3 | 0.7 | 2.1 |
+| osage_pulse | startup | 3 | 0.6 | 1.8 |
+| osage_pulse | vbloop | 3 | 0.4 | 0.9 |
 
 The whole-IP benches, with the sequencer's cells, are the long ones. Their DC
 operating point fails at ss_cold and is taken from a 20 us transient (op_fallback
