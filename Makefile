@@ -11,7 +11,7 @@ BUILD    := build
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LYP      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all deps netlist layout layout-png test unit signoff pulse crossings sigma-seeds clean
+.PHONY: all deps netlist layout layout-png test unit signoff pulse crossings sigma-seeds seq-flow clean
 
 all: netlist layout
 
@@ -71,6 +71,11 @@ crossings: netlist layout
 # sigma at the mid setting over 20 seeds at tt, outside CI
 sigma-seeds: netlist layout
 	signoff sim $(CONFIG) sigma_mid --corner tt --samples 20 | tee $(BUILD)/sigma_seeds.log
+
+# the sequencer through the kit's stock OpenROAD flow, and its figures
+seq-flow:
+	NUM_CORES=2 flow/run.sh $(BUILD)/flow
+	$(PYTHON) -m meas.flow $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)
