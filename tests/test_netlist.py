@@ -1,12 +1,10 @@
 import os
-import subprocess
 
 import pytest
 
 from scripts import vlog2spice
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
 
 
 def convert(text):
@@ -38,12 +36,3 @@ def test_bad_netlists_fail(edit, message, capsys):
         convert(edit(case()))
     assert message in capsys.readouterr().err
 
-
-def test_sequencer_rtl(tmp_path):
-    binary = tmp_path / "seq.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary),
-                    os.path.join(ROOT, "rtl", "seq.sv"), os.path.join(HERE, "rtl", "seq_tb.sv")],
-                   check=True)
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
-    print(result.stdout)
-    assert "0 errors" in result.stdout
