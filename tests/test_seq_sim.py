@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -10,6 +11,7 @@ ROOT = os.path.dirname(HERE)
 RUNNER = os.path.join(ROOT, "scripts", "seq_sim.py")
 RTL = os.path.join(ROOT, "rtl", "seq.sv")
 PARAMS = os.path.join(HERE, "cases", "model_design.params")
+FAULT = os.path.join(HERE, "faults", "seq_held_range.patch")
 
 
 def figure(text, name):
@@ -27,15 +29,22 @@ def start(work, rtl=RTL, params=PARAMS):
 def runs(tmp_path_factory):
     base = tmp_path_factory.mktemp("seq_sim")
 
+    # apply the planted fault to a copy
+    patched = base / "patched"
+    (patched / "rtl").mkdir(parents=True)
+    shutil.copy(RTL, patched / "rtl" / "seq.sv")
+    subprocess.run(["patch", "-p1", "-s", "-i", FAULT], cwd=patched, check=True)
+
     # leave POL out of the reset
     unreset = base / "unreset.sv"
     text = open(RTL).read()
     assert text.count("            pol   <= 1'b0;\n") == 1
     unreset.write_text(text.replace("            pol   <= 1'b0;\n", ""))
 
-    # run both side by side
+    # run the three side by side
     started = {
         "clean": start(base / "clean"),
+        "fault": start(base / "fault", rtl=patched / "rtl" / "seq.sv"),
         "unreset": start(base / "unreset", rtl=unreset),
     }
     results = {}
@@ -52,6 +61,13 @@ def test_clean_rtl_passes(runs):
     assert figure(out, "failures") == 0
     assert figure(out, "unknown_outputs") == 0
     assert "FAIL" not in out
+
+
+def test_planted_fault_is_caught(runs):
+    code, out, err = runs["fault"]
+    assert code == 0, err
+    assert figure(out, "failures") > 0
+    assert re.search(r"(?m)^FAIL .*wide at half peak", out)
 
 
 def test_output_left_out_of_reset_is_unknown(runs):
