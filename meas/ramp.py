@@ -7,11 +7,11 @@ LOW, HIGH = 0.2, 0.8
 REST_SPAN = 5e-9
 
 
-def ramp_slopes(time, vtri, start, end):
-    """Up and down slopes (V/s) of the one ramp between start and end.
+def ramp_lines(time, vtri, start, end):
+    """Straight lines (slope V/s, intercept V) fitted to the up and down edges
+    of the one ramp between start and end.
 
-    Each is a straight-line fit over the part of its edge between 20 % and
-    80 % of the swing.
+    Each fit covers the part of its edge between 20 % and 80 % of the swing.
     """
     inside = (time >= start) & (time <= end)
     t, v = time[inside], vtri[inside]
@@ -23,16 +23,23 @@ def ramp_slopes(time, vtri, start, end):
         raise MeasureError("no ramp in the window")
     apex = int(np.argmax(v))
     band = (v >= bottom + LOW * swing) & (v <= bottom + HIGH * swing)
-    slopes = []
+    lines = []
     for part in (slice(0, apex + 1), slice(apex, v.size)):
         chosen = band[part]
         if np.count_nonzero(chosen) < 8:
             raise MeasureError("a ramp edge has too few points between 20 and 80 % of the swing")
-        slopes.append(np.polyfit(t[part][chosen], v[part][chosen], 1)[0])
-    up, down = slopes
+        slope, intercept = np.polyfit(t[part][chosen], v[part][chosen], 1)
+        lines.append((float(slope), float(intercept)))
+    (up, _), (down, _) = lines
     if up <= 0 or down >= 0:
         raise MeasureError("the ramp does not rise and then fall")
-    return float(up), float(down)
+    return lines
+
+
+def ramp_slopes(time, vtri, start, end):
+    """Up and down slopes (V/s) of the one ramp between start and end."""
+    (up, _), (down, _) = ramp_lines(time, vtri, start, end)
+    return up, down
 
 
 def core_pulse(time, core, start, end):

@@ -85,10 +85,17 @@ module osage_pulse_model #(
         return -1;
     endfunction
 
+    // a line of spaces, tabs and line ends only
+    function automatic bit blank(input string line);
+        for (int i = 0; i < line.len(); i++)
+            if (line[i] != " " && line[i] != "\t" && line[i] != "\n" && line[i] != "\r") return 1'b0;
+        return 1'b1;
+    endfunction
+
     // read every parameter exactly once; anything else stops the simulation
     task automatic load_params;
         int    fd, index;
-        string path, line, key;
+        string path, line, key, rest;
         real   number;
         path = PARAMS;
         if ($value$plusargs("osage_params=%s", path)) ;
@@ -96,8 +103,9 @@ module osage_pulse_model #(
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "osage_pulse_model: cannot open %s", path);
         while (!$feof(fd)) begin
-            if ($fgets(line, fd) == 0 || line.len() < 3 || line[0] == "#") continue;
-            if ($sscanf(line, "%s = %f", key, number) != 2)
+            if ($fgets(line, fd) == 0 || blank(line) || line[0] == "#") continue;
+            // exactly "name = number": trailing text (a third field) is refused
+            if ($sscanf(line, "%s = %f %s", key, number, rest) != 2)
                 $fatal(1, "osage_pulse_model: unreadable line in %s: %s", path, line);
             index = slot(key);
             if (index < 0) $fatal(1, "osage_pulse_model: unknown parameter %s", key);
