@@ -5,9 +5,10 @@ import sys
 from time import monotonic
 
 import numpy as np
+from scipy.signal import lfilter
 
 from .envelope import MeasureError, envelope, fit_gaussian
-from .feedthrough import split_terms, tone_phasor
+from .feedthrough import LO_HZ, split_terms, tone_phasor
 from .ramp import ramp_lines
 from .wave import WaveformError, read_wrdata, resample
 
@@ -29,6 +30,9 @@ RAMP_SPACING = 110e-9
 RAMP_FIRST = 35.3e-9
 RAMP_CODES = (0, 1, 2, 3)
 
+# the edges' fit may put their meeting point this far below a sharp top
+TOP_SLACK = 0.5e-3
+
 # carrier run timing (benches/model/carrier.inc)
 LEAK_POL1 = (30e-9, 46e-9)
 LEAK_POL0 = (52e-9, 71e-9)
@@ -37,6 +41,15 @@ PLATEAU = (181e-9, 189.5e-9)
 STEP_DOWN = 190.05e-9
 RAMP_FALL_AFTER = 212e-9
 GAIN_FIT = (0.05, 1.2)
+POLE_SPAN = (240e-9, 300e-9)
+
+# core run: the mid law case, rest held for 5 ns before the triangle
+CORE_VSET = 0.36
+CORE_LEAD = 5e-9
+
+# a narrowing within this share of sigma counts as no pole
+POLE_FLOOR = 0.01
+POLE_ROUNDS = 24
 
 LAW_COLUMNS = [f"g_{point}{state}" for point in LAW_POINTS for state in STATES] + [
     "vset_lo", "vset_mid", "vset_hi", "vapex_lo", "vapex_mid", "vapex_hi",
@@ -44,6 +57,7 @@ LAW_COLUMNS = [f"g_{point}{state}" for point in LAW_POINTS for state in STATES] 
 ]
 RAMP_COLUMNS = ["vtri", "trig", "done", "ramp", "vapex", "vrest"]
 CARRIER_COLUMNS = ["out", "lo", "g", "ramp", "tailen", "pol"]
+CORE_COLUMNS = ["g", "xsw"]
 PATH_COLUMNS = ["out", "core", "vtri"]
 
 
@@ -134,11 +148,13 @@ def ramp_parameters(time, waves, vdd):
     """Slopes per code (V/ns), trigger and DONE delays (ns) and the apex's
     overshoot (V), from four ramps at codes 0 to 3."""
     params = {}
-    trig_delays, done_delays, overshoots = [], [], []
+    trig_delays, done_delays, overshoots, turns = [], [], [], []
     for index, code in enumerate(RAMP_CODES):
         start = RAMP_FIRST + index * RAMP_SPACING
         end = start + RAMP_SPACING
         (up, up_at), (down, down_at) = ramp_lines(time, waves["vtri"], start, end)
+        meet = (down_at - up_at) / (up - down)
+        peak = up * meet + up_at
         rest = float(np.mean(waves["vrest"][(time >= start - 5e-9) & (time < start)]))
         apex = float(np.mean(waves["vapex"][(time >= start) & (time < end)]))
         top = float(np.max(waves["vtri"][(time >= start) & (time < end)]))
@@ -153,11 +169,56 @@ def ramp_parameters(time, waves, vdd):
         params[f"slope_down_code{code}"] = -down * 1e-9
         trig_delays.append(ramp_start - trig)
         done_delays.append(done - ramp_end)
-        overshoots.append(top - apex)
+        if not start < meet < end or top > peak + TOP_SLACK:
+            raise MeasureError(f"ramp {index}: its top is above the meeting point of its edges")
+        overshoots.append(peak - apex)
+        # a linear current reversal over T falls short of the lines' meeting point by T u d / 2 (u + d)
+        turns.append(2 * max(peak - top, 0.0) * (up - down) / (up * -down))
     params["trig_delay_ns"] = 1e9 * float(np.mean(trig_delays))
     params["done_delay_ns"] = 1e9 * float(np.mean(done_delays))
     params["apex_v"] = float(np.mean(overshoots))
+    params["apex_turn_ns"] = 1e9 * float(np.mean(turns))
     return params
+
+
+# ---- poles
+
+def one_pole(time, values, tau):
+    if tau <= 0:
+        return values
+    weight = (time[1] - time[0]) / tau
+    return lfilter([weight], [1, weight - 1], values, zi=[values[0] * (1 - weight)])[0]
+
+
+def widening(time, drive, wide):
+    """Time constant of the one pole that takes the Gaussian fit of drive to
+    sigma wide, found by bisection as the model filters."""
+    narrow = fit_gaussian(time, drive).sigma
+    if not narrow > 0 or not wide > 0:
+        raise MeasureError("a sigma for the pole is not positive")
+    if wide < narrow * (1 - POLE_FLOOR):
+        raise MeasureError(f"the response ({wide:.4g} s) is narrower than its drive ({narrow:.4g} s)")
+    if wide <= narrow:
+        return 0.0
+    low, high = 0.0, wide
+    if fit_gaussian(time, one_pole(time, drive, high)).sigma < wide:
+        raise MeasureError("no pole up to sigma itself widens the drive enough")
+    for _ in range(POLE_ROUNDS):
+        middle = (low + high) / 2
+        if fit_gaussian(time, one_pole(time, drive, middle)).sigma < wide:
+            low = middle
+        else:
+            high = middle
+    return float((low + high) / 2)
+
+
+def core_tau(time, waves, law_x, law_g):
+    """The core's pole: its response to a sharp triangle against its DC law
+    traced along the same triangle."""
+    g = waves["g"] - float(np.mean(waves["g"][time < CORE_LEAD]))
+    static = np.interp(waves["xsw"], law_x, law_g)
+    static = static - float(np.mean(static[time < CORE_LEAD]))
+    return widening(time, static, fit_gaussian(time, g).sigma)
 
 
 # ---- the carrier path
@@ -176,25 +237,39 @@ def carrier_parameters(time, waves, core_peak, vdd):
     params["leak_v"] = after
     params["leak_pol_v"] = ahead
 
-    inside = (time >= GAIN_SPAN[0]) & (time <= GAIN_SPAN[1])
-    inside &= (g >= GAIN_FIT[0] * core_peak) & (g <= GAIN_FIT[1] * core_peak)
-    if np.count_nonzero(inside) < 100:
-        raise MeasureError("the gain ramp does not cover the core's peak")
-    design = np.vstack([g[inside], g[inside] ** 3]).T
-    (a1, a3), *_ = np.linalg.lstsq(design, env[inside], rcond=None)
-    if not a1 > 0:
-        raise MeasureError("the carrier path shows no gain")
-    params["gain_a1"] = float(a1)
-    params["gain_a3"] = float(a3)
-
-    carrier = tone_phasor(time, waves["out"], *PLATEAU)
+    carrier = tone_phasor(time, waves["out"], *PLATEAU) - leak1
     lo = tone_phasor(time, waves["lo"], *PLATEAU)
-    if abs(carrier) < 10 * abs(leak1) or abs(lo) == 0:
+    if abs(carrier) <= 10 * abs(leak1) or abs(lo) == 0:
         raise MeasureError("no carrier on the plateau")
     params["carrier_lag_rad"] = float(np.angle(lo / carrier))
 
     level = float(np.mean(env[(time >= PLATEAU[0]) & (time <= PLATEAU[1])]))
-    params["chain_delay_ns"] = 1e9 * (crossing(time, env, level / 2, STEP_DOWN - 1e-9, False) - STEP_DOWN)
+    half = crossing(time, env, level / 2, STEP_DOWN - 1e-9, False) - STEP_DOWN
+
+    # the leak (POL 1) is taken out of the output for the pole, as it would lift the envelope's foot
+    leak = np.real(leak1 * np.exp(2j * np.pi * LO_HZ * time))
+    pulse = envelope(waves["out"] - leak, time[1] - time[0])
+    span = (time >= POLE_SPAN[0]) & (time <= POLE_SPAN[1])
+
+    # a slow ramp lags by the pure delay and tau, a step at half level by the
+    # pure delay and tau ln 2: fit the gain on the drive moved by the first, twice
+    tau = 0.0
+    for _ in range(2):
+        moved = np.interp(time - (half + tau * (1 - np.log(2))), time, waves["g"])
+        inside = (time >= GAIN_SPAN[0]) & (time <= GAIN_SPAN[1])
+        inside &= (moved >= GAIN_FIT[0] * core_peak) & (moved <= GAIN_FIT[1] * core_peak)
+        if np.count_nonzero(inside) < 100:
+            raise MeasureError("the gain ramp does not cover the core's peak")
+        design = np.vstack([moved[inside], moved[inside] ** 3]).T
+        (a1, a3), *_ = np.linalg.lstsq(design, env[inside], rcond=None)
+        if not a1 > 0:
+            raise MeasureError("the carrier path shows no gain")
+        drive = a1 * moved[span] + a3 * moved[span] ** 3
+        tau = widening(time[span], drive, fit_gaussian(time[span], pulse[span]).sigma)
+    params["gain_a1"] = float(a1)
+    params["gain_a3"] = float(a3)
+    params["chain_tau_ns"] = 1e9 * tau
+    params["chain_delay_ns"] = 1e9 * max(half - tau * np.log(2), 0.0)
 
     ramp_fall = crossing(time, waves["ramp"], vdd / 2, RAMP_FALL_AFTER, False)
     high = float(np.max(waves["tailen"][time < ramp_fall]))
@@ -302,6 +377,14 @@ def main():
         spice("ramp", "benches/model/ramp.inc", {"vset": RAMP_VSET}, context)
         time, waves = load(os.path.join(work, "ramp.txt"), RAMP_COLUMNS)
         params.update(ramp_parameters(time, waves, vdd))
+
+        state = int(CORE_VSET > params["seg_low_v"]) + int(CORE_VSET > params["seg_high_v"])
+        slope = params["slope_up_code0"] * 1e9
+        spice("coretran", "benches/model/coretran.inc",
+              {"xr": params["kappa"] * CORE_VSET, "slope": slope, "sl": int(state > 0), "sh": int(state > 1)},
+              context)
+        time, waves = load(os.path.join(work, "coretran.txt"), CORE_COLUMNS)
+        params["core_tau_ns"] = 1e9 * core_tau(time, waves, x, law[f"g_mid{state}"])
 
         core_peak = params["core_peak_v_st1_1"]
         spice("carrier", "benches/model/carrier.inc", {"vgref": vgref, "gmax": 1.5 * core_peak}, context)

@@ -21,13 +21,13 @@ module osage_pulse_model #(
 );
 
     localparam real INF = 1.0e30;
-    localparam int  REST = 0, UP = 1, DOWN = 2;
+    localparam int  REST = 0, UP = 1, TURN = 2, DOWN = 3;
 
     // sqrt(2 ln 90): the replica triode drops Ut ln 90
     localparam real LAW_ROOT = 3.0;
 
     // parameters from the block runs
-    real vapex_v, kappa, apex_v;
+    real vapex_v, kappa, apex_v, apex_turn_ns;
     real slope_up [0:3];
     real slope_down [0:3];
     real trig_delay_ns, done_delay_ns, tail_hold_ns, chain_delay_ns;
@@ -37,19 +37,21 @@ module osage_pulse_model #(
     real core_peak_v [0:2][0:2];
     real core_rest [0:2][0:2];
     real gain_a1, gain_a3, carrier_lag_rad, leak_v, leak_pol_v;
+    real core_tau_ns, chain_tau_ns;
 
     int  loaded = 0;
     int  phase;
     int  code;
-    real start_at, rest_at, tail_until;
+    real start_at, rest_at, tail_until, turn_at;
     real sigma_v, peak_v, rest_offset;
+    real g_core, env_chain;
 
     // envelope history for the chain delay
     localparam int DEPTH = 4096;
     real history [0:DEPTH-1];
     int  head;
 
-    localparam int NPARAM = 52;
+    localparam int NPARAM = 55;
     real value [0:NPARAM-1];
     bit  given [0:NPARAM-1];
 
@@ -70,6 +72,9 @@ module osage_pulse_model #(
         if (key == "carrier_lag_rad") return 11;
         if (key == "leak_v") return 12;
         if (key == "leak_pol_v") return 13;
+        if (key == "apex_turn_ns") return 52;
+        if (key == "core_tau_ns") return 53;
+        if (key == "chain_tau_ns") return 54;
         for (a = 0; a < 4; a++) begin
             if (key == $sformatf("slope_up_code%0d", a)) return 14 + a;
             if (key == $sformatf("slope_down_code%0d", a)) return 18 + a;
@@ -131,6 +136,9 @@ module osage_pulse_model #(
         carrier_lag_rad = value[11];
         leak_v          = value[12];
         leak_pol_v      = value[13];
+        apex_turn_ns    = value[52];
+        core_tau_ns     = value[53];
+        chain_tau_ns    = value[54];
         for (int k = 0; k < 4; k++) begin
             slope_up[k]   = value[14 + k];
             slope_down[k] = value[18 + k];
@@ -174,6 +182,12 @@ module osage_pulse_model #(
         return vapex_v - kappa * vset;
     endfunction
 
+    // step weight of a one-pole filter; a zero time constant passes at once
+    function automatic real pole(input real tau_ns);
+        if (tau_ns <= STEP_NS) return 1.0;
+        return STEP_NS / tau_ns;
+    endfunction
+
     // the Gaussian core: exponent of the squared ramp distance from the apex
     function automatic real core(input real v);
         real x;
@@ -194,6 +208,8 @@ module osage_pulse_model #(
         done = 1'b1;
         env  = 0.0;
         out  = 0.0;
+        g_core    = 0.0;
+        env_chain = 0.0;
         #0;
         settle_law();
         vtri = vrest();
@@ -236,9 +252,20 @@ module osage_pulse_model #(
                     done = 1'b1;
                 end
             end
+            // the lines meet at VAPEX + apex_v; the current reverses linearly over
+            // apex_turn_ns, centred on that meeting point
             UP: begin
                 vtri = vtri + slope_up[code] * STEP_NS;
-                if (vtri >= vapex_v + apex_v) phase = DOWN;
+                if (vtri >= vapex_v + apex_v - slope_up[code] * apex_turn_ns / 2.0) begin
+                    phase   = TURN;
+                    turn_at = $realtime;
+                end
+            end
+            TURN: begin
+                if (apex_turn_ns > STEP_NS)
+                    vtri = vtri + (slope_up[code] - (slope_up[code] + slope_down[code])
+                           * ($realtime - turn_at) / apex_turn_ns) * STEP_NS;
+                if ($realtime - turn_at >= apex_turn_ns) phase = DOWN;
             end
             DOWN: begin
                 vtri = vtri - slope_down[code] * STEP_NS;
@@ -252,8 +279,10 @@ module osage_pulse_model #(
             end
         endcase
 
-        // the chain delays the core's output
-        g = core(vtri);
+        // one pole each for the core's output and the chain's envelope, then the
+        // chain's remaining delay
+        g_core = g_core + (core(vtri) - g_core) * pole(core_tau_ns);
+        g = g_core;
         history[head] = g;
         lag = $rtoi(chain_delay_ns / STEP_NS + 0.5);
         if (lag > DEPTH - 1) lag = DEPTH - 1;
@@ -263,11 +292,14 @@ module osage_pulse_model #(
         // tails on while EN and (RAMP, held past its fall, or HOLDQ)
         sign = pol ? 1.0 : -1.0;
         if (en && (ramp || holdq || $realtime < tail_until)) begin
-            env = gain_a1 * delayed + gain_a3 * delayed * delayed * delayed;
+            env_chain = env_chain + (gain_a1 * delayed + gain_a3 * delayed * delayed * delayed
+                        - env_chain) * pole(chain_tau_ns);
+            env = env_chain;
             y   = sign * env * $sin(lo_phase - carrier_lag_rad)
                 + (leak_v + sign * leak_pol_v) * $sin(lo_phase - carrier_lag_rad);
             out = y;
         end else begin
+            env_chain = 0.0;
             env = 0.0;
             out = 0.0;
         end

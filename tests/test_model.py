@@ -10,6 +10,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from meas import model
 from meas.envelope import envelope, fit_gaussian
 from meas.wave import resample
 
@@ -88,3 +89,42 @@ def test_reader_refuses(binary, tmp_path, case):
 def test_reader_refuses_a_missing_file(binary, tmp_path):
     result, _ = simulate(binary, tmp_path, tmp_path / "none.params", 0.36, 0, 60)
     assert "FATAL" in result.stdout + result.stderr
+
+
+def with_values(tmp_path, **values):
+    lines = []
+    for line in open(PARAMS).read().splitlines():
+        name = line.split("=")[0].strip()
+        lines.append(f"{name} = {values[name]}" if name in values else line)
+    path = tmp_path / "changed.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_poles_widen_as_the_bench_measures(binary, tmp_path):
+    """A core pole and a chain pole widen the pulse as one_pole does to the law's Gaussian."""
+    params = read_params()
+    vset, code = 0.36, 0
+    law = vset / 3 / (params[f"slope_up_code{code}"] * 1e9)
+    time = np.arange(0, 60e-9, 10e-12)
+    ideal = np.exp(-0.5 * ((time - 30e-9) / law) ** 2)
+    expected = fit_gaussian(time, model.one_pole(time, model.one_pole(time, ideal, 1.0e-9), 0.8e-9)).sigma
+    changed = with_values(tmp_path, core_tau_ns=1.0, chain_tau_ns=0.8)
+    result, wave = simulate(binary, tmp_path, changed, vset, code, 40 + 12 * law * 1e9)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert expected > 1.05 * law
+    assert sigma_of(wave) == pytest.approx(expected, rel=0.01)
+
+
+def test_apex_turn_rounds_the_top(binary, tmp_path):
+    """A linear current reversal over T stops T u d / 2 (u + d) short of the lines' meeting point."""
+    params = read_params()
+    turn = 2.0
+    changed = with_values(tmp_path, apex_turn_ns=turn)
+    result, wave = simulate(binary, tmp_path, changed, 0.36, 0, 80)
+    assert result.returncode == 0, result.stdout + result.stderr
+    up, down = params["slope_up_code0"], params["slope_down_code0"]
+    expected = params["vapex_v"] + params["apex_v"] - turn * up * down / (2 * (up + down))
+    top = np.loadtxt(wave, ndmin=2)[:, 3].max()
+    assert top == pytest.approx(expected, abs=0.5e-3)
+    assert params["vapex_v"] + params["apex_v"] - top > 0.015

@@ -1,6 +1,7 @@
 """The model bench's measurements (meas/model.py) on signals with known answers."""
 import numpy as np
 import pytest
+from scipy.signal import lfilter
 
 from meas import model
 from meas.envelope import MeasureError
@@ -79,7 +80,7 @@ UP = (0.033, 0.0234, 0.0165, 0.0125)  # V/ns, codes 0 to 3
 DOWN = tuple(1.1 * value for value in UP)
 
 
-def ramp_waves(up=UP, down=DOWN, trig_delay=1.0, done_delay=0.5, overshoot=0.01, done=True):
+def ramp_waves(up=UP, down=DOWN, trig_delay=1.0, done_delay=0.5, overshoot=0.01, done=True, turn=0.0):
     time = np.arange(0, model.RAMP_FIRST + 4 * model.RAMP_SPACING, STEP)
     rest, apex = 0.30, 0.87
     vtri = np.full_like(time, rest)
@@ -95,6 +96,13 @@ def ramp_waves(up=UP, down=DOWN, trig_delay=1.0, done_delay=0.5, overshoot=0.01,
         falling = (time >= t1) & (time < t2)
         vtri[rising] = rest + up[index] * 1e9 * (time[rising] - t0)
         vtri[falling] = top - down[index] * 1e9 * (time[falling] - t1)
+        # linear current reversal over `turn` ns centred on the lines' meeting point
+        if turn > 0:
+            u, d, span = up[index] * 1e9, down[index] * 1e9, turn * 1e-9
+            start_turn = t1 - span / 2
+            inside = (time >= start_turn) & (time < start_turn + span)
+            tau = time[inside] - start_turn
+            vtri[inside] = top - u * span / 2 + u * tau - (u + d) * tau ** 2 / (2 * span)
         trig[(time >= start + 0.2e-9) & (time < start + 10e-9)] = VDD
         if done:
             done_wave[(time >= t2 + done_delay * 1e-9) & (time < start + 105e-9)] = VDD
@@ -111,6 +119,16 @@ def test_ramp_parameters_known_triangle():
     assert params["trig_delay_ns"] == pytest.approx(1.0, abs=0.02)
     assert params["done_delay_ns"] == pytest.approx(0.5, abs=0.02)
     assert params["apex_v"] == pytest.approx(0.01, abs=0.001)
+    assert params["apex_turn_ns"] == pytest.approx(0.0, abs=0.02)
+
+
+@pytest.mark.parametrize("turn", [0.5, 1.0])
+def test_ramp_parameters_known_turn(turn):
+    time, waves = ramp_waves(turn=turn)
+    params = model.ramp_parameters(time, waves, VDD)
+    assert params["apex_turn_ns"] == pytest.approx(turn, rel=0.05)
+    assert params["apex_v"] == pytest.approx(0.01, abs=0.001)
+    assert params["slope_up_code2"] == pytest.approx(UP[2], rel=0.002)
 
 
 def test_ramp_parameters_tell_up_from_down():
@@ -128,26 +146,36 @@ def test_ramp_parameters_refuse_missing_done():
 
 # ---- the carrier path
 
-A1, A3, LAG, DELAY, HOLD, PEAK = 1.73, -7.6, 0.87, 1.5e-9, 3.3e-9, 0.09
+A1, A3, LAG, DELAY, HOLD, PEAK, TAU = 1.73, -7.6, 0.87, 1.0e-9, 3.3e-9, 0.09, 1.2e-9
 AHEAD = 2e-3 * np.exp(1.1j)
 AFTER = 1e-3 * np.exp(0.3j)
 
 
-def carrier_waves(lag=LAG):
-    time = np.arange(0, 230e-9, STEP)
+def carrier_waves(lag=LAG, tau=TAU):
+    time = np.arange(0, 300e-9, STEP)
     phase = 2 * np.pi * LO * time
     lo = 0.1 * np.cos(phase)
-    # the bench's drive: zero through the leak windows, a ramp to 1.5 peaks, a plateau, a step down
-    g = np.interp(time, [0, 80e-9, 180e-9, model.STEP_DOWN, model.STEP_DOWN + 1e-15, 230e-9],
+
+    # the bench's drive: zero through the leak windows, a ramp to 1.5 peaks, a plateau, a
+    # step down, then a Gaussian of 4 ns at 270 ns
+    g = np.interp(time, [0, 80e-9, 180e-9, model.STEP_DOWN, model.STEP_DOWN + 1e-15, 300e-9],
                   [0, 0, 1.5 * PEAK, 1.5 * PEAK, 0, 0])
-    held = np.where(time < model.STEP_DOWN + DELAY, np.maximum(g, np.where(time > 180e-9, 1.5 * PEAK, 0)), 0)
-    amplitude = A1 * held + A3 * held ** 3
+    g += PEAK * np.exp(-0.5 * ((time - 270e-9) / 4e-9) ** 2)
+
+    # the chain: static curve, pure delay, one pole on the envelope
+    moved = np.interp(time - DELAY, time, g)
+    amplitude = A1 * moved + A3 * moved ** 3
+    if tau > 0:
+        amplitude = lfilter([STEP / tau], [1, STEP / tau - 1], amplitude)
     out = amplitude * np.cos(phase - lag)
-    for (start, end), leak in ((model.LEAK_POL1, AFTER + AHEAD), ((model.LEAK_POL1[1], 80e-9), AFTER - AHEAD)):
+
+    # leak with POL 1, then POL 0; POL 1 again from 80 ns on
+    for (start, end), leak in ((model.LEAK_POL1, AFTER + AHEAD), ((model.LEAK_POL1[1], 80e-9), AFTER - AHEAD),
+                               ((80e-9, 300e-9), AFTER + AHEAD)):
         inside = (time >= start) & (time < end)
         out[inside] += np.abs(leak) * np.cos(phase[inside] + np.angle(leak))
     ramp = np.where(time < 215e-9, VDD, 0.0)
-    tailen = np.where(time < 215e-9 + HOLD, VDD, 0.0)
+    tailen = np.where((time < 215e-9 + HOLD) | (time > 232e-9), VDD, 0.0)
     return time, {"out": out, "lo": lo, "g": g, "ramp": ramp, "tailen": tailen, "pol": np.zeros_like(time)}
 
 
@@ -159,8 +187,16 @@ def test_carrier_parameters_known_path():
     assert params["carrier_lag_rad"] == pytest.approx(LAG, abs=0.01)
     assert params["leak_pol_v"] == pytest.approx(2e-3, rel=0.02)
     assert params["leak_v"] == pytest.approx(1e-3, rel=0.04)
-    assert params["chain_delay_ns"] == pytest.approx(1.5, abs=0.1)
+    assert params["chain_delay_ns"] == pytest.approx(1.0, abs=0.1)
+    assert params["chain_tau_ns"] == pytest.approx(1.2, rel=0.1)
     assert params["tail_hold_ns"] == pytest.approx(3.3, abs=0.02)
+
+
+def test_carrier_chain_without_pole():
+    time, waves = carrier_waves(tau=0.0)
+    params = model.carrier_parameters(time, waves, PEAK, VDD)
+    assert params["chain_tau_ns"] == pytest.approx(0.0, abs=0.35)
+    assert params["chain_delay_ns"] == pytest.approx(1.0, abs=0.1)
 
 
 def test_carrier_lag_sign():

@@ -1,7 +1,8 @@
 * osage-pulse model block run: the carrier path's gain, leak, phase and delays
 * VG is driven below VGREF by the core's differential g: zero with POL 1 and then
 * POL 0 (leak), a slow ramp to gmax with POL 1 (gain), then a step back to zero
-* (delay). Last, HOLDQ falls while RAMP is high, and RAMP falls at 215 ns (tail hold).
+* (delay). Then HOLDQ falls while RAMP is high, and RAMP falls at 215 ns (tail hold).
+* Last, HOLDQ on again and a Gaussian of 4 ns on VG at 270 ns (the chain's pole).
 
 VDDA vdda 0 {vdd}
 IIB 0 ibias_s dc 10u
@@ -20,7 +21,8 @@ Xdriver mp mn outp outn ibdrv tailen vdda 0 driver
 VGR vgref_s 0 dc {vgref}
 RGR vgref_s vgref 50
 VGS vg_s 0 pwl(0 {vgref} 80n {vgref} 180n {vgref-gmax} 190n {vgref-gmax} 190.1n {vgref})
-RGS vg_s vg 50
+BGA vg_m vg_s V = {-gmax / 1.5} * exp(-0.5 * pow((time - 270e-9) / 4e-9, 2))
+RGS vg_m vg 50
 
 * LO: 915 MHz, 200 mV peak differential, 20 ns envelope ramp, through 50 ohm
 BLOP lop_s 0 V = 0.1*min(time/20n, 1)*sin(2*3.14159265358979*915e6*time)
@@ -31,7 +33,7 @@ RLON lon_s lon 50
 * window controls, 100 ps edges through 50 ohm
 VEN en_s 0 dc {vdd}
 REN en_s en 50
-VHQ hq_s 0 pwl(0 {vdd} 210n {vdd} 210.1n 0)
+VHQ hq_s 0 pwl(0 {vdd} 210n {vdd} 210.1n 0 232n 0 232.1n {vdd})
 RHQ hq_s holdq 50
 VRMP rmp_s 0 pwl(0 0 205n 0 205.1n {vdd} 215n {vdd} 215.1n 0)
 RRMP rmp_s ramp 50
@@ -54,6 +56,6 @@ XCmn mn 0 cparasitic c=8f
 .control
 set num_threads=1
 save v(outp) v(outn) v(lop) v(lon) v(vgref) v(vg) v(ramp) v(tailen) v(pol)
-tran 20p 225n 0 50p
+tran 20p 300n 0 50p
 wrdata carrier.txt v(outp)-v(outn) v(lop)-v(lon) v(vgref)-v(vg) v(ramp) v(tailen) v(pol)
 .endc
