@@ -488,3 +488,48 @@ extracted in the models configuration, corelaw's saturation and clamp probes
 corelaw reads node voltages only and the device probes moved to coreprobe, run on
 the schematic core (crossings/crossings.toml); loops writes the follower out at
 the schematic's sizes, held equal by tests/test_loops_copy.py.
+
+## Model
+
+**The model ran 5 to 12 % narrow at 4 ns.** The first model bench (commit
+62aa47d, `signoff sim signoff/osage_pulse.toml model`, extracted core) gave
+sigma_err_pct 6.8 % at tt, 4.9 % at ss_cold and 12.4 % at ff_hot, the model
+always narrower than the path and worst at the 4 ns setting. Taking the path's
+own waveforms apart (the core's VGREF - VG, the ramp and the output, ff_hot at
+4 ns) split the 12.4 % three ways. The ramp turns round at its apex over about
+0.4 ns instead of at once, so VTRI dwells near the apex (3.5 % at ff_hot, 1.8 %
+at tt). The core's output widens like a pole of 1.1 to 1.3 ns at ff_hot (6.5 %
+at 4 ns, 1.2 % at 8 ns). The chain adds about 4 % of which the static gain curve
+explains only half. Fix: the ramp run gives the turn from the gap between the
+edges' meeting point and the top, a transient of the core alone on a sharp
+triangle at the code-0 slope gives the core's pole against its DC law, and a
+4 ns Gaussian on VG in the carrier run gives the chain's pole against its static
+gain. Each pole is found by bisection with the same filter and fit the model
+uses. With the gain fitted on the drive moved by the chain's delay, the model now
+runs 0.9 to 2.5 % wide (commit 93d57e7: 1.70 % at tt, 1.86 % at ss_cold, 2.52 %
+at ff_hot). The residual, always wide, was not traced further; the core's pole is
+measured at the mid VSET with ideal bias currents, where the path's core runs on
+the bias block's.
+
+**The model's parameter reader took "0.01.82" as 0.01.** `%s = %f` stops at the
+first character that is not part of a number and ignores the rest of the line,
+and lines shorter than three characters were skipped. Fix: a third field after
+the number is an error, and only blank lines and comments are skipped
+(tests/test_model.py).
+
+**DONE comes before the down edge's line reaches rest.** The first ramp reader
+required DONE after the down edge's extrapolation met VREST; at tt DONE rises
+0.71 ns earlier, as trigen's comparator fires on the edge's rounded foot. Fix:
+done_delay_ns is signed.
+
+## Sequencer
+
+**A violated path read as zero slack.** OpenSTA prints a slack that rounds to
+zero as "-0.00 slack (VIOLATED)"; read as a number it is 0, which the row
+seq_setup or seq_hold would pass. Fix: meas/flow.py keeps such a slack
+negative, at half the last digit (tests/test_flow_report.py).
+
+**Icarus traps in the model and its benches.** Icarus 13 stops at run time on a
+`case` over strings, and `%d` in `$sscanf` reads through underscores. The
+model's reader compares names with `if` against `$sformatf` names, and the
+benches read plusargs one number each.
