@@ -1,5 +1,4 @@
-# The sequencer through the kit's stock OpenROAD flow (ORFS), read by
-# flow/run.sh as DESIGN_CONFIG. FLOW_DIR is this folder, set by the script.
+# Sequencer flow configuration
 
 export DESIGN_NAME = seq
 export PLATFORM    = ihp-sg13g2

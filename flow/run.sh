@@ -1,9 +1,8 @@
 #!/bin/sh
-# Take the sequencer through the kit's stock OpenROAD flow to 6_final.gds.
-# usage: flow/run.sh [WORK_HOME]   (default $SIGNOFF_DIR/flow, else build/flow)
-# The flow's reports land in WORK_HOME/reports/ihp-sg13g2/seq/base.
+# Sequencer through the stock OpenROAD flow
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
+# work folder: the argument, else $SIGNOFF_DIR/flow, else build/flow
 work=${1:-${SIGNOFF_DIR:-$here/../build}/flow}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)

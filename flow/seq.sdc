@@ -1,5 +1,4 @@
-# Sequencer constraints: clock CLK at 100 MHz, 5% derate, ports as the
-# harness drives and loads them (benches/harness.inc).
+# Sequencer constraints
 current_design seq
 
 set clk_period 10.0

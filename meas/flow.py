@@ -1,23 +1,4 @@
-"""Figures of the sequencer's OpenROAD flow
-
-Run from the project root after flow/run.sh, with the flow's WORK_HOME (default
-$SIGNOFF_DIR/flow): prints route_violations, setup_slack_ns and hold_slack_ns
-as name = value. A missing, empty or unreadable report exits non-zero and
-prints no figure.
-
-Reports read, under WORK_HOME/{reports,logs}/ihp-sg13g2/seq/base:
-- reports/5_route_drc.rpt: the detailed router's violations, one entry each
-  ("violation type:", "srcs:", "bbox = ... on Layer L"); empty when clean.
-  Its count must match the last "Number of violations = N" of logs/5_2_route.log,
-  which must close with "Complete detail routing", so that an empty report
-  counts as clean only after the router finished.
-- reports/6_finish.rpt: the final report, timed on the extracted parasitics
-  with the slow and fast corners loaded. Its sections "report_checks
-  -path_delay max" and "-path_delay min" hold the worst path of each path group
-  (max: setup, recovery and DONE's max delay; min: hold and removal), each at
-  the corner where it is worst, with "Corner:" and "slack". The least slack of
-  each section is the worst setup and the worst hold over both corners.
-"""
+"""Figures of the sequencer's OpenROAD flow"""
 import argparse
 import os
 import re
@@ -56,7 +37,11 @@ def read_text(path):
 
 
 def route_violations(drc_path, log_path):
-    """Violations left by the detailed router, from its report, checked against its log."""
+    """Violations left by the detailed router, from its report, checked against its log.
+
+    The report holds one entry a violation and is empty when clean, so it counts
+    only after the log closes with "Complete detail routing" and its last
+    "Number of violations = N" agrees."""
     count = 0
     for number, line in enumerate(read_text(drc_path).splitlines(), 1):
         if not line.strip():
@@ -148,7 +133,10 @@ def path_slacks(lines, where):
 
 
 def worst_slacks(report_path):
-    """(setup, hold): the least slack over all path groups and both corners, ns."""
+    """(setup, hold): the least slack over all path groups and both corners, ns.
+
+    6_finish.rpt is timed on the extracted parasitics with both corners loaded;
+    its max and min report_checks sections hold each group's worst path."""
     found = sections(read_text(report_path))
     worst = []
     for key in (SECTION_SETUP, SECTION_HOLD):
