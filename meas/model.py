@@ -25,6 +25,9 @@ SETTINGS = (
     ("12ns", 0.406, 3, 175e-9),
 )
 
+# TRIG's rising edge at half swing in the path run (the model's bench raises it at 35.3 ns)
+PATH_TRIG = 35.35e-9
+
 RAMP_VSET = 0.37
 RAMP_SPACING = 110e-9
 RAMP_FIRST = 35.3e-9
@@ -417,6 +420,7 @@ def main():
             model_sigma[name] = fit.sigma
             lines.append(f"sigma_model_ns_{name} = {fit.sigma * 1e9:.5g}")
             lines.append(f"peak_model_mv_{name} = {fit.peak * 1e3:.5g}")
+            lines.append(f"trig_to_peak_model_ns_{name} = {(fit.center - PATH_TRIG) * 1e9:.4g}")
 
             # the transistor path
             spice(f"path_{name}", "benches/model/path.inc",
@@ -427,6 +431,7 @@ def main():
             path_sigma[name] = fit.sigma
             lines.append(f"sigma_path_ns_{name} = {fit.sigma * 1e9:.5g}")
             lines.append(f"peak_path_mv_{name} = {fit.peak * 1e3:.5g}")
+            lines.append(f"trig_to_peak_path_ns_{name} = {(fit.center - PATH_TRIG) * 1e9:.4g}")
 
         errors, worst = sigma_errors(model_sigma, path_sigma)
     except (BenchError, MeasureError, WaveformError, OSError) as error:
