@@ -11,7 +11,8 @@ BUILD    := build
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LYP      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all deps netlist layout layout-png test unit signoff pulse crossings sigma-seeds seq-flow clean
+.PHONY: all deps netlist layout layout-png test unit signoff pulse crossings sigma-seeds seq-flow clean \
+	records records-sigma records-train records-noise records-doc
 
 all: netlist layout
 
@@ -76,6 +77,58 @@ sigma-seeds: netlist layout
 seq-flow:
 	NUM_CORES=2 flow/run.sh $(BUILD)/flow
 	$(PYTHON) -m meas.flow $(BUILD)/flow
+
+# ---- records for doc/records.md, outside CI: about 3 minutes of one core, and 4.5 more
+# for the model bench where its parameter file is missing
+MODEL_RUN := $(BUILD)/signoff/osage_pulse.sim.model/spec/model/tt
+NOISE_RUN := $(BUILD)/signoff/records.sim.noise_peak/spec/noise_peak/tt
+RECORDS   := $(BUILD)/records
+RECORD    := $(PYTHON) -m meas.records --model-run $(MODEL_RUN) --work $(RECORDS) --doc doc
+
+records: $(MODEL_RUN)/model.params
+	$(RECORD) sigma
+	$(RECORD) train
+	@$(MAKE) --no-print-directory noise-run
+	$(RECORD) noise --noise-run $(NOISE_RUN)
+	$(RECORD) doc
+
+records-sigma: $(MODEL_RUN)/model.params
+	$(RECORD) sigma
+	@$(MAKE) --no-print-directory records-doc
+
+records-train: $(MODEL_RUN)/model.params
+	$(RECORD) train
+	@$(MAKE) --no-print-directory records-doc
+
+records-noise: $(MODEL_RUN)/model.params
+	@$(MAKE) --no-print-directory noise-run
+	$(RECORD) noise --noise-run $(NOISE_RUN)
+	@$(MAKE) --no-print-directory records-doc
+
+# the page needs all three; a record not yet made in this build is made here
+records-doc: $(RECORDS)/sigma.json $(RECORDS)/train.json $(RECORDS)/noise.json
+	$(RECORD) doc
+
+$(RECORDS)/sigma.json: | $(MODEL_RUN)/model.params
+	$(RECORD) sigma
+
+$(RECORDS)/train.json: | $(MODEL_RUN)/model.params
+	$(RECORD) train
+
+$(RECORDS)/noise.json: | $(MODEL_RUN)/model.params
+	@$(MAKE) --no-print-directory noise-run
+	$(RECORD) noise --noise-run $(NOISE_RUN)
+
+.PHONY: noise-run
+noise-run:
+	@echo "make: ngspice .noise at the pulse peak, tt (schematic, a few seconds)"
+	signoff sim records/records.toml noise_peak --corner tt
+
+# the model's parameters come from its bench at tt; run only when the file is missing
+$(MODEL_RUN)/model.params:
+	@$(MAKE) --no-print-directory netlist layout
+	@echo "make: running the model bench at tt (block runs and the path, about 4 minutes on one core)"
+	signoff sim $(CONFIG) model --corner tt
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,80 @@
+<!-- Written by `make records` (meas/records.py) from build/signoff/osage_pulse.sim.model/spec/model/tt/model.params (sha256 3d882ed2d9f0, corner tt) and build/signoff/records.sim.noise_peak/spec/noise_peak/tt (corner tt). Do not edit. -->
+# Records from the model and the schematic
+
+These records come from one run of the model bench at tt. Its block runs wrote the real-number model's parameter file (build/signoff/osage_pulse.sim.model/spec/model/tt/model.params), which the two model records read in Icarus. The noise record is a small-signal analysis of the schematic at tt. In that run the model's sigma differed from the transistor path's by -6.81, -2.65 and -1.61 % at the 4, 8 and 12 ns settings, so read the VSET values below as the model's. Run `make records` to write this page again.
+
+## Width against VSET
+
+Source: model, corner tt. The one-pulse testbench (benches/model_pulse.sv) is run at every range code and at VSET from 0.28 to 0.46 V in steps of 10 mV. sigma is fitted to the output's envelope over +-3 sigma, as the sign-off benches measure it.
+
+![sigma against VSET](./records_sigma.png)
+
+VSET for each width, interpolated between sweep points, where the code reaches it:
+
+| Code | sigma span (ns) | VSET for 4 ns (V) | VSET for 8 ns (V) | VSET for 12 ns (V) |
+|---|---|---|---|---|
+| 0 | 2.89 to 4.95 | 0.370 | outside | outside |
+| 1 | 4.04 to 6.93 | outside | outside | outside |
+| 2 | 5.74 to 9.85 | outside | 0.372 | outside |
+| 3 | 8.00 to 13.73 | outside | 0.280 | 0.404 |
+
+sigma at each sweep point (ns):
+
+| VSET (V) | code 0 | code 1 | code 2 | code 3 |
+|---|---|---|---|---|
+| 0.28 | 2.89 | 4.04 | 5.74 | 8.00 |
+| 0.29 | 3.01 | 4.21 | 5.98 | 8.33 |
+| 0.30 | 3.13 | 4.38 | 6.22 | 8.67 |
+| 0.31 | 3.25 | 4.55 | 6.47 | 9.01 |
+| 0.32 | 3.38 | 4.73 | 6.72 | 9.36 |
+| 0.33 | 3.50 | 4.91 | 6.97 | 9.71 |
+| 0.34 | 3.63 | 5.08 | 7.22 | 10.06 |
+| 0.35 | 3.76 | 5.26 | 7.47 | 10.42 |
+| 0.36 | 3.89 | 5.44 | 7.73 | 10.78 |
+| 0.37 | 4.00 | 5.61 | 7.96 | 11.09 |
+| 0.38 | 4.11 | 5.77 | 8.19 | 11.41 |
+| 0.39 | 4.15 | 5.82 | 8.27 | 11.53 |
+| 0.40 | 4.27 | 5.99 | 8.51 | 11.86 |
+| 0.41 | 4.40 | 6.16 | 8.75 | 12.20 |
+| 0.42 | 4.52 | 6.33 | 9.00 | 12.53 |
+| 0.43 | 4.64 | 6.50 | 9.24 | 12.87 |
+| 0.44 | 4.69 | 6.58 | 9.35 | 13.02 |
+| 0.45 | 4.82 | 6.75 | 9.59 | 13.38 |
+| 0.46 | 4.95 | 6.93 | 9.85 | 13.73 |
+
+## Spectrum of a random BPSK train
+
+Source: model, corner tt. benches/model_train.sv fires 256 pulses 200 ns apart, with POL drawn for each pulse from a fixed seed (915), EN high and HOLDQ low throughout, and the strobe timing of the one-pulse testbench. The output is written every 50 ps. The spacing is exactly 183 LO periods, so every pulse starts at the same LO phase.
+
+![spectra of the three settings](./records_train.png)
+
+| Setting | VSET (V) | Code | POL high | sigma (ns) | 99 % OBW (MHz) | OBW edges (MHz) | Carrier line (dB) | Line from POL imbalance (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 4 ns | 0.356 | 0 | 130 of 256 | 3.83 | 150.3 | 839.8 to 990.2 | -47.8 | -47.8 |
+| 8 ns | 0.370 | 2 | 130 of 256 | 7.96 | 72.5 | 878.7 to 951.3 | -44.7 | -44.7 |
+| 12 ns | 0.406 | 3 | 130 of 256 | 12.06 | 48.0 | 891.0 to 939.0 | -42.9 | -42.9 |
+
+The power spectral density is a Welch estimate over the whole train (Hann segments of 16384 points, 0.82 us, at half overlap). The occupied bandwidth is the band that holds 99 % of the power, with 0.5 % left out on each side. For the carrier line, the record is cut into one 200 ns piece per pulse, starting 30 ns before its trigger. The mean of the pieces is the train's coherent part. The carrier line is that part's 915 MHz component, in power, against the whole train's power. The last column is the line that the unequal count of the two polarities alone would leave, (mean POL as +-1)^2 times the line of a train of one polarity. sigma is fitted to the envelope of the mean pulse with its polarity removed.
+
+Note that the measured line equals the imbalance's line at every setting. The model has no carrier term that does not follow POL at this corner (its leak parameters are 3.3e-14 and 1.4e-13 V), so the line here is set by the sequence alone, and a balanced sequence would remove it. The transistors' own carrier leak with mismatch is not in this record.
+
+## Output noise at the pulse peak
+
+Source: schematic, corner tt (1.2 V, 27 C), ngspice .noise in benches/noise_peak.sp, run through records/records.toml. This is an estimate. The deck holds the macro at the peak of a pulse at the 8 ns setting (VSET 0.370 V). Every block of the analog macro is live except trigen, whose ramp output VTRI is replaced by a source that follows VAPEX. At the apex the core's output has no slope against VTRI, so the ramp's own noise would not reach the output. RAMP and EN are driven high and HOLDQ low. The core stands 91.8 mV from its reference. The DC operating point solved directly (gmin stepping), so optran's transient fallback (doc/failures.md, op_fallback) did not run.
+
+The LO is frozen at two phases by DC currents into the quad's gate bias resistors, with the LO port's 50 ohm sources left in place.
+
+| LO phase | Quad gate difference (mV) | QA1 and QA2 (uA) | Density at 915 MHz (nV/rtHz) | RMS, 0.5 to 1.4 GHz (uV) | Peak / RMS (dB) |
+|---|---|---|---|---|---|
+| positive peak, quad steered | 200.9 | 0.3 and 100.2 | 6.40 | 210 | 58.1 |
+| zero crossing, quad balanced | 0.0 | 42.1 and 42.1 | 5.91 | 178 | 59.5 |
+
+The peak is the output envelope's peak at this setting in the model bench's transistor path, 168.6 mV (schematic with the extracted core, same run as the parameter file). Peak / RMS is 20 log10 of the peak amplitude over the RMS noise in the band.
+
+With the LO frozen, the analysis is time-invariant, so it leaves out the noise that the switching quad moves from baseband onto the carrier. That part is estimated at the mixer's input (YP against YN) at the steered point, where the signal is the DC level of the pulse peak:
+
+| Node | Signal at peak (mV) | Density at 10 MHz (nV/rtHz) | RMS, 1 to 450 MHz (uV) | Signal / RMS (dB) |
+|---|---|---|---|---|
+| mixer input | 120.8 | 51.3 | 622 | 45.8 |
+
+The quad moves 1 to 450 MHz of baseband onto 0.5 to 1.4 GHz with the signal's own gain, so you should expect the output's ratio in that band near the mixer input's rather than near the frozen-LO figures. Added in power to the steered figure, the two give 45.5 dB. Noise below 1 MHz is left out, as it is slow against a pulse.
