@@ -11,7 +11,7 @@ BUILD    := build
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LYP      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all deps netlist layout layout-png test unit signoff pulse crossings sigma-seeds seq-flow clean
+.PHONY: all deps netlist layout layout-png test unit signoff pulse plots crossings sigma-seeds seq-flow clean
 
 all: netlist layout
 
@@ -63,6 +63,12 @@ pulse: deps netlist layout
 	@echo "make: plotting the output and its envelope"
 	$(PYTHON) -m meas.plot $(BUILD)/signoff/osage_pulse.sim.pulse_8ns/spec/pulse_8ns/tt $(BUILD)/pulse_8ns_tt.png
 	@echo "make: wrote $(BUILD)/pulse_8ns_tt.png"
+
+# datasheet plots from the runs at tt that signoff leaves in build/signoff; fails if a
+# bench's run is missing there (doc/plots.txt names the runs)
+plots: deps
+	@echo "make: plotting the pulse benches and the feedthrough seeds from $(BUILD)/signoff"
+	$(PYTHON) -m meas.plots $(BUILD)/signoff doc
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: netlist layout
