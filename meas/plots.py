@@ -410,8 +410,8 @@ def make_plots(folders, output, config):
         f"{ENVELOPE_PNG}: output (OUTP - OUTN), its envelope and the fitted Gaussian of the DATA 1 pulse at the "
         f"4, 8 and 12 ns settings (sigma {sigmas} ns, peak {peaks} mV); {kinds} at {CORNER} "
         f"({pulse_conditions}), {pulse_view}; run folders {', '.join(pulse_runs)}",
-        f"{FEEDTHROUGH_PNG}: LO feedthrough below the pulse peak (ft_db) of each of {len(values)} mismatch "
-        f"samples, worst {values[worst]:.1f} dB (sample {worst}), best {values[best]:.1f} dB (sample {best}), "
+        f"{FEEDTHROUGH_PNG}: LO feedthrough below the pulse peak (ft_db, the worse POL state) of each of "
+        f"{len(values)} mismatch samples, worst {values[worst]:.1f} dB (sample {worst}), best {values[best]:.1f} dB (sample {best}), "
         f"against the rows {limit[0]} ({limit[1]:g} dB) and {stretch[0]} ({stretch[1]:g} dB) of {config}; "
         f"{run_kind(out_of(seed_runs[worst]))} at {CORNER} ({seed_conditions}), {seed_view}; "
         f"run folders {samples_glob}",
