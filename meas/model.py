@@ -215,13 +215,23 @@ def widening(time, drive, wide):
     return float((low + high) / 2)
 
 
-def core_tau(time, waves, law_x, law_g):
-    """The core's pole: its response to a sharp triangle against its DC law
-    traced along the same triangle."""
+def pole_gain(time, drive, tau, peak):
+    """Gain that brings the drive, through the pole, to the response's fitted peak."""
+    filtered = fit_gaussian(time, one_pole(time, drive, tau)).peak
+    if not filtered > 0 or not peak > 0:
+        raise MeasureError("a peak for the pole's gain is not positive")
+    return float(peak / filtered)
+
+
+def core_pole(time, waves, law_x, law_g):
+    """The core's pole and gain: its response to a sharp triangle against its
+    DC law traced along the same triangle, widened by that pole."""
     g = waves["g"] - float(np.mean(waves["g"][time < CORE_LEAD]))
     static = np.interp(waves["xsw"], law_x, law_g)
     static = static - float(np.mean(static[time < CORE_LEAD]))
-    return widening(time, static, fit_gaussian(time, g).sigma)
+    fit = fit_gaussian(time, g)
+    tau = widening(time, static, fit.sigma)
+    return tau, pole_gain(time, static, tau, fit.peak)
 
 
 # ---- the carrier path
@@ -268,10 +278,12 @@ def carrier_parameters(time, waves, core_peak, vdd):
         if not a1 > 0:
             raise MeasureError("the carrier path shows no gain")
         drive = a1 * moved[span] + a3 * moved[span] ** 3
-        tau = widening(time[span], drive, fit_gaussian(time[span], pulse[span]).sigma)
+        fit = fit_gaussian(time[span], pulse[span])
+        tau = widening(time[span], drive, fit.sigma)
     params["gain_a1"] = float(a1)
     params["gain_a3"] = float(a3)
     params["chain_tau_ns"] = 1e9 * tau
+    params["chain_gain"] = pole_gain(time[span], drive, tau, fit.peak)
     params["chain_delay_ns"] = 1e9 * max(half - tau * np.log(2), 0.0)
 
     ramp_fall = crossing(time, waves["ramp"], vdd / 2, RAMP_FALL_AFTER, False)
@@ -387,7 +399,8 @@ def main():
               {"xr": params["kappa"] * CORE_VSET, "slope": slope, "sl": int(state > 0), "sh": int(state > 1)},
               context)
         time, waves = load(os.path.join(work, "coretran.txt"), CORE_COLUMNS)
-        params["core_tau_ns"] = 1e9 * core_tau(time, waves, x, law[f"g_mid{state}"])
+        tau, gain = core_pole(time, waves, x, law[f"g_mid{state}"])
+        params["core_tau_ns"], params["core_gain"] = 1e9 * tau, gain
 
         core_peak = params["core_peak_v_st1_1"]
         spice("carrier", "benches/model/carrier.inc", {"vgref": vgref, "gmax": 1.5 * core_peak}, context)

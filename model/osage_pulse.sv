@@ -37,7 +37,7 @@ module osage_pulse_model #(
     real core_peak_v [0:2][0:2];
     real core_rest [0:2][0:2];
     real gain_a1, gain_a3, carrier_lag_rad, leak_v, leak_pol_v;
-    real core_tau_ns, chain_tau_ns;
+    real core_tau_ns, chain_tau_ns, core_gain, chain_gain;
 
     int  loaded = 0;
     int  phase;
@@ -51,7 +51,7 @@ module osage_pulse_model #(
     real history [0:DEPTH-1];
     int  head;
 
-    localparam int NPARAM = 55;
+    localparam int NPARAM = 57;
     real value [0:NPARAM-1];
     bit  given [0:NPARAM-1];
 
@@ -75,6 +75,8 @@ module osage_pulse_model #(
         if (key == "apex_turn_ns") return 52;
         if (key == "core_tau_ns") return 53;
         if (key == "chain_tau_ns") return 54;
+        if (key == "core_gain") return 55;
+        if (key == "chain_gain") return 56;
         for (a = 0; a < 4; a++) begin
             if (key == $sformatf("slope_up_code%0d", a)) return 14 + a;
             if (key == $sformatf("slope_down_code%0d", a)) return 18 + a;
@@ -139,6 +141,8 @@ module osage_pulse_model #(
         apex_turn_ns    = value[52];
         core_tau_ns     = value[53];
         chain_tau_ns    = value[54];
+        core_gain       = value[55];
+        chain_gain      = value[56];
         for (int k = 0; k < 4; k++) begin
             slope_up[k]   = value[14 + k];
             slope_down[k] = value[18 + k];
@@ -279,10 +283,10 @@ module osage_pulse_model #(
             end
         endcase
 
-        // one pole each for the core's output and the chain's envelope, then the
-        // chain's remaining delay
+        // one pole each for the core's output and the chain's envelope, each with the
+        // gain that restores its measured peak, then the chain's remaining delay
         g_core = g_core + (core(vtri) - g_core) * pole(core_tau_ns);
-        g = g_core;
+        g = core_gain * g_core;
         history[head] = g;
         lag = $rtoi(chain_delay_ns / STEP_NS + 0.5);
         if (lag > DEPTH - 1) lag = DEPTH - 1;
@@ -294,7 +298,7 @@ module osage_pulse_model #(
         if (en && (ramp || holdq || $realtime < tail_until)) begin
             env_chain = env_chain + (gain_a1 * delayed + gain_a3 * delayed * delayed * delayed
                         - env_chain) * pole(chain_tau_ns);
-            env = env_chain;
+            env = chain_gain * env_chain;
             y   = sign * env * $sin(lo_phase - carrier_lag_rad)
                 + (leak_v + sign * leak_pol_v) * $sin(lo_phase - carrier_lag_rad);
             out = y;
