@@ -505,11 +505,15 @@ edges' meeting point and the top, a transient of the core alone on a sharp
 triangle at the code-0 slope gives the core's pole against its DC law, and a
 4 ns Gaussian on VG in the carrier run gives the chain's pole against its static
 gain. Each pole is found by bisection with the same filter and fit the model
-uses. With the gain fitted on the drive moved by the chain's delay, the model now
-runs 0.9 to 2.5 % wide (commit 93d57e7: 1.70 % at tt, 1.86 % at ss_cold, 2.52 %
-at ff_hot). The residual, always wide, was not traced further; the core's pole is
-measured at the mid VSET with ideal bias currents, where the path's core runs on
-the bias block's.
+uses. With the gain fitted on the drive moved by the chain's delay, the model
+ran 0.9 to 2.5 % wide (commit 93d57e7: 1.70 % at tt, 1.86 % at ss_cold, 2.52 %
+at ff_hot), but its peak was 6 to 17 % low. The core's response to the sharp apex
+peaks 3.8 % above its DC law (92.8 against 89.4 mV, core run at tt) where a pole
+alone takes the peak down, and the bias block feeds the core 2.5 % more than the
+law runs' ideal 10 uA (91.6 against 89.4 mV, a scratch deck at tt). Fix: each
+pole carries the gain that restores the peak its run measures. The model now
+runs 1.3 to 3.1 % wide and its peak 0 to 7 % low, the most at 4 ns (commit
+b8747cf, runs in the README). The residual, always wide, was not traced further.
 
 **The model's parameter reader took "0.01.82" as 0.01.** `%s = %f` stops at the
 first character that is not part of a number and ignores the rest of the line,
