@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any circuit was built (DR-1 to DR-10), again after
 its revision (RV-1 to RV-10), and the first cut was reviewed twice: once by
 reading the plan against the first circuits (R2-1 to R2-4) and once from the
-first cut's CI run (C-1 to C-9). Each finding below names its failing case, its
+first cut's CI run (C-1 to C-9). The layout (L-1) and the model (M-1) added
+one finding each, and the plan's revision after the second cut was reviewed
+again (RV-11 to RV-15); those five rows are answered by the margin work that
+follows, and say where each stands now. Each finding below names its failing case, its
 severity, the fix, the bench, row or test that answers it, and what that run
 shows now. Unless a row says otherwise, figures are from CI run 3 (``bash
 .ci/run`` of commit e974bd0 in a fresh clone: the whole ``signoff run``, every
@@ -45,8 +48,9 @@ temp=-40,27,85`` on the same commit.
      - high
      - Rest at VREST, RAMP and DONE from trigen, a held strobe fired after DONE,
        RST_N forcing rest.
-     - rows sequence and sequence_reset (project)
-     - See the results table of the README (pulse_errors per corner).
+     - rows sequence and sequence_reset (project); seq_bench
+     - 0 strobes in error at every corner in both sequences, and 0 failed
+       checks in seq_bench (CI run 13).
    * - DR-4. Apex comparator delay widens the 4 ns pulse.
      - high
      - Delay compensation through a lead node; the lead now comes from a ninth
@@ -181,13 +185,15 @@ temp=-40,27,85`` on the same commit.
    * - R2-2. HOLD kept POL at its reset value.
      - high
      - A HOLD accepted with EN low sets POL from DATA.
-     - tests/rtl/seq_tb.sv; feedthrough checks POL in each window
-     - Passes.
+     - seq_bench (HOLD at both polarities); feedthrough checks POL in each
+       window
+     - 0 failed checks (CI run 13).
    * - R2-3. A held strobe took DATA and RANGE when it fired.
      - high
      - DATA and RANGE stored with every accepted strobe.
-     - tests/rtl/seq_tb.sv; sequence
-     - Passes.
+     - seq_bench; sequence; planted fault seq_held_range
+     - 0 failed checks; the planted fault, a held strobe firing with the RANGE
+       present when it fires, is caught by seq_bench (CI run 13).
    * - R2-4. A 1 us supply ramp starts a PTAT cell whose start-up device is
        broken.
      - medium
@@ -266,6 +272,41 @@ temp=-40,27,85`` on the same commit.
      - signoff/gcore.toml (core_envelope_error); tests/test_device_range.py
      - 3.1 % at tt, 2.9 % at ss_cold and 4.0 % at ff_hot on the extracted core.
        Closed.
+   * - M-1. The first model ran 5 to 12 % narrow at 4 ns (ff_hot 12.4 %).
+     - high
+     - The ramp's rounded apex, a pole and gain for the core and one for the
+       chain, each taken from a block run (doc/failures.md, Model).
+     - row model_sigma (bench model)
+     - 2.13 % at tt, 2.21 % at ss_cold, 3.05 % at ff_hot (CI run 13). Closed.
+   * - RV-11. A temperature-tracking driver tail and the power row cannot both
+       hold.
+     - high
+     - Driver tail fixed; the Gilbert tail carries the temperature correction;
+       power target 5.8 mW.
+     - power; the crossings' peaks
+     - Open, not built yet: 6.48 mW at tt, and the peak reaches 197 mV at tt,
+       -40 C, bcs (pending crossings).
+   * - RV-12. Mismatch has no room inside the 15 % row on every die.
+     - high
+     - Budget of 2 % of sigma per sd with named terms; the trim is later work.
+     - sigma_mid_seeds
+     - Open: 5.7 % per sd over the 20 seeds, one seed above 9.2 ns (pending
+       stretch_rows).
+   * - RV-13. A current limit on the squarer cannot replace the rest clamp.
+     - medium
+     - The option is dropped.
+     - none needed
+     - Closed.
+   * - RV-14. A self-releasing clamp is too slow at 4 ns.
+     - medium
+     - The clamp's gate path switched off by RAMP for the whole ramp.
+     - pulse benches' half-width asymmetry; core bench's TS settling
+     - Open, not built yet: the clamp still releases on its own.
+   * - RV-15. A VGR of its own leaves the rest point off its sigma ratio.
+     - medium
+     - VGR and VREST from one V-to-I of VSET across matched R and kappa R.
+     - sigma_mid_seeds (VGR - VAPEX and VREST - VAPEX per seed)
+     - Open, not built yet: VGR is still tapped off VREST.
    * - C-9. Two review tables.
      - low
      - This table.

@@ -11,14 +11,19 @@ apex sits at its threshold, a triode NMOS turns that current into a voltage, and
 a weak-inversion pair makes its exponential. A replica loop sets the triode's
 gate so that sigma = VSET / (3 s), with s the ramp's slope.
 
-This is the second cut. Every block is a hand-written schematic; the Gaussian
-core is drawn by a KLayout script, passes DRC and LVS, and its extracted layout
-(wiring capacitance) stands in for its schematic in every bench of the models
-configuration. With the extracted core the whole path meets its transistor rows
-at the three corners (mean power 6.48 mW at tt against 6.5 mW), and at the crossings
-of the ranges the output peak stays above 100 mV, though it reaches 197 mV at tt,
--40 C with the bcs passives (doc/crossings.md). The real-number model, the sequencer's Icarus bench and
-its OpenROAD flow are not built yet; what is open is listed in `signoff/pending`.
+Every block is a hand-written schematic; the Gaussian core is drawn by a
+KLayout script, passes DRC and LVS, and its extracted layout (wiring
+capacitance) stands in for its schematic in every bench of the models
+configuration. With the extracted core the whole path meets every row of the
+specification at the three corners (mean power 6.48 mW at tt against 6.5 mW), a
+timed real-number model follows the transistors' sigma within 3.1 %, and the
+sequencer passes its Icarus bench and reset test and goes through the stock
+OpenROAD flow with positive slack. `signoff run` ends SIGNOFF PASS on both
+configurations. Two stretch rows are missed, and at the crossings of the ranges
+the output peak reaches 197 mV at tt, -40 C with the bcs passives
+(doc/crossings.md); these and the operating-point fallback are listed in
+`signoff/pending`. doc/datasheet.md is the user guide, with every figure and its
+source.
 
 ## Block diagram
 
@@ -57,7 +62,7 @@ and their estimated wire loads; ip/osage_pulse.spice adds the sequencer.
 
 ## Key parameters
 
-Figures are from CI run 10 (`bash .ci/run` of commit 3686a5f in a fresh clone:
+Figures are from CI run 13 (`bash .ci/run` of commit 3e243cc in a fresh clone:
 the whole `signoff run`, every block a schematic but the Gaussian core, which is
 its extracted layout), except the settling after a finger switch, which is from
 `signoff sim signoff/osage_pulse.toml fingerswitch --corner tt,ss_cold,ff_hot`
@@ -79,13 +84,16 @@ on commit 1023f1d (no row uses that bench, so CI does not run it).
 | LO feedthrough below peak, worst of 20 seeds | 29.6 | | | dB | feedthrough at tt |
 | mean power, one 12 ns pulse per 200 ns, tt | | 6.48 | | mW | pulse_12ns |
 | sigma within 3 % again after a finger switch | 0.2 | 1 | 2.5 | us | fingerswitch, core alone (ss_cold, tt, ff_hot) |
+| model's sigma against the transistors, worst of 4, 8 and 12 ns | | 2.13 | 3.05 | % | model bench (tt; worst ff_hot) |
+| sequencer setup and hold slack, 100 MHz, 5 % derate | 1.79, 0.12 | | | ns | seq_flow (OpenROAD, slow and fast corners) |
 | Gaussian core area | | 41,002 | | um^2 | layout, signoff/gcore.toml (reported, not bound) |
+| sequencer area (cells, placed and routed) | | 2,074 | | um^2 | seq_flow (reported, not bound) |
 
 ## Results
 
-Every row of the locked limits and the project's own rows, from CI run 10 (CI runs
-11 and 12, of later commits that changed only documents and comments, gave the
-same values):
+Every row of the locked limits and the project's own rows, from CI run 13
+(the transistor rows have the same values as in CI runs 10 to 12, as no circuit
+has changed since commit 3686a5f):
 `signoff run signoff/osage_pulse.toml` (schematics, the Gaussian core extracted)
 and `signoff run signoff/gcore.toml` (the extracted core alone; its row is also
 given on the schematic core, from `signoff sim signoff/gcore.toml core
@@ -111,12 +119,12 @@ given on the schematic core, from `signoff sim signoff/gcore.toml core
 | vb_loop_phase_margin | >= 60 | deg | 80.72 | 84.41 | 79.84 | met |
 | local_loops_phase_margin | >= 45 | deg | 50.73 | 49.01 | 55.55 | met |
 | ptat_startup | <= 10 | us | 5.964 | 7.44 | 3.352 | met |
-| model_sigma | <= 8 |  | | | | pending: not built yet |
-| seq_bench | <= 0 |  | | | | pending: not built yet |
-| seq_reset | <= 0 |  | | | | pending: not built yet |
-| seq_routed | <= 0 |  | | | | pending: not built yet |
-| seq_setup | >= 0 |  | | | | pending: not built yet |
-| seq_hold | >= 0 |  | | | | pending: not built yet |
+| model_sigma | <= 8 | % | 2.128 | 2.208 | 3.054 | met |
+| seq_bench | <= 0 | checks | 0 |  |  | met (Icarus, no corner) |
+| seq_reset | <= 0 | outputs | 0 |  |  | met (Icarus, no corner) |
+| seq_routed | <= 0 | violations | 0 |  |  | met (OpenROAD) |
+| seq_setup | >= 0 | ns | 1.79 |  |  | met (OpenROAD, slow and fast) |
+| seq_hold | >= 0 | ns | 0.12 |  |  | met (OpenROAD, slow and fast) |
 | sigma_mid_seeds | >= 6.8 and <= 9.2 | ns | 7.211 to 9.267 |  |  | missed (stretch), 1 of 20 seeds |
 | sequence | <= 0 | strobes | 0 | 0 | 0 | met |
 | sequence_reset | <= 0 | strobes | 0 | 0 | 0 | met |
@@ -131,7 +139,11 @@ signoff labels these figures "on the schematic", as all blocks but the core are
 schematics; every bench that holds the core simulates its extracted layout. On
 the schematic core, core_envelope_error is 2.77 % at tt, 2.41 % at ss_cold and
 3.56 % at ff_hot (`signoff sim signoff/gcore.toml core --schematic`, commit
-3686a5f).
+3686a5f). Each planted fault is caught in CI run 13: the PTAT start-up device
+left open (ptat_startup_forced), the ramp's two-unit up segment drawn with 16
+fingers instead of 18 (ramp_up_down, 3.02 to 3.29 % over the corners), a held
+strobe firing with the RANGE present when it fires instead of its own (seq_bench)
+and a replica finger's drain strapped to the signal triode in the layout (LVS).
 
 Two stretch rows are missed. LO feedthrough is 29.6 dB below the peak in the worst
 of 20 seeds (35 dB is the stretch goal). sigma at the mid setting over the 20
@@ -259,33 +271,95 @@ between the blocks stay, as no top level is drawn.
 
 ![gcore layout](doc/gcore_layout.png)
 
+## Model
+
+model/osage_pulse.sv is a timed real-number model of the analog macro, stepped
+every 10 ps. Its ramp rises at the up slope of the sampled code from VREST =
+VAPEX - kappa VSET, turns over apex_turn_ns at VAPEX + apex_v and falls at the
+down slope. The core gives
+
+    g = peak(VSET) (exp(-(VAPEX - VTRI)^2 / 2 sv^2) + rest offset),  sv = r(state, VSET) VSET / 3
+
+with r and the peak interpolated over three VSET points in the finger state that
+VSET picks against the two thresholds. One pole (core_tau_ns, core_gain) follows
+the core, and the carrier path is a1 g + a3 g^3 through a second pole
+(chain_tau_ns, chain_gain) and a delay, times sin(LO phase - lag), plus the leak's
+two terms, on while EN and (RAMP, held tail_hold_ns past its fall, or HOLDQ).
+Every value comes from the parameter file that the model bench writes from block
+runs at the same corner (meas/model.py, benches/model/): the core's DC law (nine
+cases), four ramps, the core alone on a sharp triangle, and the carrier path
+driven at VG (leak at both POL states, a slow gain ramp, a step, a 4 ns Gaussian).
+The bench then runs the model in Icarus and the transistor path at the 4, 8 and
+12 ns settings and prints sigma_err_pct, the largest difference. CI run 13:
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sigma, model against path, 4 ns setting (%) | +2.13 | +1.59 | +3.05 |
+| sigma, 8 ns setting (%) | +1.83 | +2.21 | +3.05 |
+| sigma, 12 ns setting (%) | +1.98 | +1.27 | +2.70 |
+| peak, model against path, 4 / 8 / 12 ns (%) | -5.5 / -2.7 / -1.2 | -3.8 / -2.0 / -0.5 | -7.1 / -2.3 / 0.0 |
+| law ratio r, mid VSET, state 1 | 1.030 | 1.039 | 0.981 |
+| core pole (ns) and gain | 1.23, 1.090 | 0.85, 1.063 | 1.82, 1.133 |
+| chain pole (ns) and delay (ns) | 0.94, 0.87 | 0.97, 0.93 | 0.97, 0.82 |
+| ramp turn at the apex (ns) | 0.45 | 0.46 | 0.89 |
+
+The model's sigma runs 1.3 to 3.1 % wide everywhere; doc/failures.md (Model) tells
+how the first bench ran 5 to 12 % narrow and what fixed it. The model bench takes
+about 5 minutes a corner on one core.
+
+## Sequencer
+
+rtl/seq.sv samples STROBE, DATA and RANGE on CLK, opens EN with POL and the range
+at once, and pulses TRIG one clock later. A strobe during a pulse waits one deep
+with its own DATA and RANGE, a third sets OVERRUN, and HOLD opens the carrier path
+with no ramp. tests/rtl/seq_tb.sv checks it around the model in Icarus against a
+reference scoreboard: every strobe gives exactly one pulse of its own polarity and
+width, with back-to-back and held strobes, OVERRUN, HOLD at both polarities, a
+reset mid-pulse, and CLK and DONE at seeded random phase (seed 1, 200 random
+strobes). tests/rtl/seq_reset_tb.sv fails on any X or Z at an output after reset.
+scripts/seq_sim.py runs both (bench seq_sim) and prints failures and
+unknown_outputs, 0 and 0 in CI run 13. flow/run.sh takes the same RTL through the
+kit's stock OpenROAD flow (flow/config.mk: slow and fast corners, 5 % derate on
+cells and nets, 100 MHz); meas/flow.py reads the route and final reports (bench
+seq_flow): 0 route violations, setup slack 1.79 ns and hold slack 0.12 ns in CI
+run 13, with 2,074 um^2 of cells. The whole-path decks keep the yosys netlist of
+the same RTL (`make netlist`).
+
 ## Run time
 
-CI run 12 (`bash .ci/run` of commit 1df4365 in a fresh clone, 8 cores, nothing
-else running) took 20.3 minutes and about 143 CPU minutes in all, against the
-budget of 30 minutes on 8 cores and 200 CPU minutes. The time of each bench's
-runs, from its run folders (start to last write, so runs that shared the cores
-count their waiting too):
+CI run 13 (`bash .ci/run` of commit 3e243cc in a fresh clone, 8 cores, nothing
+else running) took 25.7 minutes and 167 CPU minutes in all (`time`: 166.7 user,
+1.0 system), against the budget of 30 minutes on 8 cores and 200 CPU minutes. On
+2 cores the same work needs about 84 minutes, inside CI's 2 hours. The spec
+stage took 19.8 minutes and the planted faults, which run after it, 4.0 minutes.
+The time of each bench's runs, from its run folders (start to last write, so runs
+that shared the cores count their waiting too):
 
 | configuration | bench | runs | longest run (min) | all runs (CPU min) |
 |---|---|---|---|---|
-| osage_pulse | feedthrough | 20 | 1.7 | 27.1 |
-| osage_pulse | pulse_12ns | 3 | 7.6 | 19.4 |
-| osage_pulse | sigma_range | 3 | 6.3 | 16.9 |
-| osage_pulse | sigma_mid_seeds | 20 | 0.9 | 13.1 |
-| osage_pulse | pulse_8ns | 3 | 4.8 | 12.4 |
-| osage_pulse | sigma_mid | 9 | 1.9 | 11.4 |
-| osage_pulse | sequence | 3 | 3.7 | 7.8 |
-| osage_pulse | trigen | 3 | 2.6 | 7.5 |
-| osage_pulse | sequence_reset | 3 | 3.5 | 7.3 |
-| osage_pulse | pulse_4ns | 3 | 2.2 | 4.6 |
-| osage_pulse | corelaw | 3 | 1.7 | 4.3 |
-| osage_pulse | startup_slow | 3 | 1.0 | 2.9 |
-| osage_pulse | startup_forced | 3 | 0.8 | 2.2 |
-| gcore | core | 3 | 1.1 | 2.1 |
-| osage_pulse | loops | 3 | 0.9 | 1.9 |
-| osage_pulse | startup | 3 | 0.5 | 1.4 |
-| osage_pulse | vbloop | 3 | 0.3 | 0.8 |
+| osage_pulse | feedthrough | 20 | 1.7 | 30.5 |
+| osage_pulse | pulse_12ns | 3 | 6.9 | 17.8 |
+| osage_pulse | model | 3 | 6.2 | 15.9 |
+| osage_pulse | sigma_range | 3 | 5.5 | 14.9 |
+| osage_pulse | sigma_mid_seeds | 20 | 0.8 | 14.2 |
+| osage_pulse | pulse_8ns | 3 | 4.9 | 12.1 |
+| osage_pulse | sigma_mid | 9 | 1.7 | 9.4 |
+| osage_pulse | sequence | 3 | 4.0 | 8.8 |
+| osage_pulse | sequence_reset | 3 | 3.8 | 8.3 |
+| osage_pulse | trigen | 3 | 2.1 | 6.1 |
+| osage_pulse | fault trigen_up_segment (trigen) | 3 | 2.1 | 5.9 |
+| osage_pulse | pulse_4ns | 3 | 1.6 | 3.8 |
+| osage_pulse | corelaw | 3 | 1.4 | 3.4 |
+| osage_pulse | startup_slow | 3 | 0.9 | 2.6 |
+| osage_pulse | loops | 3 | 1.3 | 2.5 |
+| gcore | core | 3 | 1.3 | 2.2 |
+| osage_pulse | startup_forced | 3 | 0.7 | 2.0 |
+| osage_pulse | startup | 3 | 0.6 | 1.9 |
+| osage_pulse | fault ptat_startup_open (startup_forced) | 3 | 0.6 | 1.7 |
+| osage_pulse | seq_flow | 1 | 1.3 | 1.3 |
+| osage_pulse | vbloop | 3 | 0.4 | 1.1 |
+| osage_pulse | seq_sim | 1 | 0.1 | 0.1 |
+| osage_pulse | fault seq_held_range (seq_sim) | 1 | 0.1 | 0.1 |
 
 The whole-IP benches, with the sequencer's cells, are the long ones. Their DC
 operating point fails at ss_cold and is taken from a 20 us transient (op_fallback
@@ -307,7 +381,8 @@ against 4.125 ns.
 
 You need the tools of the IHP SG13G2 analog flow on PATH: `signoff` (the
 project's sign-off command), ngspice 45 with the kit's OSDI models, KLayout,
-Magic and netgen (which signoff's DRC and LVS call), yosys and Icarus Verilog, the
+Magic and netgen (which signoff's DRC and LVS call), yosys, Icarus Verilog 13,
+OpenROAD with the stock flow scripts (`$FLOW_HOME`, default /opt/orfs/flow), the
 kit under `$PDK_ROOT`, and Python 3. `signoff` judges each configuration in
 `signoff/`; its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list in
@@ -318,8 +393,8 @@ output and its envelope (written to build/pulse_8ns_tt.png):
 
     make pulse
 
-The tests (unit tests of the measurement and netlist code, the sequencer's RTL
-test, then `signoff run` on signoff/osage_pulse.toml and signoff/gcore.toml):
+The tests (unit tests of the measurement, model, records and netlist code, then
+`signoff run` on signoff/osage_pulse.toml and signoff/gcore.toml):
 
     make test
 
@@ -329,8 +404,12 @@ pytest). CI runs `bash .ci/run`, which runs `make test` and prints
 at the crossings of the ranges (doc/crossings.md), `signoff sim
 crossings/crossings.toml coreprobe` reads the schematic core's saturation margins
 and clamp currents, `signoff sim signoff/osage_pulse.toml fingerswitch` runs the
-finger-switch bench (no row uses these two, so `signoff run` skips them), and
-`make sigma-seeds` the 20-seed sigma_mid run.
+finger-switch bench (no row uses these two, so `signoff run` skips them),
+`make sigma-seeds` the 20-seed sigma_mid run, and `make seq-flow` the sequencer's
+OpenROAD flow on its own. `make records` runs the model bench at tt and the
+records too long for CI (doc/records.md, about 9 minutes on one core), and
+`make plots` draws the datasheet's plots from the run folders that CI leaves in
+build/signoff (doc/plots.txt).
 
 ## Repository
 
@@ -338,11 +417,14 @@ finger-switch bench (no row uses these two, so `signoff run` skips them), and
 |---|---|
 | ip/ | one SPICE subcircuit a block, the analog macro and the top level |
 | rtl/ | the sequencer in SystemVerilog |
+| model/ | the real-number model of the analog macro |
+| flow/ | the sequencer's OpenROAD flow configuration and script |
 | layout/ | the Gaussian core's layout script and its picture script |
-| benches/ | ngspice decks that signoff runs at every corner |
-| meas/ | measurement: envelope fit, pulse count and polarity, feedthrough, ramp slopes |
-| scripts/ | build step that writes the synthesised sequencer as SPICE |
+| benches/ | ngspice decks that signoff runs at every corner, the model bench's block decks (benches/model/) and the model's Icarus testbenches |
+| meas/ | measurement: envelope fit, pulse count and polarity, feedthrough, ramp slopes, the model bench, flow reports, records and plots |
+| scripts/ | build step that writes the synthesised sequencer as SPICE, the sequencer's Icarus runner |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | the configuration for the crossings, run outside CI |
+| records/ | the configuration for the noise record, run outside CI |
 | tests/ | unit tests, the sequencer testbench, test inputs (tests/cases/) and planted faults (tests/faults/) |
-| doc/ | design review, failures, crossings, plots |
+| doc/ | datasheet, design review, failures, crossings, records, plots |

@@ -1,7 +1,7 @@
-<!-- Written by `make records` (meas/records.py) from build/signoff/osage_pulse.sim.model/spec/model/tt/model.params (sha256 3d882ed2d9f0, corner tt) and build/signoff/records.sim.noise_peak/spec/noise_peak/tt (corner tt). Do not edit. -->
+<!-- Written by `make records` (meas/records.py) from build/signoff/osage_pulse.sim.model/spec/model/tt/model.params (sha256 d44bf3e7085f, corner tt) and build/signoff/records.sim.noise_peak/spec/noise_peak/tt (corner tt). Do not edit. -->
 # Records from the model and the schematic
 
-These records come from one run of the model bench at tt. Its block runs wrote the real-number model's parameter file (build/signoff/osage_pulse.sim.model/spec/model/tt/model.params), which the two model records read in Icarus. The noise record is a small-signal analysis of the schematic at tt. In that run the model's sigma differed from the transistor path's by -6.81, -2.65 and -1.61 % at the 4, 8 and 12 ns settings, so read the VSET values below as the model's. Run `make records` to write this page again.
+These records come from one run of the model bench at tt. Its block runs wrote the real-number model's parameter file (build/signoff/osage_pulse.sim.model/spec/model/tt/model.params), which the two model records read in Icarus. The noise record is a small-signal analysis of the schematic at tt. In that run the model's sigma differed from the transistor path's by +2.13, +1.83 and +1.98 % at the 4, 8 and 12 ns settings, so read the VSET values below as the model's. Run `make records` to write this page again.
 
 ## Width against VSET
 
@@ -13,34 +13,34 @@ VSET for each width, interpolated between sweep points, where the code reaches i
 
 | Code | sigma span (ns) | VSET for 4 ns (V) | VSET for 8 ns (V) | VSET for 12 ns (V) |
 |---|---|---|---|---|
-| 0 | 2.89 to 4.95 | 0.370 | outside | outside |
-| 1 | 4.04 to 6.93 | outside | outside | outside |
-| 2 | 5.74 to 9.85 | outside | 0.372 | outside |
-| 3 | 8.00 to 13.73 | outside | 0.280 | 0.404 |
+| 0 | 3.30 to 5.29 | 0.340 | outside | outside |
+| 1 | 4.42 to 7.28 | outside | outside | outside |
+| 2 | 6.11 to 10.24 | outside | 0.356 | outside |
+| 3 | 8.40 to 14.19 | outside | outside | 0.391 |
 
 sigma at each sweep point (ns):
 
 | VSET (V) | code 0 | code 1 | code 2 | code 3 |
 |---|---|---|---|---|
-| 0.28 | 2.89 | 4.04 | 5.74 | 8.00 |
-| 0.29 | 3.01 | 4.21 | 5.98 | 8.33 |
-| 0.30 | 3.13 | 4.38 | 6.22 | 8.67 |
-| 0.31 | 3.25 | 4.55 | 6.47 | 9.01 |
-| 0.32 | 3.38 | 4.73 | 6.72 | 9.36 |
-| 0.33 | 3.50 | 4.91 | 6.97 | 9.71 |
-| 0.34 | 3.63 | 5.08 | 7.22 | 10.06 |
-| 0.35 | 3.76 | 5.26 | 7.47 | 10.42 |
-| 0.36 | 3.89 | 5.44 | 7.73 | 10.78 |
-| 0.37 | 4.00 | 5.61 | 7.96 | 11.09 |
-| 0.38 | 4.11 | 5.77 | 8.19 | 11.41 |
-| 0.39 | 4.15 | 5.82 | 8.27 | 11.53 |
-| 0.40 | 4.27 | 5.99 | 8.51 | 11.86 |
-| 0.41 | 4.40 | 6.16 | 8.75 | 12.20 |
-| 0.42 | 4.52 | 6.33 | 9.00 | 12.53 |
-| 0.43 | 4.64 | 6.50 | 9.24 | 12.87 |
-| 0.44 | 4.69 | 6.58 | 9.35 | 13.02 |
-| 0.45 | 4.82 | 6.75 | 9.59 | 13.38 |
-| 0.46 | 4.95 | 6.93 | 9.85 | 13.73 |
+| 0.28 | 3.30 | 4.42 | 6.11 | 8.40 |
+| 0.29 | 3.41 | 4.58 | 6.35 | 8.74 |
+| 0.30 | 3.53 | 4.75 | 6.59 | 9.08 |
+| 0.31 | 3.64 | 4.92 | 6.84 | 9.42 |
+| 0.32 | 3.76 | 5.09 | 7.08 | 9.77 |
+| 0.33 | 3.88 | 5.26 | 7.33 | 10.12 |
+| 0.34 | 4.00 | 5.44 | 7.59 | 10.48 |
+| 0.35 | 4.13 | 5.62 | 7.84 | 10.84 |
+| 0.36 | 4.25 | 5.80 | 8.10 | 11.20 |
+| 0.37 | 4.37 | 5.95 | 8.33 | 11.52 |
+| 0.38 | 4.48 | 6.11 | 8.56 | 11.84 |
+| 0.39 | 4.52 | 6.17 | 8.64 | 11.96 |
+| 0.40 | 4.64 | 6.34 | 8.89 | 12.30 |
+| 0.41 | 4.75 | 6.51 | 9.13 | 12.64 |
+| 0.42 | 4.87 | 6.68 | 9.37 | 12.98 |
+| 0.43 | 4.99 | 6.85 | 9.62 | 13.32 |
+| 0.44 | 5.05 | 6.93 | 9.73 | 13.48 |
+| 0.45 | 5.17 | 7.10 | 9.98 | 13.83 |
+| 0.46 | 5.29 | 7.28 | 10.24 | 14.19 |
 
 ## Spectrum of a random BPSK train
 
@@ -50,13 +50,13 @@ Source: model, corner tt. benches/model_train.sv fires 256 pulses 200 ns apart, 
 
 | Setting | VSET (V) | Code | POL high | sigma (ns) | 99 % OBW (MHz) | OBW edges (MHz) | Carrier line (dB) | Line from POL imbalance (dB) |
 |---|---|---|---|---|---|---|---|---|
-| 4 ns | 0.356 | 0 | 130 of 256 | 3.83 | 150.3 | 839.8 to 990.2 | -47.8 | -47.8 |
-| 8 ns | 0.370 | 2 | 130 of 256 | 7.96 | 72.5 | 878.7 to 951.3 | -44.7 | -44.7 |
-| 12 ns | 0.406 | 3 | 130 of 256 | 12.06 | 48.0 | 891.0 to 939.0 | -42.9 | -42.9 |
+| 4 ns | 0.356 | 0 | 130 of 256 | 4.20 | 136.9 | 846.6 to 983.4 | -47.4 | -47.4 |
+| 8 ns | 0.370 | 2 | 130 of 256 | 8.33 | 68.9 | 880.6 to 949.4 | -44.5 | -44.5 |
+| 12 ns | 0.406 | 3 | 130 of 256 | 12.50 | 46.1 | 892.0 to 938.0 | -42.7 | -42.7 |
 
 The power spectral density is a Welch estimate over the whole train (Hann segments of 16384 points, 0.82 us, at half overlap). The occupied bandwidth is the band that holds 99 % of the power, with 0.5 % left out on each side. For the carrier line, the record is cut into one 200 ns piece per pulse, starting 30 ns before its trigger. The mean of the pieces is the train's coherent part. The carrier line is that part's 915 MHz component, in power, against the whole train's power. The last column is the line that the unequal count of the two polarities alone would leave, (mean POL as +-1)^2 times the line of a train of one polarity. sigma is fitted to the envelope of the mean pulse with its polarity removed.
 
-Note that the measured line equals the imbalance's line at every setting. The model has no carrier term that does not follow POL at this corner (its leak parameters are 3.3e-14 and 1.4e-13 V), so the line here is set by the sequence alone, and a balanced sequence would remove it. The transistors' own carrier leak with mismatch is not in this record.
+Note that the measured line equals the imbalance's line at every setting. The model has no carrier term that does not follow POL at this corner (its leak parameters are 5.6e-14 and 6.9e-15 V), so the line here is set by the sequence alone, and a balanced sequence would remove it. The transistors' own carrier leak with mismatch is not in this record.
 
 ## Output noise at the pulse peak
 
