@@ -1,8 +1,4 @@
-"""Noise spectra from ngspice
-
-Reads the onoise_spectrum that `wrdata` writes (frequency, V/sqrt(Hz)) and the
-figures a deck echoes as "name = number".
-"""
+"""Noise spectra from ngspice"""
 import os
 import re
 

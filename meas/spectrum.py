@@ -1,11 +1,4 @@
-"""Pulse train spectrum
-
-A train of pulses at a fixed spacing, each cut out at the same offset from its
-trigger. The coherent part is the mean of those cuts: it repeats every spacing,
-so it holds the train's discrete lines. The line at the carrier is that part's
-component at the carrier, and the carrier suppression is its power against the
-train's whole power.
-"""
+"""Pulse train spectrum"""
 from dataclasses import dataclass
 
 import numpy as np
@@ -89,7 +82,10 @@ def cuts(values, step, starts, spacing):
 
 
 def carrier_line(rows, step, carrier):
-    """Power of the coherent part's component at the carrier, against the rows' whole power."""
+    """Power of the coherent part's component at the carrier, against the rows' whole power.
+
+    The rows are the train cut at the same offset from each trigger; their mean,
+    the coherent part, repeats every spacing and so holds the train's lines."""
     rows = np.asarray(rows, float)
     if rows.ndim != 2 or rows.shape[0] < 2:
         raise SpectrumError("the line needs two or more pulses")
