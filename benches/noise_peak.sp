@@ -23,8 +23,9 @@ Xs2d vg vgref pol yp yn ibs2d vdda 0 s2d
 Xgilbert yp yn lop lon mp mn ibgil tailen vdda 0 gilbert
 Xdriver mp mn outp outn ibdrv tailen vdda 0 driver
 
-* ramp held at the apex; trigen's bias sink into a stand-in load
-ETRI vtri 0 vapex 0 1
+* ramp held at the apex through 50 ohm; trigen's bias sink into a stand-in load
+ETRI vtri_s 0 vapex 0 1
+RTRI vtri_s vtri 50
 RPK ibtri vdda 10k
 
 * bias current and sigma setting, through 50 ohm

@@ -12,6 +12,7 @@ Xc xsw vdda lawcase vset=0.36 sl={sl} sh={sh}
 
 .control
 set num_threads=1
+save v(xc.vgref) v(xc.vg) v(xsw)
 tran 10p $&tstop 0 20p
 wrdata coretran.txt v(xc.vgref)-v(xc.vg) v(xsw)
 .endc

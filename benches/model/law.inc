@@ -17,6 +17,9 @@ Xhi2 xsw vdda lawcase vset=0.44 sl=1 sh=1
 
 .control
 set num_threads=1
+save v(xlo0.vgref) v(xlo0.vg) v(xlo1.vgref) v(xlo1.vg) v(xlo2.vgref) v(xlo2.vg) v(xmid0.vgref) v(xmid0.vg) v(xmid1.vgref) v(xmid1.vg) v(xmid2.vgref) v(xmid2.vg) v(xhi0.vgref) v(xhi0.vg) v(xhi1.vgref) v(xhi1.vg) v(xhi2.vgref) v(xhi2.vg)
++ v(xlo0.vset) v(xmid0.vset) v(xhi0.vset) v(xlo0.vapex) v(xmid0.vapex) v(xhi0.vapex)
++ v(xlo0.vrest) v(xmid0.vrest) v(xhi0.vrest) v(xmid0.isegl) v(xmid0.isegh)
 dc VX 0 0.7 0.002
 wrdata law.txt v(xlo0.vgref)-v(xlo0.vg) v(xlo1.vgref)-v(xlo1.vg) v(xlo2.vgref)-v(xlo2.vg)
 + v(xmid0.vgref)-v(xmid0.vg) v(xmid1.vgref)-v(xmid1.vg) v(xmid2.vgref)-v(xmid2.vg)

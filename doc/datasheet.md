@@ -66,7 +66,7 @@ ff_hot (fast devices, best-case passives, 1.32 V, 85 C).
 **Setting sigma.** Choose the range code for the width you need, then VSET within
 the code. sigma grows in proportion to VSET inside a code and by about 1.4 times
 from one code to the next slower one (ramp currents 14, 10, 7 and 5 units). At tt
-the pulse benches use these settings:
+the pulse benches use these settings (sigma from the schematic, CI run 13):
 
 | setting | RANGE1:0 | VSET (V) | sigma at tt (ns) |
 |---|---|---|---|
@@ -77,9 +77,11 @@ the pulse benches use these settings:
 The model's sweep of every code over VSET is in the plots below. sigma is not
 trimmed, so it moves with process and temperature (the sigma rows below), and
 you should allow up to 2.5 us after VSET or the temperature crosses one of the
-two finger thresholds (about 0.38 and 0.43 V at 27 C, proportional to absolute
-temperature) before relying on sigma, while the replica loop follows the new
-finger count.
+two finger thresholds before relying on sigma, while the replica loop follows the
+new finger count (fingerswitch bench, core alone with the extracted core, commit
+1023f1d). The thresholds are 0.38 and 0.43 V at tt, 0.28 and 0.32 V at ss_cold
+and 0.49 and 0.55 V at ff_hot (schematic, the model bench's block runs in CI run
+13); they are proportional to absolute temperature.
 
 **Sending a pulse.** Hold STROBE high for one CLK cycle with DATA and RANGE set.
 The sequencer samples them on CLK's rising edge, raises EN and sets POL and the
@@ -185,7 +187,7 @@ signoff/osage_pulse.toml model --corner CORNER`) writes that file from block run
 at the corner: the core's DC law at three VSET points and three finger states,
 the four ramps, the core's response to a sharp triangle, and the carrier path's
 gain, phase, leak, poles and delays. The same bench then runs the model and the
-transistor path at the three settings:
+transistor path (schematic, extracted core) at the three settings, CI run 13:
 
 | setting | sigma, model / path (ns) | peak, model / path (mV) | TRIG to peak, model / path (ns) |
 |---|---|---|---|
@@ -273,6 +275,7 @@ The Gaussian core's layout (`make layout-png`):
   bench takes it from a 20 us transient (doc/failures.md). A simulation of your
   own should do the same.
 - After VSET or the temperature crosses a finger threshold, sigma is off by up to
-  11 % for 20 ns and settles within 3 % by 0.2 to 2.5 us.
+  11 % for 20 ns and settles within 3 % by 0.2 to 2.5 us (fingerswitch, commit
+  1023f1d).
 - sigma is untrimmed. Over corners and temperature it stays within 6.8 to 9.2 ns
   at the mid setting, but one of the 20 mismatch samples at tt is above 9.2 ns.
