@@ -6,14 +6,14 @@ its revision (RV-1 to RV-10), and the first cut was reviewed twice: once by
 reading the plan against the first circuits (R2-1 to R2-4) and once from the
 first cut's CI run (C-1 to C-9). The layout (L-1) and the model (M-1) added
 one finding each, and the plan's revision after the second cut was reviewed
-again (RV-11 to RV-15); those five rows are answered by the margin work that
-follows, and say where each stands now. Each finding below names its failing case, its
-severity, the fix, the bench, row or test that answers it, and what that run
-shows now. Unless a row says otherwise, figures are from CI run 3 (``bash
-.ci/run`` of commit e974bd0 in a fresh clone: the whole ``signoff run``, every
-block a schematic but the Gaussian core, which is its extracted layout), and the
-block figures at tt over -40 to 85 C from ``signoff sim ... --corner tt --at
-temp=-40,27,85`` on the same commit.
+again (RV-11 to RV-15, and RV-16 from the loops at rest); those rows are
+answered by the margin work that follows, and say where each stands now. Each
+finding below names its failing case, its severity, the fix, the bench, row or
+test that answers it, and what that run shows now. Unless a row says otherwise,
+figures are from CI run 3 (``bash .ci/run`` of commit e974bd0 in a fresh clone:
+the whole ``signoff run``, every block a schematic but the Gaussian core, which
+is its extracted layout), and the block figures at tt over -40 to 85 C from
+``signoff sim ... --corner tt --at temp=-40,27,85`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -233,12 +233,9 @@ temp=-40,27,85`` on the same commit.
      - high
      - 20 uA follower with a lead RC, then a wide short follower device.
      - row local_loops_phase_margin (bench loops)
-     - loops opens ten loops: the signal and reference followers (tail and
-       apex), the rest clamp, trigen's two boost cases, vref's apex amplifier
-       and its rest amplifier at both VSET ends. Worst 50.8, 48.8 and 57.2
-       degrees at tt, ss_cold and ff_hot, the signal follower at the tail each
-       time; the clamp 95.5 degrees or more, vref's amplifiers 78.9 or more
-       (``signoff sim`` of commit 09d3659). Closed.
+     - loops opens the signal and reference followers (tail and apex), the
+       signal follower at rest and at the pulse's edge at three VSET (RV-16),
+       the rest clamp, trigen's two boost cases and vref's amplifiers. Closed.
    * - C-6. sigma_mid at ss_cold, -40 C failed its operating point; the peak at
        ss, 1.08 V, 85 C was near 100 mV.
      - medium
@@ -307,6 +304,12 @@ temp=-40,27,85`` on the same commit.
      - VGR and VREST from one V-to-I of VSET across matched R and kappa R.
      - sigma_mid_seeds (VGR - VAPEX and VREST - VAPEX per seed)
      - Open, not built yet: VGR is still tapped off VREST.
+   * - RV-16. At rest the signal follower kept 28 to 44 degrees; loops opened it
+       only at the tail and apex.
+     - high
+     - Miller capacitor across the shunt.
+     - loops, rest and edge cases
+     - 54.4 degrees or more (ff_hot). Closed.
    * - C-9. Two review tables.
      - low
      - This table.

@@ -128,8 +128,11 @@ XMF DRAIN IN OUT OUT sg13_lv_pmos w=64u l=0.5u ng=8
 * wide shunt in weak inversion: its VGS is the follower's drain, which must stay below XS by
 * the follower's saturation voltage, else the loop gain falls and b rises to 0.3
 XMS OUT SHUNT VSS VSS sg13_lv_nmos w=240u l=0.3u ng=24
-* lead compensation: with the pair off, the output pole (follower gm on the pair's source
-* capacitance) sits near the loop's crossover; the zero of 3.9 kOhm and 0.15 pF cancels it
-XRZ DRAIN DZ VSS rppd w=0.5u l=15u
-XCD DZ VSS cap_cmim w=10u l=10u
+* Miller capacitor across the shunt, 0.35 pF, with a 2.6 kOhm nulling resistor: the output
+* pole then moves with the shunt's gm, not the follower's. With the pair off, from rest to
+* the edge of the pulse, the follower's gate sees the triode node's impedance, and a lead
+* network to VSS kept only 24 to 40 degrees there; the resistor above 1/gm of the shunt
+* puts the zero in the left half plane
+XRZ DRAIN DZ VSS rppd w=0.5u l=4.8u
+XCD DZ OUT cap_cmim w=15.2u l=15.2u
 .ends gfollow

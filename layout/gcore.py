@@ -131,20 +131,20 @@ FOLLOWER_ROW = [
 ]
 
 # load and zero-current twin side by side; the lift resistor in its rhigh and
-# rppd parts, and the followers' lead resistors
+# rppd parts, and the followers' nulling resistors
 LOAD_ROW = [
     ("RL", "rppd", 2, 14.55, 1, "VDDA", "VG"),
     ("RT", "rppd", 2, 14.55, 1, "VDDA", "VGREF"),
     ("RLIFT", "rhigh", 0.5, 21.25, 4, "VBL", "LIFT"),
     ("RSLOPE", "rppd", 0.5, 26.1, 10, "LIFT", "VB"),
-    ("RZS", "rppd", 0.5, 15, 1, "DS", "DZS"),
-    ("RZR", "rppd", 0.5, 15, 1, "DR", "DZR"),
+    ("RZS", "rppd", 0.5, 4.8, 1, "DS", "DZS"),
+    ("RZR", "rppd", 0.5, 4.8, 1, "DR", "DZR"),
 ]
 
-# followers' lead capacitors, top plate first
+# followers' Miller capacitors, top plate first
 CAP_ROW = [
-    ("CDS", "cmim", 10, 10, 1, "DZS", "VSS"),
-    ("CDR", "cmim", 10, 10, 1, "DZR", "VSS"),
+    ("CDS", "cmim", 15.2, 15.2, 1, "DZS", "XS"),
+    ("CDR", "cmim", 15.2, 15.2, 1, "DZR", "XR"),
 ]
 
 # ordered so that the triode node, the followers' outputs and the load

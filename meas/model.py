@@ -1,8 +1,6 @@
 """Model bench: the real-number model against the transistors"""
 import os
-import subprocess
 import sys
-from time import monotonic
 
 import numpy as np
 from scipy.signal import lfilter
@@ -10,6 +8,8 @@ from scipy.signal import lfilter
 from .envelope import MeasureError, envelope, fit_gaussian
 from .feedthrough import LO_HZ, split_terms, tone_phasor
 from .ramp import ramp_lines
+from .spice import BenchError, context_from_environment, run
+from .spice import spice as bench_spice
 from .wave import WaveformError, read_wrdata, resample
 
 # sqrt(2 ln 90): the replica triode drops Ut ln 90
@@ -62,10 +62,6 @@ RAMP_COLUMNS = ["vtri", "trig", "done", "ramp", "vapex", "vrest"]
 CARRIER_COLUMNS = ["out", "lo", "g", "ramp", "tailen", "pol"]
 CORE_COLUMNS = ["g", "xsw"]
 PATH_COLUMNS = ["out", "core", "vtri"]
-
-
-class BenchError(Exception):
-    pass
 
 
 # ---- the core's law
@@ -327,35 +323,9 @@ def pulse_fit(time, out):
 
 # ---- running the simulators
 
-def run(command, log, cwd):
-    with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0:
-        raise BenchError(f"{' '.join(command)} exited {result.returncode} (see {log})")
-    return text
-
-
 def spice(name, body, params, context):
     """One ngspice run of a deck body under this corner's header and netlist."""
-    deck = os.path.join(context["dir"], f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(f"osage-pulse model bench: {name}\n")
-        handle.write(f".include {context['header']}\n")
-        handle.write(f".include {context['netlist']}\n")
-        for key, value in params.items():
-            handle.write(f".param {key}={value:.9g}\n")
-        handle.write(f".include {os.path.join(context['root'], body)}\n")
-        handle.write(".end\n")
-    print(f"model: ngspice {name}", file=sys.stderr, flush=True)
-    started = monotonic()
-    text = run(["ngspice", "-b", deck], os.path.join(context["dir"], f"{name}.log"), context["dir"])
-    print(f"model: ngspice {name} took {monotonic() - started:.0f} s", file=sys.stderr, flush=True)
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
-            raise BenchError(f"ngspice {name}: {line.strip()}")
+    bench_spice("model", name, body, params, context)
 
 
 def load(path, names, uniform=True):
@@ -371,12 +341,7 @@ def load(path, names, uniform=True):
 
 def main():
     try:
-        context = {
-            "root": os.getcwd(),
-            "dir": os.environ["SIGNOFF_DIR"],
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-        }
+        context = context_from_environment()
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:

@@ -1,6 +1,7 @@
-"""The loops bench writes out the core's follower, pair devices, standing sources and rest
-clamp (benches/loops/core.cir) and the whole of vref (benches/loops/vref.cir); their sizes
-must stay those of ip/gcore.spice and ip/vref.spice."""
+"""The loops bench writes out the core's follower (benches/loops/gfollow.cir), its pair
+devices, standing sources and rest clamp (benches/loops/core.cir) and the whole of vref
+(benches/loops/vref.cir); their sizes must stay those of ip/gcore.spice and ip/vref.spice.
+The resting cases split the run's own core (meas/loops.py, tests/test_loops_bench.py)."""
 import os
 import re
 
@@ -40,8 +41,11 @@ def read(path):
 def test_follower_copy_matches_core():
     print("checking the follower copy against gfollow")
     follower = sizes(read("ip/gcore.spice"), "gfollow")
-    copy = sizes(read("benches/loops/core.cir"), "core_gfollow")
+    copy = sizes(read("benches/loops/gfollow.cir"), "core_gfollow")
     assert copy == follower
+    # the Miller capacitor's bottom plate on the follower's output, as in the core
+    assert devices(read("benches/loops/gfollow.cir"), "core_gfollow")["XCD"][:2] == ["dz", "out"]
+    assert devices(read("ip/gcore.spice"), "gfollow")["XCD"][:2] == ["dz", "out"]
 
 
 def test_signal_follower_copy_matches_core():

@@ -36,17 +36,8 @@ Xcore_cr1 core_vgref1 0 cparasitic c=38f
 Xcore_cga core_vga 0 cparasitic c=38f
 Xcore_cra core_vgrefa 0 cparasitic c=38f
 
-* the follower (gfollow in ip/gcore.spice), the pair devices, the standing sources and the
-* rest clamp are written out here at the core's sizes, so that the copies stand whether the
-* core is its schematic or its extracted layout; tests/test_loops_copy.py holds them equal
-* to ip/gcore.spice
-.subckt core_gfollow in out drain shunt nb vss
-XMN drain nb vss vss sg13_lv_nmos w=128u l=4u ng=16
-XMF drain in out out sg13_lv_pmos w=64u l=0.5u ng=8
-XMS out shunt vss vss sg13_lv_nmos w=240u l=0.3u ng=24
-XRZ drain dz vss rppd w=0.5u l=15u
-XCD dz vss cap_cmim w=10u l=10u
-.ends
+* the follower copy, written out at the core's sizes
+.include benches/loops/gfollow.cir
 
 * open-loop copies of the signal follower, in the tail and at the apex: input, bias and load
 * taken from the running core

@@ -1,9 +1,9 @@
-osage-pulse local feedback loops
+* Local loops of the blocks, each at fixed points
 
 * Each local feedback amplifier is opened where its loop closes: DC closed
 * through a large inductor (the rest clamp, on a node of about 0.1 uA, through a
 * buffer instead), AC injected through a large capacitor. The worst phase
-* margin over all of them is the row's figure.
+* margin over all of them is this run's figure.
 VDD vdda 0 {vdd}
 .include benches/loops/core.cir
 .include benches/loops/trigen.cir

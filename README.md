@@ -264,9 +264,11 @@ build/gds/gcore.gds and `make layout-png` the picture below. signoff/gcore.toml
 passes DRC (the kit's full deck) and LVS, and meets its one row, the core's own
 envelope error at the 4 ns setting, on the extracted core at every corner;
 signoff/osage_pulse.toml simulates the extracted core in every bench that holds
-it. The loops bench's open-loop copy of the signal follower is written out at the
-schematic's sizes (tests/test_loops_copy.py), so its phase margin is taken with
-the extracted core around a schematic follower copy. The estimated wire loads
+it. The loops bench opens the signal follower at the tail and the apex in a copy
+written out at the schematic's sizes around the extracted core
+(tests/test_loops_copy.py), and at rest and at the pulse's edge in two copies of the
+extracted core itself, split between the follower's drain and its shunt gates by
+meas/loops.py. The estimated wire loads
 between the blocks stay, as no top level is drawn.
 
 ![gcore layout](doc/gcore_layout.png)

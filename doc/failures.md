@@ -211,6 +211,59 @@ where the run without one failed with "timestep too small" at IBIAS after 153 s.
 The KLU solver for the DC steps: they fail as with SPARSE, and the default
 transient fallback fails too. Neither is adopted; the cause stays open.
 
+**Signal follower under 45 degrees at rest.** The loops bench opened the signal
+follower only at the tail point (2.25 sigma) and at the apex, at VSET 0.33 V, where
+the pair still carries about 3.7 uA. Between pulses the pair is off and TS sits on
+the rest clamp, and there the follower kept 28 to 52 degrees: 31.2, 37.5 and 41.9
+at tt for VSET 0.28, 0.33 and 0.44 V, 35.9 to 43.7 at ss_cold and 28.0 to 51.1 at
+ff_hot, with the ramp at rest or at the pulse's edge (VGR, 3 sigma), whichever is
+lower (bench loops as it is now, on the extracted core of commit c5e6b0d). Cause,
+from a double injection in the schematic macro at tt and VSET 0.28 V (26.8
+degrees): with 10 pF holding TS, the margin is 50.3 degrees at both ends of VSET.
+The triode node's impedance reaches the loop through the follower's 64/0.5 um gate
+and costs 11 to 24 degrees, most at low VSET, where the triode rests nearer
+saturation (about 6 kOhm against 2 kOhm at 0.44 V). Without the pair's conductance
+the output pole falls to the follower's gm over the large XS node. The lead network
+to VSS (7.8 kOhm, not the 3.9 kOhm its comment gave, and 0.15 pF) was worth 8
+degrees.
+
+Attempt 1, more follower current from the same standing source. 30 uA in the sink
+gave 29.9 degrees and 40 uA 41.4 (same macro, tt, 0.28 V). The shunt then runs at
+20 uA, and its VGS swing over the pulse raises b. Not kept.
+
+Attempt 2, a shorter follower device with less gate on TS. 48/0.3 um gave 41.9 at
+tt and 45.0 at ff_hot, but b at ff_hot rose from 0.046 to 0.054, over 0.05
+(corelaw, schematic): b is the follower's VSG moving with its drain, and a shorter
+channel moves it more. 40/0.25 um gave 46.7 at tt. Not kept.
+
+Attempt 3, more capacitance on DS. 0.6 pF to VSS beside the lead network gave 39.3
+at tt and 37.0 at ff_hot, and a slower loop that widened the core's 4 ns sigma by
+5 % and cut its peak by 12 % at ff_hot (core bench, schematic). 0.6 pF inside the
+lead network gave 31.6. Not kept.
+
+Fix: the capacitor moved across the shunt, from DS to XS (Miller), 0.35 pF with a
+2.6 kOhm rppd nulling resistor, in both followers. The output pole now follows the
+shunt's gm, about three times the follower's, and the loop keeps its bandwidth.
+In the schematic macro at ff_hot and 0.28 V the margin sweeps from 103 degrees at
+the apex to 55.4 at the pulse's edge and 58.0 at rest, the edge being the least.
+The loops bench now opens the follower at rest and at the edge in the whole
+resting macro at three VSET. The core's own 4 ns Gaussian (signoff/gcore.toml,
+extracted) went from 3.12, 2.84 and 4.15 % envelope error to 2.58, 2.68 and 2.89 %
+at tt, ss_cold and ff_hot; sigma grew 3.5, 2.1 and 4.2 % and the core's peak fell
+8.0, 6.7 and 8.4 %, as the loop's lag now stays nearly fixed over the pulse.
+
+**First resting cases of the loops bench read 5 to 7 degrees low.** A copy of the
+devices on TS, XS and DS beside the resting macro, its gates and bias lines
+buffered, gave less margin than a double injection in the macro itself: holding
+IBCORE at AC ground costs 3.9 degrees and NB 1.7 (schematic macro, ff_hot). With
+the copy closed on itself through a 1 GH inductor, its operating point at ss_cold
+came from the transient fallback, in which the inductor stays open, and the copy
+settled with XS at the rail. Fix: each resting case splits the run's own core,
+extracted or schematic, between DS and the shunt gates (meas/loops.py) and takes
+the loop gain by double injection in two copies, each a closed loop at DC. Three
+resting macros in one deck also moved the blocks' cases to a false DC state, so
+each VSET gets an ngspice run of its own.
+
 ## Carrier path and bias
 
 **The output peak collapses at ff, 1.08 V, 85 C with wcs.** 47 mV at the 4 ns
