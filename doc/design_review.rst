@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was built (DR-1 to DR-10), again after
 its revision (RV-1 to RV-10), and the first cut was reviewed twice: once by
 reading the plan against the first circuits (R2-1 to R2-4) and once from the
-first cut's CI run (C-1 to C-9). The layout (L-1) and the model (M-1) added
-one finding each, and the plan's revision after the second cut was reviewed
+first cut's CI run (C-1 to C-9). The layout (L-1, L-2) and the model (M-1) added
+their findings, and the plan's revision after the second cut was reviewed
 again (RV-11 to RV-15, and RV-16 from the loops at rest); those rows are
 answered by the margin work that follows, and say where each stands now. Each
 finding below names its failing case, its severity, the fix, the bench, row or
@@ -269,6 +269,12 @@ is its extracted layout), and the block figures at tt over -40 to 85 C from
      - signoff/gcore.toml (core_envelope_error); tests/test_device_range.py
      - 3.1 % at tt, 2.9 % at ss_cold and 4.0 % at ff_hot on the extracted core.
        Closed.
+   * - L-2. Signal and replica triode fingers were mirror images, centroids 2 to
+       8 pitches apart.
+     - medium
+     - Two centred rows, each group common-centroid.
+     - layout/gcore.py's centroid check
+     - Offset 0 in every group. Closed.
    * - M-1. The first model ran 5 to 12 % narrow at 4 ns (ff_hot 12.4 %).
      - high
      - The ramp's rounded apex, a pole and gain for the core and one for the

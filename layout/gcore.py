@@ -5,9 +5,17 @@
 # drain straps run down in Metal1 to Metal2 tracks below their row, gate
 # straps up to tracks above it; Metal3 columns on the right join a net's
 # tracks across rows and carry the port labels.
+import sys
+
 import pya
 
 OUT = globals().get("out", "build/gds/gcore.gds")
+
+
+def fail(message):
+    """Stop with an error: KLayout exits 0 on a SystemExit that carries a message."""
+    sys.stderr.write(f"gcore.py: {message}\n")
+    sys.exit(1)
 
 # nets that leave the cell, in the schematic's port order
 PORTS = ["VTRI", "VGR", "VB", "VBL", "SEGL", "SEGH", "VREP", "IBCORE", "VG", "VGREF", "VDDA", "VSS"]
@@ -19,26 +27,39 @@ PORTS = ["VTRI", "VGR", "VB", "VBL", "SEGL", "SEGH", "VREP", "IBCORE", "VG", "VG
 NMOS, PMOS, RES, CAP = "nmos", "pmos", "res", "cap"
 TIE = ("TIE",)
 
-# triode array: signal (S) and replica (R) fingers mirrored about the centre
-# with S and R swapped, so each group (base B, low L, high H) is common-centroid
-TRIODE_ORDER = ["HS", "LR", "BS", "BR", "BS", "BR", "BS", "LS", "HR",
-                "HS", "LR", "BR", "BS", "BR", "BS", "BR", "LS", "HR"]
+# triode array in two rows centred one above the other: signal (S) and replica (R)
+# fingers of each group (base B, low L, high H), with a dummy D at the centre of the
+# longer row. Each row holds as many S as R fingers of every group, and their
+# positions about the centre sum to zero in both, so every group is common-centroid
+# across and up. The check after placement measures it.
+TRIODE_ROWS = [
+    ["BR", "BS", "BS", "HR", "LR", "D", "HS", "LS", "BR", "BR", "BS"],
+    ["BR", "HS", "BS", "LS", "HR", "BR", "LR", "BS"],
+]
 TRIODE_GATE = {"BS": "VB", "LS": "GSL", "HS": "GSH", "BR": "VBL", "LR": "GSLR", "HR": "GSHR"}
+DUMMY_TRIODE = ("nmos", 0.75, 1, 1, "D", "D", "D")
 
 
-def triode_row():
-    devices = [("DT0", "nmos", 0.75, 1, 1, "D", "D", "D")]
+def triode_rows():
+    rows = []
     count = {}
-    for tag in TRIODE_ORDER:
-        side = tag[1]
-        count[side] = count.get(side, 0) + 1
-        drain = "TS" if side == "S" else "VREP"
-        name = f"MT{side}{count[side]}"
-        devices.append((name, "nmos", 0.75, 1, 1, drain, TRIODE_GATE[tag], "VSS"))
-    devices.append(("DT1", "nmos", 0.75, 1, 1, "D", "D", "D"))
-    # a tie in the middle keeps every finger within 20 um of one
-    devices.insert(len(devices) // 2, TIE)
-    return devices
+    dummies = 0
+    for order in TRIODE_ROWS:
+        devices = []
+        for tag in ["D"] + order + ["D"]:
+            if tag == "D":
+                devices.append((f"DT{dummies}",) + DUMMY_TRIODE)
+                dummies += 1
+                continue
+            side = tag[1]
+            count[side] = count.get(side, 0) + 1
+            drain = "TS" if side == "S" else "VREP"
+            devices.append((f"MT{side}{count[side]}", "nmos", 0.75, 1, 1, drain, TRIODE_GATE[tag], "VSS"))
+        rows.append(devices)
+    return rows
+
+
+TRIODE_LONG, TRIODE_SHORT = triode_rows()
 
 
 # squarer and replica squarer, ABBA ABBA with end dummies
@@ -152,7 +173,8 @@ CAP_ROW = [
 ROWS = [
     (NMOS, SINK_ROW),
     (NMOS, SWITCH_ROW),
-    (NMOS, triode_row()),
+    (NMOS, TRIODE_LONG),
+    (NMOS, TRIODE_SHORT),
     (PMOS, SQUARER_ROW),
     (PMOS, FOLLOWER_ROW),
     (PMOS, BANK_ROW),
@@ -193,7 +215,7 @@ def rect(name, x1, y1, x2, y2):
 def pcell(kind, params, x, y):
     cell = ly.create_cell(kind, "SG13_dev", params)
     if cell is None:
-        raise SystemExit(f"gcore.py: the kit has no PCell {kind}")
+        fail(f"the kit has no PCell {kind}")
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(snap(x), snap(y))))
     return cell
 
@@ -215,6 +237,8 @@ def via2(x, y):
 
 # every Metal2 track: net -> list of (y, x1, x2)
 tracks = {}
+# gate centres of every placed finger: (gate, source) -> list of (x, y)
+fingers_at = {}
 # points to strap to a track: (net, x, y_from, side)
 straps = []
 
@@ -245,6 +269,7 @@ def place_mos(kind, device, x, y):
     for finger in range(fingers):
         cx = x + 340 + finger * pitch + snap(l * 1000) / 2
         rect("cont", cx - 80, top_y + 90, cx + 80, top_y + 250)
+        fingers_at.setdefault((gate, source), []).append((cx, y + finger_w / 2))
     first = x + 340 + snap(l * 1000) / 2
     last = first + (fingers - 1) * pitch
     rect("m1", first - 130, top_y + 40, last + 130, top_y + 300)
@@ -426,12 +451,16 @@ def lay_tracks(start, base, row_top):
 
 
 # ---- rows, bottom to top, each above the tracks of the one before, all
-# ending at one right edge so that their tracks reach the columns short
+# ending at one right edge so that their tracks reach the columns short; the
+# short triode row is centred on the long one
 y = 0
 edge = max(row_width(kind, devices) for kind, devices in ROWS)
 for kind, devices in ROWS:
     y += ROW_GAP + 900 + len(below_nets(kind, devices)) * TRACK_PITCH
-    y = build_row(kind, devices, y, edge - row_width(kind, devices))
+    x0 = edge - row_width(kind, devices)
+    if devices is TRIODE_SHORT:
+        x0 = edge - (row_width(kind, TRIODE_LONG) + row_width(kind, devices)) / 2
+    y = build_row(kind, devices, y, snap(x0))
 
 # ---- Metal3 columns on the right join each net's tracks
 right = max(x2 for rows in tracks.values() for _, _, x2 in rows) + 2000
@@ -449,9 +478,34 @@ for index, net in enumerate(nets):
     if net in PORTS:
         top.shapes(layer["m3text"]).insert(pya.Text(net, snap(cx), snap(max(ys))))
 
+# ---- matched groups, told apart by gate and source: signal and replica must
+# share one centroid. Drains are left to LVS.
+MATCHED = [
+    ("squarer", ("VTRI", "VDDA"), ("VGR", "VDDA")),
+    ("exponential pair", ("PG", "XS"), ("PG", "XR")),
+    ("triode base", ("VB", "VSS"), ("VBL", "VSS")),
+    ("triode low", ("GSL", "VSS"), ("GSLR", "VSS")),
+    ("triode high", ("GSH", "VSS"), ("GSHR", "VSS")),
+]
+off = []
+for group, signal, replica in MATCHED:
+    a, b = fingers_at.get(signal, []), fingers_at.get(replica, [])
+    if not a or len(a) != len(b):
+        fail(f"{group}: {len(a)} signal and {len(b)} replica fingers")
+    # compare sums scaled by the other side's count, so the test is exact in integers
+    dx = sum(x for x, _ in a) * len(b) - sum(x for x, _ in b) * len(a)
+    dy = sum(y for _, y in a) * len(b) - sum(y for _, y in b) * len(a)
+    scale = len(a) * len(b)
+    print(f"gcore.py: {group}: centroid offset {dx / scale:.0f} nm across, {dy / scale:.0f} nm up "
+          f"({len(a)} fingers a side)")
+    if dx or dy:
+        off.append(group)
+if off:
+    fail(f"not common-centroid: {', '.join(off)}")
+
 missing = [port for port in PORTS if port not in tracks]
 if missing:
-    raise SystemExit(f"gcore.py: ports with no wire: {missing}")
+    fail(f"ports with no wire: {missing}")
 
 ly.write(OUT)
 print(f"gcore.py: wrote {OUT}")

@@ -252,24 +252,27 @@ driven by the AC-coupled LO and 1.34 kOhm rppd loads to VSS.
 
 ## Layout
 
-layout/gcore.py draws the Gaussian core from the kit's PCells in rows: the
-squarer and the replica squarer interleaved ABBA ABBA, the signal and replica
-triode fingers mirrored about the centre with each finger group common-centroid,
-the exponential pair split ABBA, each array with dummies, the rppd load beside
-its twin, substrate and well ties within 20 um of every device. Every finger is
-drawn as the schematic gives it, and no finger is wider or longer than 10 um, the
-kit model's range (tests/test_device_range.py holds the schematics, benches and
-layout script to it; doc/failures.md, Layout, tells why). `make layout` writes
-build/gds/gcore.gds and `make layout-png` the picture below. signoff/gcore.toml
-passes DRC (the kit's full deck) and LVS, and meets its one row, the core's own
-envelope error at the 4 ns setting, on the extracted core at every corner;
-signoff/osage_pulse.toml simulates the extracted core in every bench that holds
-it. The loops bench opens the signal follower at the tail and the apex in a copy
-written out at the schematic's sizes around the extracted core
+layout/gcore.py draws the Gaussian core from the kit's PCells in rows: the squarer
+and the replica squarer interleaved ABBA ABBA, the triode fingers in two rows
+centred one above the other, each row holding as many signal as replica fingers of
+every group (base, low, high) at positions that put each group's signal and replica
+on one centroid, with a dummy at the centre of the longer row, the exponential pair
+split ABBA, each array with dummies, the rppd load beside its twin, substrate and
+well ties within 20 um of every device. The script prints each matched group's
+centroid offset (squarer, pair, triode base, low and high) and stops where one is
+not zero. Every finger is drawn as the schematic gives it, and no finger is wider or
+longer than 10 um, the kit model's range (tests/test_device_range.py holds the
+schematics, benches and layout script to it; doc/failures.md, Layout, tells why).
+`make layout` writes build/gds/gcore.gds and `make layout-png` the picture below.
+signoff/gcore.toml passes DRC (the kit's full deck) and LVS, and meets its one row,
+the core's own envelope error at the 4 ns setting, on the extracted core at every
+corner; signoff/osage_pulse.toml simulates the extracted core in every bench that
+holds it. The loops bench opens the signal follower at the tail and the apex in a
+copy written out at the schematic's sizes around the extracted core
 (tests/test_loops_copy.py), and at rest and at the pulse's edge in two copies of the
 extracted core itself, split between the follower's drain and its shunt gates by
-meas/loops.py. The estimated wire loads
-between the blocks stay, as no top level is drawn.
+meas/loops.py. The estimated wire loads between the blocks stay, as no top level is
+drawn.
 
 ![gcore layout](doc/gcore_layout.png)
 

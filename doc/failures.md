@@ -435,6 +435,33 @@ followers 8 of 8 um, their sinks 16 of 8 um; the sense bias 1/1 um, 0.13 uA); pt
 40 um pull-up is four 10 um devices in series. The extracted core then gives 3.1 %
 (tt), 2.9 % (ss_cold) and 4.0 % (ff_hot), signoff run signoff/gcore.toml.
 
+**The triode array was mirrored, not common-centroid.** layout/gcore.py drew the
+18 triode fingers in one row, mirrored about the centre with signal and replica
+swapped, so each group's signal and replica fingers were mirror images. The
+script's new centroid check measured the signal fingers' centroid against the
+replica's, across the row: -4.78 um for the base group (2.0 finger pitches, the
+middle tie included), 14.28 um for the low group and -19.04 um for the high group;
+the squarer and the pair were at 0. A gradient along the row moved the signal
+triode's resistance against the replica's, and sigma with it, in every finger
+state. Cause: a one-row mirror can only cancel a gradient if each group is
+symmetric by itself, and 5 fingers a side cannot be, so the row swapped sides
+instead. In one row with a tie in the middle no assignment works either: each
+group needs as many signal as replica fingers on each side of the tie, which asks
+for an even count on each side, and each side holds 9. Fix: two rows centred
+one above the other, each holding as many signal as replica fingers of every
+group (base 3 and 3 over 2 and 2, low and high 1 and 1 in each), a dummy at the
+centre of the longer row and the positions chosen so that each group's offsets
+sum to zero. The rows are short enough that their end ties reach every finger.
+The check now reads 0 for every group and stops `make layout` where one is not.
+The core's own row barely moved (core_envelope_error 2.58, 2.69 and 2.91 % at tt,
+ss_cold and ff_hot against 2.58, 2.68 and 2.89 %), and the core's area grew from
+42,088 to 45,226 um^2 (`signoff run signoff/gcore.toml`).
+
+**The layout script's errors passed as success.** `raise SystemExit("...")` in
+KLayout's Python exits 0 and loses the message, so a missing port wire or PCell
+would have written no GDS and still let `make layout` go on. Fix: errors go to
+stderr and the script exits 1.
+
 ## Whole path
 
 **Whole-path transient too slow for CI.** A 400 ns record with a 20 ps step took
