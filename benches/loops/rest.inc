@@ -9,8 +9,7 @@
 * the follower: the triode node's impedance through the follower's gate, and the bias
 * lines IBCORE and NB through the standing sources and the sink. Each copy stays a closed
 * loop at DC, so its operating point holds when it comes from a transient. The operating
-* point is solved once, for the AC run: where it falls back to a transient it is the run's
-* main cost.
+* point is solved once, for the AC run, and is the run's main cost.
 .include ip/osage_pulse_analog.spice
 * the core of this run's netlist, split by meas/loops.py and written beside this deck
 .include gcore_split.spice
@@ -68,6 +67,13 @@ XCRIE vgrefie 0 cparasitic c=38f
 .control
 set num_threads=1
 set cases = ( rest edge )
+* Take the operating point from the transient from zero at once, on KLU. The DC steps fail
+* on the resting macro wherever the finger decisions are high, and a transient that
+* follows them stopped with "timestep too small" at tt, -40 C (0.33 V on SPARSE, 0.44 V
+* on KLU); from zero it solves there. KLU took 145 s against 373 with SPARSE at ss_cold,
+* 0.33 V, with the same margins.
+option klu
+optran 0 0 0 10n 20u 0
 
 * keep the loop nodes only
 save v(xv.mj) v(xv.shunt) i(v.xi.viy) i(v.xi.vix) v(xve.mj) v(xve.shunt) i(v.xie.viy) i(v.xie.vix)
