@@ -16,11 +16,11 @@ KLayout script, passes DRC and LVS, and its extracted layout (wiring
 capacitance) stands in for its schematic in every bench of the models
 configuration. With the extracted core the whole path meets every row of the
 specification at the three corners (mean power 6.48 mW at tt against 6.5 mW), a
-timed real-number model follows the transistors' sigma within 3.1 %, and the
+timed real-number model follows the transistors' sigma within 3.3 %, and the
 sequencer passes its Icarus bench and reset test and goes through the stock
 OpenROAD flow with positive slack. `signoff run` ends SIGNOFF PASS on both
 configurations. Two stretch rows are missed, and at the crossings of the ranges
-the output peak reaches 197 mV at tt, -40 C with the bcs passives
+the output peak reaches 188 mV at tt, -40 C with the bcs passives
 (doc/crossings.md); these and the operating-point fallback are listed in
 `signoff/pending`. doc/datasheet.md is the user guide, with every figure and its
 source.
@@ -62,7 +62,7 @@ and their estimated wire loads; ip/osage_pulse.spice adds the sequencer.
 
 ## Key parameters
 
-Figures are from CI run 13 (`bash .ci/run` of commit 3e243cc in a fresh clone:
+Figures are from CI run 14 (`bash .ci/run` of commit 6313b2b in a fresh clone:
 the whole `signoff run`, every block a schematic but the Gaussian core, which is
 its extracted layout), except the settling after a finger switch, which is from
 `signoff sim signoff/osage_pulse.toml fingerswitch --corner tt,ss_cold,ff_hot`
@@ -76,24 +76,23 @@ on commit 1023f1d (no row uses that bench, so CI does not run it).
 | LO input, peak differential | | 200 | | mV | architecture |
 | IBIAS | | 10 | | uA | architecture |
 | VSET | 0.28 | | 0.44 | V | architecture |
-| VSET for 4, 8 and 12 ns at tt (codes 0, 2, 3) | | 0.356, 0.370, 0.406 | | V | pulse benches at tt |
-| sigma covered | 3.65 | | 12.23 | ns | sigma_range (worst corner) |
-| sigma at the mid setting, -40 to 85 C, all corners | 7.32 | 8.18 | 8.95 | ns | sigma_mid |
-| peak differential output into 100 ohm | 141.0 | 164.4 | 165.3 | mV | pulse benches |
-| envelope RMS error over +-3 sigma | | 2.60 | 3.76 | % of peak | pulse_8ns at tt; worst pulse bench |
-| LO feedthrough below peak, worst of 20 seeds | 29.6 | | | dB | feedthrough at tt |
+| VSET of the 4, 8 and 12 ns settings (codes 0, 2, 3) | | 0.356, 0.370, 0.406 | | V | pulse benches |
+| sigma at those settings, tt | | 4.24, 8.27, 12.30 | | ns | pulse benches at tt |
+| sigma covered | 3.73 | | 12.32 | ns | sigma_range (worst corner) |
+| sigma at the mid setting, -40 to 85 C, all corners | 7.44 | 8.27 | 9.02 | ns | sigma_mid |
+| peak differential output into 100 ohm | 130.7 | 160.6 | 161.9 | mV | pulse benches |
+| envelope RMS error over +-3 sigma | | 2.56 | 2.85 | % of peak | pulse_8ns at tt; worst pulse bench |
+| LO feedthrough below peak, worst of 20 seeds | 27.1 | | | dB | feedthrough at tt |
 | mean power, one 12 ns pulse per 200 ns, tt | | 6.48 | | mW | pulse_12ns |
 | sigma within 3 % again after a finger switch | 0.2 | 1 | 2.5 | us | fingerswitch, core alone (ss_cold, tt, ff_hot) |
-| model's sigma against the transistors, worst of 4, 8 and 12 ns | | 2.13 | 3.05 | % | model bench (tt; worst ff_hot) |
+| model's sigma against the transistors, worst of 4, 8 and 12 ns | | 2.45 | 3.22 | % | model bench (tt; worst ff_hot) |
 | sequencer setup and hold slack, 100 MHz, 5 % derate | 1.79, 0.12 | | | ns | seq_flow (OpenROAD, slow and fast corners) |
-| Gaussian core area | | 41,002 | | um^2 | layout, signoff/gcore.toml (reported, not bound) |
+| Gaussian core area | | 45,226 | | um^2 | layout, signoff/gcore.toml (reported, not bound) |
 | sequencer area (cells, placed and routed) | | 2,074 | | um^2 | seq_flow (reported, not bound) |
 
 ## Results
 
-Every row of the locked limits and the project's own rows, from CI run 13
-(the transistor rows have the same values as in CI runs 10 to 12, as no circuit
-has changed since commit 3686a5f):
+Every row of the locked limits and the project's own rows, from CI run 14:
 `signoff run signoff/osage_pulse.toml` (schematics, the Gaussian core extracted)
 and `signoff run signoff/gcore.toml` (the extracted core alone; its row is also
 given on the schematic core, from `signoff sim signoff/gcore.toml core
@@ -103,59 +102,61 @@ given on the schematic core, from `signoff sim signoff/gcore.toml core
 |---|---|---|---|---|---|---|
 | fires_typical | <= 0 | strobes | 0 |  |  | met |
 | fires | <= 0 | strobes | 0 | 0 | 0 | met |
-| envelope_error_4ns | <= 5 | % | 3.032 | 2.779 | 3.761 | met |
-| envelope_error_8ns | <= 5 | % | 2.596 | 2.441 | 2.97 | met |
-| envelope_error_12ns | <= 5 | % | 2.51 | 2.175 | 2.605 | met |
-| sigma_low | <= 4 | ns | 3.239 | 3.649 | 3.144 | met |
-| sigma_high | >= 12 | ns | 13.19 | 14.97 | 12.23 | met |
-| sigma_overlap | >= 0 | % | 0.7525 | 10.8 | 22.21 | met |
-| sigma_mid | >= 6.8 and <= 9.2 | ns | 7.999 to 8.209 | 8.75 to 8.948 | 7.318 to 7.473 | met |
-| peak_4ns | >= 100 | mV | 165.3 | 161.5 | 141 | met |
-| peak_8ns | >= 100 | mV | 164.4 | 159.3 | 142.4 | met |
-| peak_12ns | >= 100 | mV | 163.7 | 158 | 142.5 | met |
-| lo_feedthrough | >= 25 | dB | 29.58 to 47.01 |  |  | met |
-| lo_feedthrough_stretch | >= 35 | dB | 29.58 to 47.01 |  |  | missed (stretch) |
+| envelope_error_4ns | <= 5 | % | 2.629 | 2.641 | 2.852 | met |
+| envelope_error_8ns | <= 5 | % | 2.562 | 2.461 | 2.809 | met |
+| envelope_error_12ns | <= 5 | % | 2.514 | 2.193 | 2.575 | met |
+| sigma_low | <= 4 | ns | 3.388 | 3.728 | 3.27 | met |
+| sigma_high | >= 12 | ns | 13.24 | 15 | 12.32 | met |
+| sigma_overlap | >= 0 | % | 6.474 | 10.91 | 17.82 | met |
+| sigma_mid | >= 6.8 and <= 9.2 | ns | 8.12 to 8.266 | 8.838 to 9.021 | 7.436 to 7.549 | met |
+| peak_4ns | >= 100 | mV | 153.9 | 152.1 | 130.7 | met |
+| peak_8ns | >= 100 | mV | 160.6 | 156.5 | 138.3 | met |
+| peak_12ns | >= 100 | mV | 161.9 | 156.8 | 140.6 | met |
+| lo_feedthrough | >= 25 | dB | 27.13 to 58.99 |  |  | met |
+| lo_feedthrough_stretch | >= 35 | dB | 27.13 to 58.99 |  |  | missed (stretch) |
 | power | <= 6.5 | mW | 6.478 |  |  | met |
-| vb_loop_phase_margin | >= 60 | deg | 80.72 | 84.41 | 79.84 | met |
-| local_loops_phase_margin | >= 45 | deg | 50.73 | 49.01 | 55.55 | met |
-| ptat_startup | <= 10 | us | 5.964 | 7.44 | 3.352 | met |
-| model_sigma | <= 8 | % | 2.128 | 2.208 | 3.054 | met |
+| vb_loop_phase_margin | >= 60 | deg | 80.47 | 84.22 | 79.56 | met |
+| local_loops_phase_margin | >= 45 | deg | 57.95 | 55.75 | 54.74 | met |
+| ptat_startup | <= 10 | us | 5.964 | 7.441 | 3.35 | met |
+| model_sigma | <= 8 | % | 2.451 | 1.822 | 3.224 | met |
 | seq_bench | <= 0 | checks | 0 |  |  | met (Icarus, no corner) |
 | seq_reset | <= 0 | outputs | 0 |  |  | met (Icarus, no corner) |
 | seq_routed | <= 0 | violations | 0 |  |  | met (OpenROAD) |
 | seq_setup | >= 0 | ns | 1.79 |  |  | met (OpenROAD, slow and fast) |
 | seq_hold | >= 0 | ns | 0.12 |  |  | met (OpenROAD, slow and fast) |
-| sigma_mid_seeds | >= 6.8 and <= 9.2 | ns | 7.211 to 9.267 |  |  | missed (stretch), 1 of 20 seeds |
+| sigma_mid_seeds | >= 6.8 and <= 9.2 | ns | 7.465 to 9.264 |  |  | missed (stretch), 1 of 20 seeds |
 | sequence | <= 0 | strobes | 0 | 0 | 0 | met |
 | sequence_reset | <= 0 | strobes | 0 | 0 | 0 | met |
 | ramp_up_down | <= 1 | % | 0.4368 | 0.4459 | 0.9094 | met |
 | ramp_after_code_change | <= 1 | % | 0.4387 | 0.4431 | 0.4233 | met |
 | core_b | <= 0.05 |  | 0.0347 | 0.03282 | 0.0452 | met |
 | ptat_startup_slow | <= 10 | us | 0 | 0 | 0 | met |
-| ptat_startup_forced | <= 10 | us | 5.217 | 6.492 | 0.4159 | met |
-| core_envelope_error (extracted core alone) | <= 5 | % | 3.124 | 2.836 | 4.153 | met |
+| ptat_startup_forced | <= 10 | us | 5.217 | 6.493 | 0.4182 | met |
+| core_envelope_error (extracted core alone) | <= 5 | % | 2.584 | 2.686 | 2.91 | met |
 
 signoff labels these figures "on the schematic", as all blocks but the core are
 schematics; every bench that holds the core simulates its extracted layout. On
-the schematic core, core_envelope_error is 2.77 % at tt, 2.41 % at ss_cold and
-3.56 % at ff_hot (`signoff sim signoff/gcore.toml core --schematic`, commit
-3686a5f). Each planted fault is caught in CI run 13: the PTAT start-up device
+the schematic core, core_envelope_error is 2.41 % at tt, 2.32 % at ss_cold and
+2.68 % at ff_hot (`signoff sim signoff/gcore.toml core --schematic`, commit
+6313b2b). Each planted fault is caught in CI run 14: the PTAT start-up device
 left open (ptat_startup_forced), the ramp's two-unit up segment drawn with 16
 fingers instead of 18 (ramp_up_down, 3.02 to 3.29 % over the corners), a held
 strobe firing with the RANGE present when it fires instead of its own (seq_bench)
 and a replica finger's drain strapped to the signal triode in the layout (LVS).
 
-Two stretch rows are missed. LO feedthrough is 29.6 dB below the peak in the worst
-of 20 seeds (35 dB is the stretch goal). sigma at the mid setting over the 20
-seeds spans 7.21 to 9.27 ns, and one seed (sample 14) is above 9.2 ns. In CI run 9,
-before the lift resistor was split, the 20 seeds spanned 7.28 to 9.06 ns with the
-same mean and spread (8.28 and 0.43 ns against 8.23 and 0.46 ns); single samples
-moved both ways (sample 9 from 9.06 to 8.82 ns, sample 14 from 8.83 to 9.27 ns),
-which looks like new mismatch draws for a changed device list rather than a
-change of the law (not traced further). Both stretch rows stand in
-signoff/pending.
+Two stretch rows are missed. LO feedthrough is 27.1 dB below the peak in the worst
+of 20 seeds (sample 6; 35 dB is the stretch goal). sigma at the mid setting over the
+20 seeds spans 7.46 to 9.26 ns, and one seed (sample 6) is above 9.2 ns. Both stand
+in signoff/pending. The seeds' figures move one by one whenever the extracted core's
+device list changes, because the core's devices then take other mismatch draws:
+with the triode drawn in two rows (three more dummies), the worst feedthrough seed
+went from sample 14 at 29.0 dB to sample 6 at 27.1 dB while the median rose from
+35.6 to 37.8 dB and the RMS leak over the 20 seeds stayed at 34.3 and 33.9 dB below
+the peak, and sigma's mean and spread stayed at 8.30 and 0.46 against 8.28 and 0.43
+ns (the full `signoff run` of commit a56e59c's tree against CI run 14). At a matched
+corner the core leaks nothing, so no systematic term changed.
 
-The mid-setting pulse pair at tt, CI run 10, with the extracted core (written by
+The mid-setting pulse pair at tt, CI run 14, with the extracted core (written by
 `python3 -m meas.plot build/signoff/osage_pulse/spec/pulse_8ns/tt
 doc/pulse_8ns_tt.png`; `make pulse` writes the same plot to build/):
 
@@ -176,8 +177,11 @@ triode of resistance R, and the exponential pair gives I_ref exp(-R kp s^2 t^2 /
 The replica squarer at overdrive VSET drops VK = Ut ln 90 across the replica
 triode, whose gate sits about 0.7 VK above VB (a third of the lift resistor is rppd,
 so the lift falls against VK at cold), so R kp = 2 ln 90 Ut / VSET^2 and
-sigma = VSET / (3 s) times the law ratio r. The benches corelaw (DC, core alone,
-commit 3686a5f) and loops give:
+sigma = VSET / (3 s) times the law ratio r. Flipped-voltage followers hold the
+pair's sources; each carries a 0.35 pF Miller capacitor across its shunt, so that
+its loop keeps its margin with the pair off, at rest and at the pulse's edge, where
+the triode node's impedance reaches the loop through the follower's gate. The
+benches corelaw (DC, core alone, commit 3686a5f) and loops give:
 
 | | -40 C | 27 C | 85 C |
 |---|---|---|---|
@@ -188,9 +192,9 @@ commit 3686a5f) and loops give:
 | rest, least over VSET ends and states (sigma) | 3.22 | 3.23 | 3.24 |
 | clamp current at rest (uA, schematic core) | 19.7 | 28.0 | 31.3 |
 | clamp sense bias at the apex (uA, schematic core) | 0.13 | 0.13 | 0.13 |
-| signal follower phase margin (deg, loops, commit 9348364) | 50.8 | 50.8 | 51.3 |
-| reference follower phase margin (deg) | 58.0 | 58.6 | 63.3 |
-| rest clamp loop phase margin (deg) | 95.6 | 100.2 | 109.0 |
+| signal follower phase margin, least of rest, edge, tail and apex (deg, loops, commit ea4fd01) | 56.4 | 58.0 | 58.2 |
+| reference follower phase margin (deg) | 60.9 | 61.9 | 66.8 |
+| rest clamp loop phase margin (deg) | 95.6 | 100.2 | 109.8 |
 
 After VSET crosses a finger threshold, the finger decision (SEGL) switches once
 (0.5 pF on each PTAT threshold keeps the hysteresis switch's kick below the
@@ -234,7 +238,7 @@ and two comparators on VSET against PTAT references (about 0.38 and 0.43 V at
 27 C, proportional to temperature) choose the finger state. Each reference
 carries 0.5 pF, so the hysteresis switch's kick stays below the 3 % hysteresis.
 The apex amplifier keeps 81.9 to 87.9 degrees of phase margin and the rest
-amplifier 96.1 to 109.1 over -40 to 85 C at tt (loops, commit 9348364).
+amplifier 96.1 to 109.1 over -40 to 85 C at tt (loops, commit ea4fd01).
 
 **s2d** (ip/s2d.spice). NMOS followers of 80 um^2 buffer VG and VGREF into a
 degenerated NMOS pair of 160 um^2 a side; the gain is the ratio of the 1.2 kOhm
@@ -295,22 +299,22 @@ runs at the same corner (meas/model.py, benches/model/): the core's DC law (nine
 cases), four ramps, the core alone on a sharp triangle, and the carrier path
 driven at VG (leak at both POL states, a slow gain ramp, a step, a 4 ns Gaussian).
 The bench then runs the model in Icarus and the transistor path at the 4, 8 and
-12 ns settings and prints sigma_err_pct, the largest difference. CI run 13:
+12 ns settings and prints sigma_err_pct, the largest difference. CI run 14:
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sigma, model against path, 4 ns setting (%) | +2.13 | +1.59 | +3.05 |
-| sigma, 8 ns setting (%) | +1.83 | +2.21 | +3.05 |
-| sigma, 12 ns setting (%) | +1.98 | +1.27 | +2.70 |
-| peak, model against path, 4 / 8 / 12 ns (%) | -5.5 / -2.7 / -1.2 | -3.8 / -2.0 / -0.5 | -7.1 / -2.3 / 0.0 |
+| sigma, model against path, 4 ns setting (%) | +2.45 | +1.82 | +3.22 |
+| sigma, 8 ns setting (%) | +1.63 | +1.73 | +2.83 |
+| sigma, 12 ns setting (%) | +1.72 | +1.30 | +2.42 |
+| peak, model against path, 4 / 8 / 12 ns (%) | -5.9 / -5.3 / -4.4 | -4.0 / -4.8 / -4.0 | -7.6 / -4.6 / -2.9 |
 | law ratio r, mid VSET, state 1 | 1.030 | 1.039 | 0.981 |
-| core pole (ns) and gain | 1.23, 1.090 | 0.85, 1.063 | 1.82, 1.133 |
+| core pole (ns) and gain | 1.82, 1.041 | 1.35, 1.014 | 2.37, 1.086 |
 | chain pole (ns) and delay (ns) | 0.94, 0.87 | 0.97, 0.93 | 0.97, 0.82 |
 | ramp turn at the apex (ns) | 0.45 | 0.46 | 0.89 |
 
-The model's sigma runs 1.3 to 3.1 % wide everywhere; doc/failures.md (Model) tells
-how the first bench ran 5 to 12 % narrow and what fixed it. The model bench takes
-about 5 minutes a corner on one core.
+The model's sigma runs 1.3 to 3.2 % wide everywhere; doc/failures.md (Model) tells
+how the first bench ran 5 to 12 % narrow and what fixed it. The model bench took 8
+to 12 minutes a corner in CI run 14, with the other benches sharing the cores.
 
 ## Sequencer
 
@@ -323,7 +327,7 @@ width, with back-to-back and held strobes, OVERRUN, HOLD at both polarities, a
 reset mid-pulse, and CLK and DONE at seeded random phase (seed 1, 200 random
 strobes). tests/rtl/seq_reset_tb.sv fails on any X or Z at an output after reset.
 scripts/seq_sim.py runs both (bench seq_sim) and prints failures and
-unknown_outputs, 0 and 0 in CI run 13. flow/run.sh takes the same RTL through the
+unknown_outputs, 0 and 0 in CI run 14. flow/run.sh takes the same RTL through the
 kit's stock OpenROAD flow (flow/config.mk: slow and fast corners, 5 % derate on
 cells and nets, 100 MHz); meas/flow.py reads the route and final reports (bench
 seq_flow): 0 route violations, setup slack 1.79 ns and hold slack 0.12 ns in CI

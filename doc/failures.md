@@ -264,6 +264,17 @@ the loop gain by double injection in two copies, each a closed loop at DC. Three
 resting macros in one deck also moved the blocks' cases to a false DC state, so
 each VSET gets an ngspice run of its own.
 
+**Resting runs slow, and one failed, on SPARSE.** Where the finger decisions are
+high, the resting macro's operating point falls back to the 20 us transient, and
+with four copies of the core beside it that took 5 to 6 minutes a run at ss_cold
+(the loops bench 20 CPU minutes in CI run 14, against 2.5 before). At tt, -40 C
+the transient that follows the failed DC steps stopped with "timestep too small"
+at IBIAS, at VSET 0.33 V on SPARSE and at 0.44 V on KLU. Fix: the resting runs skip
+the DC steps, take the transient from zero at once, and use KLU. From zero the
+transient solves both cases, and KLU took 145 s against 373 s at ss_cold, 0.33 V,
+with the same margins to 0.001 degree. A supply ramp in the transient (2 us) gave a
+different resting state and 7 degrees more margin, so it was not used.
+
 ## Carrier path and bias
 
 **The output peak collapses at ff, 1.08 V, 85 C with wcs.** 47 mV at the 4 ns
