@@ -313,8 +313,8 @@ The bench then runs the model in Icarus and the transistor path at the 4, 8 and
 | ramp turn at the apex (ns) | 0.45 | 0.46 | 0.89 |
 
 The model's sigma runs 1.3 to 3.2 % wide everywhere; doc/failures.md (Model) tells
-how the first bench ran 5 to 12 % narrow and what fixed it. The model bench took 8
-to 12 minutes a corner in CI run 14, with the other benches sharing the cores.
+how the first bench ran 5 to 12 % narrow and what fixed it. The model bench took
+6 to 9 minutes a corner in CI run 15, with the other benches sharing the cores.
 
 ## Sequencer
 
@@ -336,37 +336,42 @@ the same RTL (`make netlist`).
 
 ## Run time
 
-CI run 13 (`bash .ci/run` of commit 3e243cc in a fresh clone, 8 cores, nothing
-else running) took 25.7 minutes and 167 CPU minutes in all (`time`: 166.7 user,
-1.0 system), against the budget of 30 minutes on 8 cores and 200 CPU minutes. On
-2 cores the same work needs about 84 minutes, inside CI's 2 hours. The spec
-stage took 19.8 minutes and the planted faults, which run after it, 4.0 minutes.
-The time of each bench's runs, from its run folders (start to last write, so runs
-that shared the cores count their waiting too):
+CI run 15 (`bash .ci/run` of commit bf72d75 in a fresh clone with an empty HOME, 8
+cores, nothing else running) took 30.7 minutes and 211 CPU minutes in all (`time`:
+209.8 user, 1.1 system), against the budget of 30 minutes on 8 cores and 200 CPU
+minutes, so it is over by 2 % and 5 %. It gave every figure of CI run 14 again (the
+local loops at ss_cold 55.7535 against 55.7537 degrees, after the resting runs moved
+to KLU). The loops bench, which now rests the whole macro at three VSET, takes 17.8
+CPU minutes against 2.5 in CI run 13, and the benches that did not change ran 1.0 to
+1.4 times their CI run 13 times on this machine (feedthrough 37.5 against 30.5, the
+model 22.2 against 15.9). On 2 cores the same work needs about 106 minutes, inside
+CI's 2 hours. The spec stage took 25.2 minutes and the planted faults, which run
+after it, 4.2 minutes. The time of each bench's runs, from its run folders (start to
+last write, so runs that shared the cores count their waiting too):
 
 | configuration | bench | runs | longest run (min) | all runs (CPU min) |
 |---|---|---|---|---|
-| osage_pulse | feedthrough | 20 | 1.7 | 30.5 |
-| osage_pulse | pulse_12ns | 3 | 6.9 | 17.8 |
-| osage_pulse | model | 3 | 6.2 | 15.9 |
-| osage_pulse | sigma_range | 3 | 5.5 | 14.9 |
-| osage_pulse | sigma_mid_seeds | 20 | 0.8 | 14.2 |
-| osage_pulse | pulse_8ns | 3 | 4.9 | 12.1 |
-| osage_pulse | sigma_mid | 9 | 1.7 | 9.4 |
-| osage_pulse | sequence | 3 | 4.0 | 8.8 |
-| osage_pulse | sequence_reset | 3 | 3.8 | 8.3 |
-| osage_pulse | trigen | 3 | 2.1 | 6.1 |
-| osage_pulse | fault trigen_up_segment (trigen) | 3 | 2.1 | 5.9 |
-| osage_pulse | pulse_4ns | 3 | 1.6 | 3.8 |
-| osage_pulse | corelaw | 3 | 1.4 | 3.4 |
-| osage_pulse | startup_slow | 3 | 0.9 | 2.6 |
-| osage_pulse | loops | 3 | 1.3 | 2.5 |
-| gcore | core | 3 | 1.3 | 2.2 |
-| osage_pulse | startup_forced | 3 | 0.7 | 2.0 |
-| osage_pulse | startup | 3 | 0.6 | 1.9 |
-| osage_pulse | fault ptat_startup_open (startup_forced) | 3 | 0.6 | 1.7 |
-| osage_pulse | seq_flow | 1 | 1.3 | 1.3 |
-| osage_pulse | vbloop | 3 | 0.4 | 1.1 |
+| osage_pulse | feedthrough | 20 | 2.1 | 37.5 |
+| osage_pulse | model | 3 | 9.3 | 22.2 |
+| osage_pulse | sigma_mid_seeds | 20 | 1.2 | 19.3 |
+| osage_pulse | pulse_12ns | 3 | 7.1 | 18.4 |
+| osage_pulse | loops | 3 | 7.0 | 17.8 |
+| osage_pulse | sigma_range | 3 | 5.3 | 15.2 |
+| osage_pulse | pulse_8ns | 3 | 5.4 | 13.0 |
+| osage_pulse | sequence | 3 | 5.6 | 11.8 |
+| osage_pulse | sequence_reset | 3 | 5.3 | 11.2 |
+| osage_pulse | sigma_mid | 9 | 1.6 | 8.7 |
+| osage_pulse | trigen | 3 | 2.2 | 6.5 |
+| osage_pulse | fault trigen_up_segment (trigen) | 3 | 2.2 | 6.4 |
+| osage_pulse | pulse_4ns | 3 | 2.0 | 4.3 |
+| osage_pulse | corelaw | 3 | 1.5 | 3.9 |
+| osage_pulse | startup | 3 | 0.9 | 2.6 |
+| osage_pulse | startup_slow | 3 | 1.0 | 2.5 |
+| osage_pulse | fault ptat_startup_open (startup_forced) | 3 | 0.9 | 2.2 |
+| osage_pulse | startup_forced | 3 | 0.8 | 2.1 |
+| gcore | core | 3 | 0.6 | 1.7 |
+| osage_pulse | vbloop | 3 | 0.5 | 1.2 |
+| osage_pulse | seq_flow | 1 | 1.2 | 1.2 |
 | osage_pulse | seq_sim | 1 | 0.1 | 0.1 |
 | osage_pulse | fault seq_held_range (seq_sim) | 1 | 0.1 | 0.1 |
 
