@@ -310,8 +310,8 @@ is its extracted layout), and the block figures at tt over -40 to 85 C from
      - VGR and VREST from one V-to-I of VSET across matched R and kappa R.
      - sigma_mid_seeds (VGR - VAPEX and VREST - VAPEX per seed)
      - Open, not built yet: VGR is still tapped off VREST.
-   * - RV-16. At rest the signal follower kept 28 to 44 degrees; loops opened it
-       only at the tail and apex.
+   * - RV-16. At rest the signal follower kept as little as 28 degrees; loops
+       opened it only at the tail and apex.
      - high
      - Miller capacitor across the shunt.
      - loops, rest and edge cases

@@ -131,7 +131,7 @@ XMS OUT SHUNT VSS VSS sg13_lv_nmos w=240u l=0.3u ng=24
 * Miller capacitor across the shunt, 0.35 pF, with a 2.6 kOhm nulling resistor: the output
 * pole then moves with the shunt's gm, not the follower's. With the pair off, from rest to
 * the edge of the pulse, the follower's gate sees the triode node's impedance, and a lead
-* network to VSS kept only 24 to 40 degrees there; the resistor above 1/gm of the shunt
+* network to VSS kept as little as 28 degrees there; the resistor above 1/gm of the shunt
 * puts the zero in the left half plane
 XRZ DRAIN DZ VSS rppd w=0.5u l=4.8u
 XCD DZ OUT cap_cmim w=15.2u l=15.2u

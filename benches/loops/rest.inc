@@ -2,13 +2,14 @@
 
 * The whole macro rests with no trigger, so VTRI sits where trigen holds it between
 * pulses, the finger state is the one vref's comparators pick at this VSET and corner,
-* and the pair is off. Two copies of the core, extracted or schematic as the run's netlist
-* has it, fed from the resting macro's inputs, carry the loop gain by double injection
-* (Middlebrook) between the signal follower's drain and its shunt gates: a voltage in one,
-* a current in the other. Two more do the same with the ramp at the edge of the pulse. The whole core is copied because at rest the loop reaches beyond
-* the follower: the triode node's impedance through the follower's gate, and the bias
-* lines IBCORE and NB through the standing sources and the sink. Each copy stays a closed
-* loop at DC, so its operating point holds when it comes from a transient. The operating
+* and the pair is off. Two copies of the core, extracted or schematic as the run's
+* netlist has it, fed from the resting macro's inputs, carry the loop gain by double
+* injection (Middlebrook) between the signal follower's drain and its shunt gates: a
+* voltage in one, a current in the other. Two more do the same with the ramp at the edge
+* of the pulse. The whole core is copied because at rest the loop reaches beyond the
+* follower: the triode node's impedance through the follower's gate, and the bias lines
+* IBCORE and NB through the standing sources and the sink. Each copy stays a closed loop
+* at DC, so its operating point holds when it comes from a transient. The operating
 * point is solved once, for the AC run, and is the run's main cost.
 .include ip/osage_pulse_analog.spice
 * the core of this run's netlist, split by meas/loops.py and written beside this deck

@@ -273,7 +273,7 @@ the core's own envelope error at the 4 ns setting, on the extracted core at ever
 corner; signoff/osage_pulse.toml simulates the extracted core in every bench that
 holds it. The loops bench opens the signal follower at the tail and the apex in a
 copy written out at the schematic's sizes around the extracted core
-(tests/test_loops_copy.py), and at rest and at the pulse's edge in two copies of the
+(tests/test_loops_copy.py), and at rest and at the pulse's edge in copies of the
 extracted core itself, split between the follower's drain and its shunt gates by
 meas/loops.py. The estimated wire loads between the blocks stay, as no top level is
 drawn.
@@ -342,12 +342,14 @@ cores, nothing else running) took 30.7 minutes and 211 CPU minutes in all (`time
 minutes, so it is over by 2 % and 5 %. It gave every figure of CI run 14 again (the
 local loops at ss_cold 55.7535 against 55.7537 degrees, after the resting runs moved
 to KLU). The loops bench, which now rests the whole macro at three VSET, takes 17.8
-CPU minutes against 2.5 in CI run 13, and the benches that did not change ran 1.0 to
-1.4 times their CI run 13 times on this machine (feedthrough 37.5 against 30.5, the
-model 22.2 against 15.9). On 2 cores the same work needs about 106 minutes, inside
-CI's 2 hours. The spec stage took 25.2 minutes and the planted faults, which run
-after it, 4.2 minutes. The time of each bench's runs, from its run folders (start to
-last write, so runs that shared the cores count their waiting too):
+CPU minutes against 2.5 in CI run 13. The rest of the overrun is this machine:
+trigen, whose circuit did not change, took 6.5 CPU minutes against 6.1, and
+feedthrough on 16 seeds took 35.8 CPU minutes on this core against 37.0 on commit
+c5e6b0d's, both run here, yet 37.5 for 20 seeds in this CI against 30.5 in CI run
+13. On 2 cores the same work needs about 106 minutes, inside CI's 2 hours. The spec
+stage took 25.2 minutes and the planted faults, which run after it, 4.2 minutes. The
+time of each bench's runs, from its run folders (start to last write, so runs that
+shared the cores count their waiting too):
 
 | configuration | bench | runs | longest run (min) | all runs (CPU min) |
 |---|---|---|---|---|
