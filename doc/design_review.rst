@@ -5,15 +5,16 @@ The plan was reviewed before any circuit was built (DR-1 to DR-10), again after
 its revision (RV-1 to RV-10), and the first cut was reviewed twice: once by
 reading the plan against the first circuits (R2-1 to R2-4) and once from the
 first cut's CI run (C-1 to C-9). The layout (L-1, L-2) and the model (M-1) added
-their findings, and the plan's revision after the second cut was reviewed
-again (RV-11 to RV-15, and RV-16 from the loops at rest); those rows are
-answered by the margin work that follows, and say where each stands now. Each
-finding below names its failing case, its severity, the fix, the bench, row or
-test that answers it, and what that run shows now. Unless a row says otherwise,
-figures are from CI run 3 (``bash .ci/run`` of commit e974bd0 in a fresh clone:
-the whole ``signoff run``, every block a schematic but the Gaussian core, which
-is its extracted layout), and the block figures at tt over -40 to 85 C from
-``signoff sim ... --corner tt --at temp=-40,27,85`` on the same commit.
+their findings, and the plan's revision after the second cut was reviewed again
+(RV-11 to RV-15, RV-16 from the loops at rest and RV-17 from where they are
+opened); those rows are answered by the margin work that follows, and say where
+each stands now. Each finding below names its failing case, its severity, the
+fix, the bench, row or test that answers it, and what that run shows now. Unless
+a row says otherwise, figures are from CI run 3 (``bash .ci/run`` of commit
+e974bd0 in a fresh clone: the whole ``signoff run``, every block a schematic but
+the Gaussian core, which is its extracted layout), and the block figures at tt
+over -40 to 85 C from ``signoff sim ... --corner tt --at temp=-40,27,85`` on the
+same commit.
 
 .. list-table::
    :header-rows: 1
@@ -233,9 +234,9 @@ is its extracted layout), and the block figures at tt over -40 to 85 C from
      - high
      - 20 uA follower with a lead RC, then a wide short follower device.
      - row local_loops_phase_margin (bench loops)
-     - loops opens the signal and reference followers (tail and apex), the
-       signal follower at rest and at the pulse's edge at three VSET (RV-16),
-       the rest clamp, trigen's two boost cases and vref's amplifiers. Closed.
+     - loops opens both followers at their drain fingers from rest over the
+       pulse's edge to the apex at both ends of VSET (RV-17), the rest clamp,
+       trigen's two boost cases and vref's amplifiers. Closed.
    * - C-6. sigma_mid at ss_cold, -40 C failed its operating point; the peak at
        ss, 1.08 V, 85 C was near 100 mV.
      - medium
@@ -315,7 +316,13 @@ is its extracted layout), and the block figures at tt over -40 to 85 C from
      - high
      - Miller capacitor across the shunt.
      - loops, rest and edge cases
-     - 54.4 degrees or more (ff_hot). Closed.
+     - Closed; the margin as the loop is now opened is under RV-17.
+   * - RV-17. loops split the follower inside its Miller loop: 54.7 degrees
+       where the whole loop kept 43.7 (ff_hot, 0.28 V, edge).
+     - high
+     - Drain-finger split; Rz 6.3 kOhm.
+     - loops, seven states, both followers
+     - 52.0 degrees or more (loops, extracted). Closed.
    * - C-9. Two review tables.
      - low
      - This table.

@@ -128,11 +128,14 @@ XMF DRAIN IN OUT OUT sg13_lv_pmos w=64u l=0.5u ng=8
 * wide shunt in weak inversion: its VGS is the follower's drain, which must stay below XS by
 * the follower's saturation voltage, else the loop gain falls and b rises to 0.3
 XMS OUT SHUNT VSS VSS sg13_lv_nmos w=240u l=0.3u ng=24
-* Miller capacitor across the shunt, 0.35 pF, with a 2.6 kOhm nulling resistor: the output
-* pole then moves with the shunt's gm, not the follower's. With the pair off, from rest to
-* the edge of the pulse, the follower's gate sees the triode node's impedance, and a lead
-* network to VSS kept as little as 28 degrees there; the resistor above 1/gm of the shunt
-* puts the zero in the left half plane
-XRZ DRAIN DZ VSS rppd w=0.5u l=4.8u
+* Miller capacitor across the shunt, 0.35 pF, with a 6.3 kOhm nulling resistor: the output
+* pole then moves with the shunt's gm, not the follower's. With the pair off or just on, from
+* rest over the edge of the pulse, the follower's gate sees the triode node's impedance, and
+* a lead network to VSS kept as little as 28 degrees there. The resistor, well above 1/gm of
+* the shunt (0.9 kOhm at ff_hot), puts the zero 1/(2 pi Cc (Rz - 1/gm)) in the left half
+* plane at about 85 MHz, near the loop's 60 MHz crossover, where its lead holds the margin
+* over the pulse's edge at ff_hot and low VSET; 2.6 kOhm put it near 270 MHz and left 43.7
+* degrees there
+XRZ DRAIN DZ VSS rppd w=0.5u l=12u
 XCD DZ OUT cap_cmim w=15.2u l=15.2u
 .ends gfollow

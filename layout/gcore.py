@@ -158,8 +158,8 @@ LOAD_ROW = [
     ("RT", "rppd", 2, 14.55, 1, "VDDA", "VGREF"),
     ("RLIFT", "rhigh", 0.5, 21.25, 4, "VBL", "LIFT"),
     ("RSLOPE", "rppd", 0.5, 26.1, 10, "LIFT", "VB"),
-    ("RZS", "rppd", 0.5, 4.8, 1, "DS", "DZS"),
-    ("RZR", "rppd", 0.5, 4.8, 1, "DR", "DZR"),
+    ("RZS", "rppd", 0.5, 12, 1, "DS", "DZS"),
+    ("RZR", "rppd", 0.5, 12, 1, "DR", "DZR"),
 ]
 
 # followers' Miller capacitors, top plate first

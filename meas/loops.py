@@ -1,4 +1,5 @@
-"""Local loops bench: the blocks' loops, then the core's signal follower at rest"""
+"""Local loops bench: the blocks' loops, then the core's two followers, each opened in copies
+of the run's own core over the states that rest and the pulse give it"""
 import math
 import os
 import re
@@ -6,24 +7,33 @@ import sys
 
 from .spice import BenchError, context_from_environment, spice
 
-# the blocks' loops at fixed points share one deck; each resting macro gets a run of its own,
-# because the operating point of several resting macros in one deck does not solve
-RUNS = (
-    ("blocks", "benches/loops/blocks.inc", {}),
-    ("rest_lo", "benches/loops/rest.inc", {"vset": 0.28}),
-    ("rest_mid", "benches/loops/rest.inc", {"vset": 0.33}),
-    ("rest_hi", "benches/loops/rest.inc", {"vset": 0.44}),
-)
+BLOCKS = "benches/loops/blocks.inc"
+REST = "benches/loops/rest.inc"
+COPIES = "benches/loops/copies.inc"
+
+# VSET at the two ends of its range. At each, the whole macro rests with no trigger (REST) and
+# gives the levels that feed the copies of the core; the copies then run alone (COPIES), so
+# that their AC analysis does not carry the macro.
+VSETS = (("lo", 0.28), ("hi", 0.44))
+
+# the resting macro's figures that the copies take, each as the .param of the same name
+# (figure names end in _v, or _a for IBCORE's current)
+LEVELS = ("vtri_v", "vapex_v", "vgr_v", "vb_v", "vbl_v", "segl_v", "segh_v", "xs_v", "xr_v", "ibcore_a")
 
 WORST = "worst_pm_deg"
 
-# the injection between the signal follower's drain DS and its shunt gates: DS drives VIY,
-# the shunt gates hang on VIX; the rest deck sets av or ai to 1 in each of two copies
-INJECTION = """VIY DS MJ 0
-IZ 0 MJ dc 0 ac {ai}
-VZ MJ MX dc 0 ac {av}
-VIX MX SHUNT 0
+# Each follower is opened between its follower device's drain fingers (FD, which drive VIY)
+# and its drain node (which VIX drives) with the sink, the shunt gates and the Miller branch:
+# a point that the whole loop passes, the shunt and its Miller capacitor closed inside it.
+# A copy sets one of av or ai to 1.
+INJECTION = """VIY{f} FD{f} MJ{f} 0
+IZ{f} 0 MJ{f} dc 0 ac {{ai{f}}}
+VZ{f} MJ{f} MX{f} dc 0 ac {{av{f}}}
+VIX{f} MX{f} {drain} 0
 """
+
+# each follower in gcore: suffix, its device's gate, source (the output) and drain
+FOLLOWERS = (("s", "TS", "XS", "DS"), ("r", "VSS", "XR", "DR"))
 
 SPLIT_FILE = "gcore_split.spice"
 
@@ -52,52 +62,95 @@ def figures(text):
     return out
 
 
-def shunt_fingers(schematic):
-    """Fingers of the follower's shunt in the schematic (gfollow's XMS): a layout draws each
-    as a device of its own."""
-    body = re.search(r"^\.subckt gfollow\b.*?^\.ends", schematic, flags=re.M | re.S | re.I)
+def subckt(text, name):
+    """The text of one subcircuit, .subckt to .ends."""
+    body = re.search(rf"^\.subckt {name}\b.*?^\.ends\b[^\n]*", text, flags=re.M | re.S | re.I)
     if not body:
-        raise BenchError("the schematic has no gfollow")
-    for line in body.group(0).splitlines():
+        raise BenchError(f"the netlist has no {name}")
+    return body.group(0)
+
+
+def follower_fingers(schematic):
+    """Fingers of the follower device (gfollow's XMF) in the schematic: a layout draws each as
+    a device of its own."""
+    for line in subckt(schematic, "gfollow").splitlines():
         words = line.split()
-        if words and words[0].upper() == "XMS":
+        if words and words[0].upper() == "XMF":
             match = re.search(r"\bng=(\d+)", line)
             return int(match.group(1)) if match else 1
-    raise BenchError("gfollow has no shunt XMS")
+    raise BenchError("gfollow has no follower device XMF")
 
 
-def split_core(netlist, fingers):
-    """gcore_split: this run's gcore, schematic or extracted, with the signal follower's loop
-    split between DS and its shunt gates, and the injection sources in the gap."""
+def split_follower(schematic):
+    """gfollow_split: gfollow with its follower device's drain on a port of its own, FD."""
+    lines = subckt(schematic, "gfollow").splitlines()
+    words = lines[0].split()
+    if [word.upper() for word in words[:3]] != [".SUBCKT", "GFOLLOW", "IN"] or len(words) != 8:
+        raise BenchError(f"gfollow's ports are not the ones the split knows: {lines[0]}")
+    lines[0] = ".subckt gfollow_split " + " ".join(words[2:6] + ["FD"] + words[6:])
+    moved = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].upper() == "XMF":
+            if words[1].upper() != "DRAIN":
+                raise BenchError(f"gfollow's XMF has its drain on {words[1]}")
+            lines[index] = " ".join([words[0], "FD"] + words[2:])
+            moved += 1
+    if moved != 1:
+        raise BenchError("gfollow has no follower device XMF")
+    lines[-1] = ".ends gfollow_split"
+    return "\n".join(lines) + "\n"
+
+
+def split_core(netlist, schematic):
+    """gcore_split: this run's gcore, schematic or extracted, with each follower's drain
+    fingers split from its drain node, and the injection sources in each gap.
+
+    schematic: the text of ip/gcore.spice, for gfollow and the finger count."""
     match = re.search(r"^\.subckt gcore ([^\n]*)\n(.*?)^\.ends\b[^\n]*", netlist, flags=re.M | re.S | re.I)
     if not match:
         raise BenchError("the netlist has no gcore")
     ports, body = match.group(1).split(), match.group(2)
-    if "DS" in [port.upper() for port in ports]:
-        raise BenchError("DS is a port of gcore")
+    for _, _, _, drain in FOLLOWERS:
+        if drain in [port.upper() for port in ports]:
+            raise BenchError(f"{drain} is a port of gcore")
+    fingers = follower_fingers(schematic)
     lines = body.splitlines()
-    split = []
+    moved = {f: [] for f, _, _, _ in FOLLOWERS}
+    instances = {f: [] for f, _, _, _ in FOLLOWERS}
     for index, line in enumerate(lines):
         words = line.split()
         if not words or words[0].startswith(("*", "+")):
             continue
         nodes = [word.upper() for word in words[1:5]]
-        model = next((word for word in words if word.lower().startswith("sg13_")), "")
-        # schematic: the follower instance, drain and shunt on one net
-        if words[-1].lower() == "gfollow" and nodes == ["TS", "XS", "DS", "DS"]:
-            lines[index] = " ".join([words[0], words[1], words[2], words[3], "SHUNT"] + words[5:])
-            split.append(index)
-        # extracted: one shunt finger, gate on DS, between XS and VSS
-        elif model.lower() == "sg13_lv_nmos" and nodes[1] == "DS" and sorted([nodes[0], nodes[2]]) == ["VSS", "XS"]:
-            lines[index] = " ".join([words[0], words[1], "shunt"] + words[3:])
-            split.append(index)
-    instances = [index for index in split if lines[index].split()[-1].lower() == "gfollow"]
-    if instances and len(split) != 1:
-        raise BenchError(f"the schematic core has {len(split)} signal followers")
-    if not instances and len(split) != fingers:
-        raise BenchError(f"the extracted core has {len(split)} shunt fingers on DS, not {fingers}")
-    return (f".subckt gcore_split {' '.join(ports)} av=0 ai=0\n" + "\n".join(lines) + "\n"
-            + INJECTION + ".ends gcore_split\n")
+        model = next((word for word in words if word.lower().startswith("sg13_")), "").lower()
+        for f, gate, source, drain in FOLLOWERS:
+            # schematic: the follower instance, its drain and shunt on one net
+            if words[-1].lower() == "gfollow" and nodes == [gate, source, drain, drain]:
+                lines[index] = " ".join(words[:5] + [f"FD{f}"] + words[5:-1] + ["gfollow_split"])
+                instances[f].append(index)
+            # extracted: one finger of the follower device, its drain and source either way
+            elif (model == "sg13_lv_pmos" and nodes[1] == gate
+                  and sorted([nodes[0], nodes[2]]) == sorted([drain, source])):
+                end = 0 if nodes[0] == drain else 2
+                words[1 + end] = f"FD{f}"
+                lines[index] = " ".join(words)
+                moved[f].append(index)
+    extra = ""
+    for f, _, source, drain in FOLLOWERS:
+        if instances[f] and (len(instances[f]) != 1 or moved[f]):
+            raise BenchError(f"the schematic core has {len(instances[f])} followers on {source}")
+        if not instances[f] and len(moved[f]) != fingers:
+            raise BenchError(f"the extracted core has {len(moved[f])} follower fingers between "
+                             f"{source} and {drain}, not {fingers}")
+    if any(instances.values()):
+        if not all(instances.values()):
+            raise BenchError("the core has one follower in schematic and one extracted")
+        extra = split_follower(schematic)
+    params = " ".join(f"av{f}=0 ai{f}=0" for f, _, _, _ in FOLLOWERS)
+    injection = "".join(INJECTION.format(f=f, drain=drain) for f, _, _, drain in FOLLOWERS)
+    return (f".subckt gcore_split {' '.join(ports)} {params}\n" + "\n".join(lines) + "\n"
+            + injection + ".ends gcore_split\n" + extra)
 
 
 def write_split(context):
@@ -105,26 +158,38 @@ def write_split(context):
     with open(context["netlist"]) as handle:
         netlist = handle.read()
     with open(os.path.join(context["root"], "ip", "gcore.spice")) as handle:
-        fingers = shunt_fingers(handle.read())
+        schematic = handle.read()
     with open(os.path.join(context["dir"], SPLIT_FILE), "w") as handle:
-        handle.write(split_core(netlist, fingers))
+        handle.write(split_core(netlist, schematic))
+
+
+def levels(values, run):
+    """The copies' .params from a resting run's figures, and VSET."""
+    missing = [name for name in LEVELS if name not in values]
+    if missing:
+        raise BenchError(f"run {run} printed no {', '.join(missing)}")
+    return {name.rsplit("_", 1)[0]: values[name] for name in LEVELS}
 
 
 def combine(results):
-    """Figures of all runs under unique names, and the least margin over all of them.
+    """Figures of all runs under unique names, and the least margin over the runs that give one.
 
-    results: [(run name, {figure: value})]. The blocks run keeps its names; a rest run's
-    figures take its name as a prefix."""
+    results: [(run name, {figure: value})]. The blocks run keeps its names; another run's
+    figures take its name as a prefix. Every run but a resting one must give its margin."""
     lines = []
     worst = None
     for run, values in results:
-        if WORST not in values:
-            raise BenchError(f"run {run} printed no {WORST}")
         for name, value in values.items():
             if name == WORST:
                 continue
             label = name if run == "blocks" else f"{run}_{name}"
             lines.append(f"{label} = {value:.6g}")
+        if run.startswith("rest_"):
+            if WORST in values:
+                raise BenchError(f"resting run {run} printed a margin")
+            continue
+        if WORST not in values:
+            raise BenchError(f"run {run} printed no {WORST}")
         lines.append(f"{run}_{WORST} = {values[WORST]:.6g}")
         if worst is None or values[WORST] < worst:
             worst = values[WORST]
@@ -142,10 +207,12 @@ def main():
         return 2
     try:
         write_split(context)
-        results = []
-        for name, body, params in RUNS:
-            text = spice("loops", name, body, params, context)
-            results.append((name, figures(text)))
+        results = [("blocks", figures(spice("loops", "blocks", BLOCKS, {}, context)))]
+        for end, vset in VSETS:
+            rest = figures(spice("loops", f"rest_{end}", REST, {"vset": vset}, context))
+            results.append((f"rest_{end}", rest))
+            params = dict(levels(rest, f"rest_{end}"), vset=vset)
+            results.append((f"copies_{end}", figures(spice("loops", f"copies_{end}", COPIES, params, context))))
         lines = combine(results)
     except (BenchError, OSError) as error:
         print(f"loops: {error}", file=sys.stderr)

@@ -1,7 +1,7 @@
-"""The loops bench writes out the core's follower (benches/loops/gfollow.cir), its pair
-devices, standing sources and rest clamp (benches/loops/core.cir) and the whole of vref
-(benches/loops/vref.cir); their sizes must stay those of ip/gcore.spice and ip/vref.spice.
-The resting cases split the run's own core (meas/loops.py, tests/test_loops_bench.py)."""
+"""The loops bench writes out, for the rest clamp's case, the core's follower
+(benches/loops/gfollow.cir) and the devices on TS (benches/loops/core.cir), and the whole of
+vref (benches/loops/vref.cir); their sizes must stay those of ip/gcore.spice and ip/vref.spice.
+The followers' own cases split the run's own core (meas/loops.py, tests/test_loops_bench.py)."""
 import os
 import re
 
@@ -46,30 +46,6 @@ def test_follower_copy_matches_core():
     # the Miller capacitor's bottom plate on the follower's output, as in the core
     assert devices(read("benches/loops/gfollow.cir"), "core_gfollow")["XCD"][:2] == ["dz", "out"]
     assert devices(read("ip/gcore.spice"), "gfollow")["XCD"][:2] == ["dz", "out"]
-
-
-def test_signal_follower_copy_matches_core():
-    print("checking the signal follower's surroundings against gcore")
-    core = sizes(read("ip/gcore.spice"), "gcore")
-    follower = sizes(read("ip/gcore.spice"), "gfollow")
-    copy = sizes(read("benches/loops/core.cir"), "core_fvfopen")
-    for index in range(1, 7):
-        assert copy[f"XPS{index}"] == core[f"XMPS{index}"]
-    assert copy["XPX"] == core["XMXS"]
-    assert copy["XDM"] == follower["XMS"]
-
-
-def test_reference_follower_copy_matches_core():
-    print("checking the reference follower's surroundings against gcore")
-    core = sizes(read("ip/gcore.spice"), "gcore")
-    follower = sizes(read("ip/gcore.spice"), "gfollow")
-    copy = sizes(read("benches/loops/core.cir"), "core_rfopen")
-    assert copy["XPT"] == core["XMPT"]
-    for index in range(1, 4):
-        assert copy[f"XPR{index}"] == core[f"XMPR{index}"]
-    assert copy["XPD"] == core["XMXR"]
-    assert copy["XPX"] == core["XMXS"]
-    assert copy["XDM"] == follower["XMS"]
 
 
 def test_clamp_copy_matches_core():

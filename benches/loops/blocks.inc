@@ -11,13 +11,15 @@ VDD vdda 0 {vdd}
 
 .control
 set num_threads=1
-set loops = ( core_follower_tail core_follower_apex core_reference_tail core_reference_apex core_clamp_rest trigen_boost_lo trigen_boost_hi vref_apex vref_rest_lo vref_rest_hi )
+* KLU: on SPARSE the DC steps fail at ss, 1.08 V, -40 C (crossings), and the transient
+* fallback leaves the inductors that close the loops at DC open; on KLU dynamic gmin
+* stepping solves there
+option klu
+set loops = ( core_clamp_rest trigen_boost_lo trigen_boost_hi vref_apex vref_rest_lo vref_rest_hi )
 op
 let ts_tail = v(xcore_gr.ts)
-let ts_apex = v(xcore_ga.ts)
 let ts_rest = v(core_tsr)
 echo "ts_tail_v = $&ts_tail"
-echo "ts_apex_v = $&ts_apex"
 echo "ts_rest_v = $&ts_rest"
 let clamp_rest = 1e6*@n.xcore_cl.xcc.nsg13_lv_nmos[ids]
 echo "core_clamp_rest_ua = $&clamp_rest"
@@ -31,17 +33,12 @@ echo "vref_vrest_lo_v = $&vrest_lo"
 echo "vref_vrest_hi_v = $&vrest_hi"
 
 * keep the loop nodes only
-save v(core_dt) v(xcore_lr.shunt) v(core_da) v(xcore_la.shunt) v(core_drt) v(xcore_rr.shunt)
-+ v(core_dra) v(xcore_ra.shunt) v(core_clg) v(xcore_cl.gate) v(tgn1oslo) v(tgn1oalo)
+save v(core_clg) v(xcore_cl.gate) v(tgn1oslo) v(tgn1oalo)
 + v(tgn1oshi) v(tgn1oahi) v(vf_apex) v(vf_sense) v(vf_o1blo) v(vf_drivelo) v(vf_o1bhi)
 + v(vf_drivehi)
 ac dec 40 1 20G
 
 * loop gain of each case, from its injection back to the opened node
-let t_core_follower_tail = -v(core_dt)/v(xcore_lr.shunt)
-let t_core_follower_apex = -v(core_da)/v(xcore_la.shunt)
-let t_core_reference_tail = -v(core_drt)/v(xcore_rr.shunt)
-let t_core_reference_apex = -v(core_dra)/v(xcore_ra.shunt)
 let t_core_clamp_rest = -v(core_clg)/v(xcore_cl.gate)
 let t_trigen_boost_lo = -v(tgn1oslo)/v(tgn1oalo)
 let t_trigen_boost_hi = -v(tgn1oshi)/v(tgn1oahi)
