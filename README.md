@@ -16,11 +16,11 @@ KLayout script, passes DRC and LVS, and its extracted layout (wiring
 capacitance) stands in for its schematic in every bench of the models
 configuration. With the extracted core the whole path meets every row of the
 specification at the three corners (mean power 6.48 mW at tt against 6.5 mW), a
-timed real-number model follows the transistors' sigma within 3.3 %, and the
+timed real-number model follows the transistors' sigma within 3.1 %, and the
 sequencer passes its Icarus bench and reset test and goes through the stock
 OpenROAD flow with positive slack. `signoff run` ends SIGNOFF PASS on both
 configurations. Two stretch rows are missed, and at the crossings of the ranges
-the output peak reaches 188 mV at tt, -40 C with the bcs passives
+the output peak reaches 183 mV at tt, -40 C with the bcs passives
 (doc/crossings.md); these and the operating-point fallback are listed in
 `signoff/pending`. doc/datasheet.md is the user guide, with every figure and its
 source.
@@ -62,7 +62,7 @@ and their estimated wire loads; ip/osage_pulse.spice adds the sequencer.
 
 ## Key parameters
 
-Figures are from CI run 14 (`bash .ci/run` of commit 6313b2b in a fresh clone:
+Figures are from CI run 16 (`bash .ci/run` of commit ec63d09 in a fresh clone:
 the whole `signoff run`, every block a schematic but the Gaussian core, which is
 its extracted layout), except the settling after a finger switch, which is from
 `signoff sim signoff/osage_pulse.toml fingerswitch --corner tt,ss_cold,ff_hot`
@@ -77,22 +77,22 @@ on commit 1023f1d (no row uses that bench, so CI does not run it).
 | IBIAS | | 10 | | uA | architecture |
 | VSET | 0.28 | | 0.44 | V | architecture |
 | VSET of the 4, 8 and 12 ns settings (codes 0, 2, 3) | | 0.356, 0.370, 0.406 | | V | pulse benches |
-| sigma at those settings, tt | | 4.24, 8.27, 12.30 | | ns | pulse benches at tt |
-| sigma covered | 3.73 | | 12.32 | ns | sigma_range (worst corner) |
-| sigma at the mid setting, -40 to 85 C, all corners | 7.44 | 8.27 | 9.02 | ns | sigma_mid |
-| peak differential output into 100 ohm | 130.7 | 160.6 | 161.9 | mV | pulse benches |
-| envelope RMS error over +-3 sigma | | 2.56 | 2.85 | % of peak | pulse_8ns at tt; worst pulse bench |
-| LO feedthrough below peak, worst of 20 seeds | 27.1 | | | dB | feedthrough at tt |
+| sigma at those settings, tt | | 4.18, 8.25, 12.29 | | ns | pulse benches at tt |
+| sigma covered | 3.68 | | 12.31 | ns | sigma_range (worst corner) |
+| sigma at the mid setting, -40 to 85 C, all corners | 7.42 | 8.25 | 8.99 | ns | sigma_mid |
+| peak differential output into 100 ohm | 125.9 | 158.0 | 160.6 | mV | pulse benches |
+| envelope RMS error over +-3 sigma | | 2.52 | 2.85 | % of peak | pulse_8ns at tt; worst pulse bench |
+| LO feedthrough below peak, worst of 20 seeds | 26.7 | | | dB | feedthrough at tt |
 | mean power, one 12 ns pulse per 200 ns, tt | | 6.48 | | mW | pulse_12ns |
 | sigma within 3 % again after a finger switch | 0.2 | 1 | 2.5 | us | fingerswitch, core alone (ss_cold, tt, ff_hot) |
-| model's sigma against the transistors, worst of 4, 8 and 12 ns | | 2.45 | 3.22 | % | model bench (tt; worst ff_hot) |
+| model's sigma against the transistors, worst of 4, 8 and 12 ns | | 2.29 | 3.10 | % | model bench (tt; worst ff_hot) |
 | sequencer setup and hold slack, 100 MHz, 5 % derate | 1.79, 0.12 | | | ns | seq_flow (OpenROAD, slow and fast corners) |
 | Gaussian core area | | 45,226 | | um^2 | layout, signoff/gcore.toml (reported, not bound) |
 | sequencer area (cells, placed and routed) | | 2,074 | | um^2 | seq_flow (reported, not bound) |
 
 ## Results
 
-Every row of the locked limits and the project's own rows, from CI run 14:
+Every row of the locked limits and the project's own rows, from CI run 16:
 `signoff run signoff/osage_pulse.toml` (schematics, the Gaussian core extracted)
 and `signoff run signoff/gcore.toml` (the extracted core alone; its row is also
 given on the schematic core, from `signoff sim signoff/gcore.toml core
@@ -102,29 +102,29 @@ given on the schematic core, from `signoff sim signoff/gcore.toml core
 |---|---|---|---|---|---|---|
 | fires_typical | <= 0 | strobes | 0 |  |  | met |
 | fires | <= 0 | strobes | 0 | 0 | 0 | met |
-| envelope_error_4ns | <= 5 | % | 2.629 | 2.641 | 2.852 | met |
-| envelope_error_8ns | <= 5 | % | 2.562 | 2.461 | 2.809 | met |
-| envelope_error_12ns | <= 5 | % | 2.514 | 2.193 | 2.575 | met |
-| sigma_low | <= 4 | ns | 3.388 | 3.728 | 3.27 | met |
-| sigma_high | >= 12 | ns | 13.24 | 15 | 12.32 | met |
-| sigma_overlap | >= 0 | % | 6.474 | 10.91 | 17.82 | met |
-| sigma_mid | >= 6.8 and <= 9.2 | ns | 8.12 to 8.266 | 8.838 to 9.021 | 7.436 to 7.549 | met |
-| peak_4ns | >= 100 | mV | 153.9 | 152.1 | 130.7 | met |
-| peak_8ns | >= 100 | mV | 160.6 | 156.5 | 138.3 | met |
-| peak_12ns | >= 100 | mV | 161.9 | 156.8 | 140.6 | met |
-| lo_feedthrough | >= 25 | dB | 27.13 to 58.99 |  |  | met |
-| lo_feedthrough_stretch | >= 35 | dB | 27.13 to 58.99 |  |  | missed (stretch) |
+| envelope_error_4ns | <= 5 | % | 2.576 | 2.57 | 2.846 | met |
+| envelope_error_8ns | <= 5 | % | 2.525 | 2.414 | 2.812 | met |
+| envelope_error_12ns | <= 5 | % | 2.482 | 2.172 | 2.551 | met |
+| sigma_low | <= 4 | ns | 3.295 | 3.68 | 3.152 | met |
+| sigma_high | >= 12 | ns | 13.22 | 14.99 | 12.31 | met |
+| sigma_overlap | >= 0 | % | 12.94 | 11.28 | 19.16 | met |
+| sigma_mid | >= 6.8 and <= 9.2 | ns | 8.107 to 8.254 | 8.821 to 8.99 | 7.423 to 7.535 | met |
+| peak_4ns | >= 100 | mV | 147.8 | 146.2 | 125.9 | met |
+| peak_8ns | >= 100 | mV | 158 | 154.2 | 136 | met |
+| peak_12ns | >= 100 | mV | 160.6 | 155.7 | 139.4 | met |
+| lo_feedthrough | >= 25 | dB | 26.74 to 58.62 |  |  | met |
+| lo_feedthrough_stretch | >= 35 | dB | 26.74 to 58.62 |  |  | missed (stretch) |
 | power | <= 6.5 | mW | 6.478 |  |  | met |
 | vb_loop_phase_margin | >= 60 | deg | 80.47 | 84.22 | 79.56 | met |
-| local_loops_phase_margin | >= 45 | deg | 57.95 | 55.75 | 54.74 | met |
-| ptat_startup | <= 10 | us | 5.964 | 7.441 | 3.35 | met |
-| model_sigma | <= 8 | % | 2.451 | 1.822 | 3.224 | met |
+| local_loops_phase_margin | >= 45 | deg | 62.14 | 61.35 | 51.98 | met |
+| ptat_startup | <= 10 | us | 5.964 | 7.442 | 3.35 | met |
+| model_sigma | <= 8 | % | 2.285 | 1.694 | 3.097 | met |
 | seq_bench | <= 0 | checks | 0 |  |  | met (Icarus, no corner) |
 | seq_reset | <= 0 | outputs | 0 |  |  | met (Icarus, no corner) |
 | seq_routed | <= 0 | violations | 0 |  |  | met (OpenROAD) |
 | seq_setup | >= 0 | ns | 1.79 |  |  | met (OpenROAD, slow and fast) |
 | seq_hold | >= 0 | ns | 0.12 |  |  | met (OpenROAD, slow and fast) |
-| sigma_mid_seeds | >= 6.8 and <= 9.2 | ns | 7.465 to 9.264 |  |  | missed (stretch), 1 of 20 seeds |
+| sigma_mid_seeds | >= 6.8 and <= 9.2 | ns | 7.459 to 9.256 |  |  | missed (stretch), 1 of 20 seeds |
 | sequence | <= 0 | strobes | 0 | 0 | 0 | met |
 | sequence_reset | <= 0 | strobes | 0 | 0 | 0 | met |
 | ramp_up_down | <= 1 | % | 0.4368 | 0.4459 | 0.9094 | met |
@@ -132,19 +132,19 @@ given on the schematic core, from `signoff sim signoff/gcore.toml core
 | core_b | <= 0.05 |  | 0.0347 | 0.03282 | 0.0452 | met |
 | ptat_startup_slow | <= 10 | us | 0 | 0 | 0 | met |
 | ptat_startup_forced | <= 10 | us | 5.217 | 6.493 | 0.4182 | met |
-| core_envelope_error (extracted core alone) | <= 5 | % | 2.584 | 2.686 | 2.91 | met |
+| core_envelope_error (extracted core alone) | <= 5 | % | 2.599 | 2.667 | 2.979 | met |
 
 signoff labels these figures "on the schematic", as all blocks but the core are
 schematics; every bench that holds the core simulates its extracted layout. On
-the schematic core, core_envelope_error is 2.41 % at tt, 2.32 % at ss_cold and
-2.68 % at ff_hot (`signoff sim signoff/gcore.toml core --schematic`, commit
-6313b2b). Each planted fault is caught in CI run 14: the PTAT start-up device
+the schematic core, core_envelope_error is 2.44 % at tt, 2.31 % at ss_cold and
+2.76 % at ff_hot (`signoff sim signoff/gcore.toml core --schematic`, commit
+ec63d09). Each planted fault is caught in CI run 16: the PTAT start-up device
 left open (ptat_startup_forced), the ramp's two-unit up segment drawn with 16
 fingers instead of 18 (ramp_up_down, 3.02 to 3.29 % over the corners), a held
 strobe firing with the RANGE present when it fires instead of its own (seq_bench)
 and a replica finger's drain strapped to the signal triode in the layout (LVS).
 
-Two stretch rows are missed. LO feedthrough is 27.1 dB below the peak in the worst
+Two stretch rows are missed. LO feedthrough is 26.7 dB below the peak in the worst
 of 20 seeds (sample 6; 35 dB is the stretch goal). sigma at the mid setting over the
 20 seeds spans 7.46 to 9.26 ns, and one seed (sample 6) is above 9.2 ns. Both stand
 in signoff/pending. The seeds' figures move one by one whenever the extracted core's
@@ -154,9 +154,15 @@ went from sample 14 at 29.0 dB to sample 6 at 27.1 dB while the median rose from
 35.6 to 37.8 dB and the RMS leak over the 20 seeds stayed at 34.3 and 33.9 dB below
 the peak, and sigma's mean and spread stayed at 8.30 and 0.46 against 8.28 and 0.43
 ns (the full `signoff run` of commit a56e59c's tree against CI run 14). At a matched
-corner the core leaks nothing, so no systematic term changed.
+corner the core leaks nothing, so no systematic term changed. The followers' 6.3
+kOhm nulling resistor then left the leak as it was (within 10 nV in samples 1 to 6,
+`signoff sim signoff/osage_pulse.toml feedthrough --corner tt --samples 6` on commit
+c1f9af5 against CI run 16) and lowered the 4 ns pulse's peak by 3.8 to 4.4 %, so
+those samples' feedthrough fell 0.34 to 0.39 dB. Over the 20 seeds the median is now
+37.4 dB and the RMS leak 33.5 dB below the peak, and the worst, 26.7 dB, is 1.7 dB
+above the 25 dB row.
 
-The mid-setting pulse pair at tt, CI run 14, with the extracted core (written by
+The mid-setting pulse pair at tt, CI run 16, with the extracted core (written by
 `python3 -m meas.plot build/signoff/osage_pulse/spec/pulse_8ns/tt
 doc/pulse_8ns_tt.png`; `make pulse` writes the same plot to build/):
 
@@ -178,10 +184,11 @@ The replica squarer at overdrive VSET drops VK = Ut ln 90 across the replica
 triode, whose gate sits about 0.7 VK above VB (a third of the lift resistor is rppd,
 so the lift falls against VK at cold), so R kp = 2 ln 90 Ut / VSET^2 and
 sigma = VSET / (3 s) times the law ratio r. Flipped-voltage followers hold the
-pair's sources; each carries a 0.35 pF Miller capacitor across its shunt, so that
-its loop keeps its margin with the pair off, at rest and at the pulse's edge, where
-the triode node's impedance reaches the loop through the follower's gate. The
-benches corelaw (DC, core alone, commit 3686a5f) and loops give:
+pair's sources; each carries a 0.35 pF Miller capacitor across its shunt with a
+6.3 kOhm nulling resistor, whose zero sits near the loop's crossover, so that its
+loop keeps its margin with the pair off or just on, at rest and over the pulse's
+edge, where the triode node's impedance reaches the loop through the follower's
+gate. The benches corelaw (DC, core alone, commit 3686a5f) and loops give:
 
 | | -40 C | 27 C | 85 C |
 |---|---|---|---|
@@ -192,9 +199,9 @@ benches corelaw (DC, core alone, commit 3686a5f) and loops give:
 | rest, least over VSET ends and states (sigma) | 3.22 | 3.23 | 3.24 |
 | clamp current at rest (uA, schematic core) | 19.7 | 28.0 | 31.3 |
 | clamp sense bias at the apex (uA, schematic core) | 0.13 | 0.13 | 0.13 |
-| signal follower phase margin, least of rest, edge, tail and apex (deg, loops, commit ea4fd01) | 56.4 | 58.0 | 58.2 |
-| reference follower phase margin (deg) | 60.9 | 61.9 | 66.8 |
-| rest clamp loop phase margin (deg) | 95.6 | 100.2 | 109.8 |
+| signal follower phase margin, least of its seven states from rest to the apex at VSET 0.28 and 0.44 V (deg, loops, extracted core, commit ec63d09) | 62.3 | 62.1 | 56.8 |
+| reference follower phase margin, the same (deg) | 76.1 | 75.7 | 76.8 |
+| rest clamp loop phase margin (deg) | 94.6 | 97.8 | 102.1 |
 
 After VSET crosses a finger threshold, the finger decision (SEGL) switches once
 (0.5 pF on each PTAT threshold keeps the hysteresis switch's kick below the
@@ -271,12 +278,14 @@ schematics, benches and layout script to it; doc/failures.md, Layout, tells why)
 signoff/gcore.toml passes DRC (the kit's full deck) and LVS, and meets its one row,
 the core's own envelope error at the 4 ns setting, on the extracted core at every
 corner; signoff/osage_pulse.toml simulates the extracted core in every bench that
-holds it. The loops bench opens the signal follower at the tail and the apex in a
-copy written out at the schematic's sizes around the extracted core
-(tests/test_loops_copy.py), and at rest and at the pulse's edge in copies of the
-extracted core itself, split between the follower's drain and its shunt gates by
-meas/loops.py. The estimated wire loads between the blocks stay, as no top level is
-drawn.
+holds it. The loops bench opens each of the core's two followers between its
+follower device's drain fingers and its drain node, a point that the whole loop
+passes, in copies of the extracted core itself that meas/loops.py splits. The
+copies take the levels of the whole macro resting at VSET 0.28 and 0.44 V, and
+hold each follower at rest, over the pulse's edge (VTRI at VAPEX - 1.05, - 1.0,
+- 0.95 and - 0.9 VSET), in the tail and at the apex; tests/test_loops_deck.py runs
+that deck on a stand-in core with two loops of known margin. The estimated wire
+loads between the blocks stay, as no top level is drawn.
 
 ![gcore layout](doc/gcore_layout.png)
 
@@ -299,22 +308,25 @@ runs at the same corner (meas/model.py, benches/model/): the core's DC law (nine
 cases), four ramps, the core alone on a sharp triangle, and the carrier path
 driven at VG (leak at both POL states, a slow gain ramp, a step, a 4 ns Gaussian).
 The bench then runs the model in Icarus and the transistor path at the 4, 8 and
-12 ns settings and prints sigma_err_pct, the largest difference. CI run 14:
+12 ns settings and prints sigma_err_pct, the largest difference. CI run 16:
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sigma, model against path, 4 ns setting (%) | +2.45 | +1.82 | +3.22 |
-| sigma, 8 ns setting (%) | +1.63 | +1.73 | +2.83 |
-| sigma, 12 ns setting (%) | +1.72 | +1.30 | +2.42 |
-| peak, model against path, 4 / 8 / 12 ns (%) | -5.9 / -5.3 / -4.4 | -4.0 / -4.8 / -4.0 | -7.6 / -4.6 / -2.9 |
+| sigma, model against path, 4 ns setting (%) | +2.29 | +1.69 | +3.10 |
+| sigma, 8 ns setting (%) | +1.08 | +1.63 | +2.04 |
+| sigma, 12 ns setting (%) | +1.28 | +0.71 | +1.84 |
+| peak, model against path, 4 / 8 / 12 ns (%) | -6.0 / -8.4 / -8.4 | -4.0 / -7.5 / -7.5 | -7.8 / -7.7 / -7.1 |
 | law ratio r, mid VSET, state 1 | 1.030 | 1.039 | 0.981 |
-| core pole (ns) and gain | 1.82, 1.041 | 1.35, 1.014 | 2.37, 1.086 |
+| core pole (ns) and gain | 1.63, 0.981 | 1.22, 0.963 | 2.15, 1.019 |
 | chain pole (ns) and delay (ns) | 0.94, 0.87 | 0.97, 0.93 | 0.97, 0.82 |
 | ramp turn at the apex (ns) | 0.45 | 0.46 | 0.89 |
 
-The model's sigma runs 1.3 to 3.2 % wide everywhere; doc/failures.md (Model) tells
-how the first bench ran 5 to 12 % narrow and what fixed it. The model bench took
-6 to 9 minutes a corner in CI run 15, with the other benches sharing the cores.
+The model's sigma runs 0.7 to 3.1 % wide everywhere; doc/failures.md (Model) tells
+how the first bench ran 5 to 12 % narrow and what fixed it. The model's peak runs 4
+to 8 % low: it takes the core's gain from one sharp triangle, and that gain fell
+from 1.04 to 0.98 at tt with the followers' 6.3 kOhm nulling resistor (CI runs 14
+and 16), more than the path's peak fell at the 8 and 12 ns settings. The model bench took 4 to 6 minutes
+a corner in CI run 16, with the other benches sharing the cores.
 
 ## Sequencer
 
@@ -327,7 +339,7 @@ width, with back-to-back and held strobes, OVERRUN, HOLD at both polarities, a
 reset mid-pulse, and CLK and DONE at seeded random phase (seed 1, 200 random
 strobes). tests/rtl/seq_reset_tb.sv fails on any X or Z at an output after reset.
 scripts/seq_sim.py runs both (bench seq_sim) and prints failures and
-unknown_outputs, 0 and 0 in CI run 14. flow/run.sh takes the same RTL through the
+unknown_outputs, 0 and 0 in CI run 16. flow/run.sh takes the same RTL through the
 kit's stock OpenROAD flow (flow/config.mk: slow and fast corners, 5 % derate on
 cells and nets, 100 MHz); meas/flow.py reads the route and final reports (bench
 seq_flow): 0 route violations, setup slack 1.79 ns and hold slack 0.12 ns in CI
@@ -336,44 +348,39 @@ the same RTL (`make netlist`).
 
 ## Run time
 
-CI run 15 (`bash .ci/run` of commit bf72d75 in a fresh clone with an empty HOME, 8
-cores, nothing else running) took 30.7 minutes and 211 CPU minutes in all (`time`:
-209.8 user, 1.1 system), against the budget of 30 minutes on 8 cores and 200 CPU
-minutes, so it is over by 2 % and 5 %. It gave every figure of CI run 14 again (the
-local loops at ss_cold 55.7535 against 55.7537 degrees, after the resting runs moved
-to KLU). The loops bench, which now rests the whole macro at three VSET, takes 17.8
-CPU minutes against 2.5 in CI run 13. The rest of the overrun is this machine:
-trigen, whose circuit did not change, took 6.5 CPU minutes against 6.1, and
-feedthrough on 16 seeds took 35.8 CPU minutes on this core against 37.0 on commit
-c5e6b0d's, both run here, yet 37.5 for 20 seeds in this CI against 30.5 in CI run
-13. On 2 cores the same work needs about 106 minutes, inside CI's 2 hours. The spec
-stage took 25.2 minutes and the planted faults, which run after it, 4.2 minutes. The
-time of each bench's runs, from its run folders (start to last write, so runs that
-shared the cores count their waiting too):
+CI run 16 (`bash .ci/run` of commit ec63d09 in a fresh clone with an empty HOME, 8
+cores, nothing else running) took 23.2 minutes and 156.6 CPU minutes in all (`time`:
+155.7 user, 0.9 system), inside the budget of 30 minutes on 8 cores and 200 CPU
+minutes. The loops bench takes 8.2 CPU minutes: each VSET end rests the whole macro
+once for its levels, and the copies of the core then run without it. On 2 cores the
+same work needs at least 78 minutes, its CPU time shared by two, inside CI's 2 hours. The spec stage took 18.6
+minutes and the planted faults, which run after it, 3.1 minutes. The time of each
+bench's runs, from its run folders (start to last write, so runs that shared the
+cores count their waiting too):
 
 | configuration | bench | runs | longest run (min) | all runs (CPU min) |
 |---|---|---|---|---|
-| osage_pulse | feedthrough | 20 | 2.1 | 37.5 |
-| osage_pulse | model | 3 | 9.3 | 22.2 |
-| osage_pulse | sigma_mid_seeds | 20 | 1.2 | 19.3 |
-| osage_pulse | pulse_12ns | 3 | 7.1 | 18.4 |
-| osage_pulse | loops | 3 | 7.0 | 17.8 |
-| osage_pulse | sigma_range | 3 | 5.3 | 15.2 |
-| osage_pulse | pulse_8ns | 3 | 5.4 | 13.0 |
-| osage_pulse | sequence | 3 | 5.6 | 11.8 |
-| osage_pulse | sequence_reset | 3 | 5.3 | 11.2 |
-| osage_pulse | sigma_mid | 9 | 1.6 | 8.7 |
-| osage_pulse | trigen | 3 | 2.2 | 6.5 |
-| osage_pulse | fault trigen_up_segment (trigen) | 3 | 2.2 | 6.4 |
-| osage_pulse | pulse_4ns | 3 | 2.0 | 4.3 |
-| osage_pulse | corelaw | 3 | 1.5 | 3.9 |
-| osage_pulse | startup | 3 | 0.9 | 2.6 |
-| osage_pulse | startup_slow | 3 | 1.0 | 2.5 |
-| osage_pulse | fault ptat_startup_open (startup_forced) | 3 | 0.9 | 2.2 |
-| osage_pulse | startup_forced | 3 | 0.8 | 2.1 |
-| gcore | core | 3 | 0.6 | 1.7 |
-| osage_pulse | vbloop | 3 | 0.5 | 1.2 |
-| osage_pulse | seq_flow | 1 | 1.2 | 1.2 |
+| osage_pulse | feedthrough | 20 | 1.6 | 27.5 |
+| osage_pulse | pulse_12ns | 3 | 6.5 | 15.5 |
+| osage_pulse | model | 3 | 5.9 | 15.1 |
+| osage_pulse | sigma_range | 3 | 4.9 | 13.6 |
+| osage_pulse | sigma_mid_seeds | 20 | 0.7 | 12.9 |
+| osage_pulse | pulse_8ns | 3 | 4.4 | 11.1 |
+| osage_pulse | sigma_mid | 9 | 1.5 | 8.9 |
+| osage_pulse | sequence | 3 | 4.0 | 8.5 |
+| osage_pulse | loops | 3 | 2.8 | 8.2 |
+| osage_pulse | sequence_reset | 3 | 3.7 | 8.0 |
+| osage_pulse | trigen | 3 | 1.6 | 4.7 |
+| osage_pulse | fault trigen_up_segment (trigen) | 3 | 1.6 | 4.6 |
+| osage_pulse | pulse_4ns | 3 | 1.8 | 3.7 |
+| osage_pulse | corelaw | 3 | 1.1 | 2.9 |
+| osage_pulse | startup_slow | 3 | 0.7 | 1.9 |
+| gcore | core | 3 | 1.0 | 1.8 |
+| osage_pulse | startup | 3 | 0.5 | 1.6 |
+| osage_pulse | startup_forced | 3 | 0.5 | 1.5 |
+| osage_pulse | fault ptat_startup_open (startup_forced) | 3 | 0.5 | 1.5 |
+| osage_pulse | vbloop | 3 | 0.5 | 1.1 |
+| osage_pulse | seq_flow | 1 | 1.0 | 1.0 |
 | osage_pulse | seq_sim | 1 | 0.1 | 0.1 |
 | osage_pulse | fault seq_held_range (seq_sim) | 1 | 0.1 | 0.1 |
 
@@ -382,9 +389,11 @@ operating point fails at ss_cold and is taken from a 20 us transient (op_fallbac
 in signoff/pending). The two sequence decks use the KLU solver at every corner,
 and pulse_8ns and pulse_12ns below 1.1 V. At ss_cold KLU takes a quarter to half
 of SPARSE's time on these decks (pulse_12ns 6.5 against 29 minutes), and at 1.2 V
-it saves nothing. Every other deck stays on SPARSE, because with KLU their transient
-operating points failed (CI run 6, and pulse_8ns at tt, -40 C, bcs in the
-crossings; doc/failures.md). The strobe sequences are two benches of 160 ns that
+it saves nothing. The loops bench's decks use KLU too: its resting macro takes its
+operating point from the transient from zero on it, and its blocks deck's DC steps
+fail at ss, 1.08 V, -40 C on SPARSE. Every other deck stays on SPARSE, because with
+KLU their transient operating points failed (CI run 6, and pulse_8ns at tt, -40 C,
+bcs in the crossings; doc/failures.md). The strobe sequences are two benches of 160 ns that
 run side by side, and their rows come first among the project's rows, since
 signoff starts runs in row order.
 

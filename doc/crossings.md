@@ -43,26 +43,29 @@ crossings). The likely cause, not yet probed, is that with rppd's small temperat
 coefficient the carrier path's gm-set gains follow the devices' mobility. The
 locked corners give 141 to 165 mV (README, CI run 10).
 
-The signal follower's Miller capacitor (commit a56e59c) lowered the 4 ns setting's
-output peak by 4 to 7 %: at tt_bcs_cold it now gives 188.2 mV with 3.43 % envelope
-error and sigma 4.02 ns (`signoff sim crossings/crossings.toml pulse_4ns --corner
-tt_bcs_cold` on that commit). The other whole-path crossings were not rerun.
+The signal follower's Miller capacitor (commit a56e59c) and its 6.3 kOhm nulling
+resistor (commit ec63d09) lowered the 4 ns setting's output peak by 4 to 7 % and
+then about 4 % more: at tt_bcs_cold it now gives 182.9 mV with 3.32 % envelope
+error and sigma 3.98 ns (`signoff sim crossings/crossings.toml pulse_4ns --corner
+tt_bcs_cold` on commit ec63d09; 188.2 mV on a56e59c). The other whole-path
+crossings were not rerun.
 
 ## Loops and start-up
 
 | corner | VB loop phase margin (deg) | signal follower phase margin (deg) | worst local loop (deg) | PTAT settled (us) | VB settled (us) | PTAT from forced zero (us) |
 |---|---|---|---|---|---|---|
-| tt | 83.0 | 60.9 | 60.9 | 5.97 | 7.48 | 5.22 |
-| ss_cold_bcs | 87.0 | 57.5 | 57.5 | 5.85 | 7.72 | 4.91 |
-| ff_hot_lowv_wcs | 79.9 | 61.0 | 61.0 | 4.21 | 6.15 | 2.81 |
-| tt_bcs_cold | 86.0 | 58.0 | 58.0 | 5.65 | 7.33 | 4.90 |
-| tt_wcs_hot | 80.4 | 63.2 | 63.2 | 5.03 | 6.79 | 5.29 |
+| tt | 83.0 | 64.5 | 64.5 | 5.97 | 7.48 | 5.22 |
+| ss_cold_bcs | 87.0 | 65.9 | 65.9 | 5.85 | 7.72 | 4.91 |
+| ff_hot_lowv_wcs | 79.9 | 60.9 | 60.9 | 4.21 | 6.15 | 2.81 |
+| tt_bcs_cold | 86.0 | 65.3 | 65.3 | 5.65 | 7.33 | 4.90 |
+| tt_wcs_hot | 80.4 | 59.6 | 59.6 | 5.03 | 6.79 | 5.29 |
 
 The two phase-margin columns come from `signoff sim crossings/crossings.toml loops`
-on commit a56e59c, the others from the run named above. All meet their rows (60, 45
-and 10 us), the local loops by 12 degrees or more. The worst local loop at every
-crossing is the signal follower with the pair off, at rest or at the pulse's edge,
-at VSET 0.28 V (0.33 V at tt); the reference follower keeps 59.4 degrees or more.
+on commit ec63d09, the others from the run named above. All meet their rows (60, 45
+and 10 us), the local loops by 14 degrees or more. The worst local loop at every
+crossing is the signal follower at VSET 0.28 V, at rest or over the pulse's edge
+(VTRI at VAPEX - 1.05 to - 0.9 VSET); the reference follower keeps 76.4 degrees or
+more.
 
 ## Core probes (coreprobe, schematic core, mid setting)
 

@@ -66,13 +66,13 @@ ff_hot (fast devices, best-case passives, 1.32 V, 85 C).
 **Setting sigma.** Choose the range code for the width you need, then VSET within
 the code. sigma grows in proportion to VSET inside a code and by about 1.4 times
 from one code to the next slower one (ramp currents 14, 10, 7 and 5 units). At tt
-the pulse benches use these settings (sigma from the schematic, CI run 14):
+the pulse benches use these settings (sigma from the schematic, CI run 16):
 
 | setting | RANGE1:0 | VSET (V) | sigma at tt (ns) |
 |---|---|---|---|
-| 4 ns | 00 | 0.356 | 4.24 |
-| 8 ns (mid) | 10 | 0.370 | 8.27 |
-| 12 ns | 11 | 0.406 | 12.30 |
+| 4 ns | 00 | 0.356 | 4.18 |
+| 8 ns (mid) | 10 | 0.370 | 8.25 |
+| 12 ns | 11 | 0.406 | 12.29 |
 
 The model's sweep of every code over VSET is in the plots below. sigma is not
 trimmed, so it moves with process and temperature (the sigma rows below), and
@@ -81,7 +81,7 @@ two finger thresholds before relying on sigma, while the replica loop follows th
 new finger count (fingerswitch bench, core alone with the extracted core, commit
 1023f1d). The thresholds are 0.38 and 0.43 V at tt, 0.28 and 0.32 V at ss_cold
 and 0.49 and 0.55 V at ff_hot (schematic, the model bench's block runs in CI run
-14); they are proportional to absolute temperature.
+16); they are proportional to absolute temperature.
 
 **Sending a pulse.** Hold STROBE high for one CLK cycle with DATA and RANGE set.
 The sequencer samples them on CLK's rising edge, raises EN and sets POL and the
@@ -109,16 +109,16 @@ release fires normally.
 ## Timing
 
 From the model bench's transistor path (schematics with the extracted core) and
-the sequencer's RTL, CI run 14 (below). TRIG rises one CLK cycle after the
+the sequencer's RTL, CI run 16 (below). TRIG rises one CLK cycle after the
 rising edge that samples STROBE.
 
 | parameter | min | typ | max | unit | source |
 |---|---|---|---|---|---|
 | STROBE sampled to TRIG | | 1 | | CLK cycle | RTL |
 | TRIG to ramp start | 0.90 | 1.08 | 1.36 | ns | schematic, ramp block run |
-| TRIG to pulse peak, 4 ns setting | 17.10 | 17.95 | 19.40 | ns | schematic, path |
-| TRIG to pulse peak, 8 ns setting | 29.14 | 31.30 | 34.47 | ns | schematic, path |
-| TRIG to pulse peak, 12 ns setting | 41.27 | 44.91 | 49.92 | ns | schematic, path |
+| TRIG to pulse peak, 4 ns setting | 16.96 | 17.80 | 19.25 | ns | schematic, path |
+| TRIG to pulse peak, 8 ns setting | 29.05 | 31.23 | 34.39 | ns | schematic, path |
+| TRIG to pulse peak, 12 ns setting | 41.23 | 44.88 | 49.93 | ns | schematic, path |
 | carrier path held on after the ramp reaches rest | 3.02 | 3.31 | 4.08 | ns | schematic, carrier block run |
 | DONE against the ramp's down edge reaching rest | -0.92 | -0.71 | -0.15 | ns | schematic, ramp block run |
 | EN and BUSY fall after DONE rises (no strobe waiting) | 2 | | 3 | CLK cycles | RTL |
@@ -130,7 +130,7 @@ and the ramp's turn at the apex, the core and the carrier path add about 4 ns.
 ## Characteristics
 
 Every row is held by `signoff run` at the three corners. The figures are from CI
-run 14: `bash .ci/run` of commit 6313b2b in a fresh clone, which ends SIGNOFF
+run 16: `bash .ci/run` of commit ec63d09 in a fresh clone, which ends SIGNOFF
 PASS on both configurations. "Schematic" means every block as its schematic with
 the Gaussian core as its extracted layout (wiring capacitance), as every bench
 that holds the core runs it. min and max are over the three corners (and over
@@ -139,39 +139,39 @@ that holds the core runs it. min and max are over the three corners (and over
 | parameter | limit | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | strobes without exactly one pulse of the right polarity, whole path | 0 | 0 | 0 | 0 | strobes | schematic |
-| envelope RMS error over +-3 sigma, 4 ns setting | <= 5 | 2.63 | 2.63 | 2.85 | % of peak | schematic |
-| envelope RMS error, 8 ns setting | <= 5 | 2.46 | 2.56 | 2.81 | % of peak | schematic |
-| envelope RMS error, 12 ns setting | <= 5 | 2.19 | 2.51 | 2.58 | % of peak | schematic |
-| smallest sigma (code 00, VSET 0.28 V) | <= 4 | 3.27 | 3.39 | 3.73 | ns | schematic |
-| largest sigma (code 11, VSET 0.44 V) | >= 12 | 12.32 | 13.24 | 15.00 | ns | schematic |
-| overlap of adjacent codes' sigma spans | >= 0 | 6.47 | 6.47 | 17.8 | % | schematic |
-| sigma at the mid setting, -40 to 85 C | 6.8 to 9.2 | 7.44 | 8.27 | 9.02 | ns | schematic |
-| sigma at the mid setting, 20 mismatch samples at tt (stretch) | 6.8 to 9.2 | 7.46 | 8.28 (mean) | 9.26 | ns | schematic |
-| peak differential output, 4 ns setting | >= 100 | 130.7 | 153.9 | 153.9 | mV | schematic |
-| peak differential output, 8 ns setting | >= 100 | 138.3 | 160.6 | 160.6 | mV | schematic |
-| peak differential output, 12 ns setting | >= 100 | 140.6 | 161.9 | 161.9 | mV | schematic |
-| LO feedthrough below the peak, 20 mismatch samples at tt | >= 25 (35 stretch) | 27.1 | | 59.0 | dB | schematic |
+| envelope RMS error over +-3 sigma, 4 ns setting | <= 5 | 2.57 | 2.58 | 2.85 | % of peak | schematic |
+| envelope RMS error, 8 ns setting | <= 5 | 2.41 | 2.52 | 2.81 | % of peak | schematic |
+| envelope RMS error, 12 ns setting | <= 5 | 2.17 | 2.48 | 2.55 | % of peak | schematic |
+| smallest sigma (code 00, VSET 0.28 V) | <= 4 | 3.15 | 3.30 | 3.68 | ns | schematic |
+| largest sigma (code 11, VSET 0.44 V) | >= 12 | 12.31 | 13.22 | 14.99 | ns | schematic |
+| overlap of adjacent codes' sigma spans | >= 0 | 11.3 | 12.9 | 19.2 | % | schematic |
+| sigma at the mid setting, -40 to 85 C | 6.8 to 9.2 | 7.42 | 8.25 | 8.99 | ns | schematic |
+| sigma at the mid setting, 20 mismatch samples at tt (stretch) | 6.8 to 9.2 | 7.46 | 8.27 (mean) | 9.26 | ns | schematic |
+| peak differential output, 4 ns setting | >= 100 | 125.9 | 147.8 | 147.8 | mV | schematic |
+| peak differential output, 8 ns setting | >= 100 | 136.0 | 158.0 | 158.0 | mV | schematic |
+| peak differential output, 12 ns setting | >= 100 | 139.4 | 160.6 | 160.6 | mV | schematic |
+| LO feedthrough below the peak, 20 mismatch samples at tt | >= 25 (35 stretch) | 26.7 | | 58.6 | dB | schematic |
 | mean power, one 12 ns pulse per 200 ns, tt | <= 6.5 | | 6.48 | | mW | schematic |
 | ramp slope, up against down, worst code | <= 1 | 0.44 | 0.44 | 0.91 | % | schematic |
 | first ramp after a range change against the second | <= 1 | 0.42 | 0.44 | 0.44 | % | schematic |
 | VB loop phase margin | >= 60 | 79.6 | 80.5 | 84.2 | deg | schematic |
-| least phase margin of the local loops | >= 45 | 54.7 | 58.0 | 58.0 | deg | schematic |
+| least phase margin of the local loops | >= 45 | 52.0 | 62.1 | 62.1 | deg | schematic |
 | PTAT cell settled after a 1 us supply ramp | <= 10 | 3.35 | 5.96 | 7.44 | us | schematic |
 | PTAT cell settled after a forced zero-current state | <= 10 | 0.42 | 5.22 | 6.49 | us | schematic |
 | pair current in the signal triode, b = R I / Ut | <= 0.05 | 0.033 | 0.035 | 0.045 | | schematic |
-| core alone, envelope RMS error at the 4 ns setting | <= 5 | 2.58 | 2.58 | 2.91 | % of peak | extracted core |
-| model sigma against the transistors, worst of 4, 8 and 12 ns | <= 8 | 1.82 | 2.45 | 3.22 | % | model and schematic |
+| core alone, envelope RMS error at the 4 ns setting | <= 5 | 2.60 | 2.60 | 2.98 | % of peak | extracted core |
+| model sigma against the transistors, worst of 4, 8 and 12 ns | <= 8 | 1.69 | 2.29 | 3.10 | % | model and schematic |
 | sequencer bench failures, reset test unknown outputs | 0 | | 0, 0 | | checks, outputs | RTL and model (Icarus) |
 | sequencer routed, violations | 0 | | 0 | | violations | OpenROAD flow |
 | sequencer setup slack, slow and fast corners, 5 % derate, 100 MHz | >= 0 | | 1.79 | | ns | OpenROAD flow |
 | sequencer hold slack, same | >= 0 | | 0.12 | | ns | OpenROAD flow |
 
-At the mid setting sigma is 8.12 to 8.27 ns at tt, 8.84 to 9.02 ns at ss_cold and
-7.44 to 7.55 ns at ff_hot over -40 to 85 C. The peak is lowest at ff_hot, where
+At the mid setting sigma is 8.11 to 8.25 ns at tt, 8.82 to 8.99 ns at ss_cold and
+7.42 to 7.53 ns at ff_hot over -40 to 85 C. The peak is lowest at ff_hot, where
 the carrier path's gain falls with the devices' gm and the passives run low.
 
 Two stretch goals, which gate nothing, are missed: LO feedthrough reaches 35 dB
-in 12 of the 20 samples (worst 27.1 dB, sample 6), and sigma at the mid setting
+in 12 of the 20 samples (worst 26.7 dB, sample 6), and sigma at the mid setting
 is above 9.2 ns in one sample (sample 6, 9.26 ns). Both stand in
 signoff/pending.
 
@@ -187,19 +187,19 @@ signoff/osage_pulse.toml model --corner CORNER`) writes that file from block run
 at the corner: the core's DC law at three VSET points and three finger states,
 the four ramps, the core's response to a sharp triangle, and the carrier path's
 gain, phase, leak, poles and delays. The same bench then runs the model and the
-transistor path (schematic, extracted core) at the three settings, CI run 14:
+transistor path (schematic, extracted core) at the three settings, CI run 16:
 
 | setting | sigma, model / path (ns) | peak, model / path (mV) | TRIG to peak, model / path (ns) |
 |---|---|---|---|
-| 4 ns, tt | 4.34 / 4.24 | 144.8 / 153.9 | 17.03 / 17.95 |
-| 8 ns, tt | 8.40 / 8.27 | 155.9 / 164.7 | 30.54 / 31.30 |
-| 12 ns, tt | 12.54 / 12.32 | 159.1 / 166.5 | 44.27 / 44.91 |
-| 4 ns, ss_cold | 4.62 / 4.53 | 146.0 / 152.1 | 18.58 / 19.40 |
-| 4 ns, ff_hot | 4.10 / 3.97 | 120.7 / 130.7 | 16.06 / 17.10 |
-| 12 ns, ff_hot | 11.56 / 11.29 | 140.6 / 144.9 | 40.80 / 41.27 |
+| 4 ns, tt | 4.28 / 4.19 | 138.9 / 147.8 | 16.88 / 17.80 |
+| 8 ns, tt | 8.34 / 8.25 | 148.6 / 162.1 | 30.37 / 31.23 |
+| 12 ns, tt | 12.47 / 12.32 | 151.3 / 165.2 | 44.09 / 44.88 |
+| 4 ns, ss_cold | 4.58 / 4.50 | 140.4 / 146.2 | 18.47 / 19.25 |
+| 4 ns, ff_hot | 4.03 / 3.91 | 116.0 / 125.9 | 15.90 / 16.96 |
+| 12 ns, ff_hot | 11.49 / 11.28 | 133.5 / 143.7 | 40.59 / 41.23 |
 
-The model's sigma runs 1.3 to 3.2 % wide of the transistors' at every setting and
-corner, and its peak 3 to 8 % low, the most at 4 ns. Without mismatch the block
+The model's sigma runs 0.7 to 3.1 % wide of the transistors' at every setting and
+corner, and its peak 4 to 8 % low. Without mismatch the block
 runs see no LO leak (below 1e-13 V), so the model's feedthrough is that of a
 perfectly matched die; take the feedthrough row above for a real one.
 
@@ -209,13 +209,13 @@ perfectly matched die; take the feedthrough row above for a real one.
 long for CI: sigma against VSET for every code (model), the spectrum of a random
 BPSK train (model) and the output noise at the pulse peak (an estimate from
 ngspice .noise on the schematic). doc/records.md holds them with their run; the
-figures below are from `make records` on commit 6313b2b, at tt.
+figures below are from `make records` on commit ec63d09, at tt.
 
 | setting | sigma (ns, model) | 99 % occupied bandwidth (MHz) | 915 MHz line against the train's power (dB) |
 |---|---|---|---|
-| 4 ns | 4.34 | 133.0 | -47.3 |
-| 8 ns | 8.40 | 68.4 | -44.4 |
-| 12 ns | 12.54 | 46.0 | -42.7 |
+| 4 ns | 4.28 | 134.8 | -47.4 |
+| 8 ns | 8.34 | 68.9 | -44.5 |
+| 12 ns | 12.47 | 46.3 | -42.7 |
 
 The train is 256 pulses 200 ns apart with a seeded random polarity (130 of 256
 high). The line that remains is set by that imbalance alone, because the model
@@ -224,10 +224,10 @@ adds its own feedthrough (the row above).
 
 Output noise, from .noise at the operating point of the pulse's peak (8 ns
 setting, LO frozen with the quad fully steered): 6.4 nV/rtHz at 915 MHz and
-210 uV RMS over 0.5 to 1.4 GHz, 57.9 dB below the 164.7 mV peak. A frozen LO
+210 uV RMS over 0.5 to 1.4 GHz, 57.7 dB below the 162.1 mV peak. A frozen LO
 leaves out the baseband noise that the switching quad moves onto the carrier; at
-the mixer's input the signal is 47.0 dB above the noise over 1 to 450 MHz, so
-expect about 46.6 dB at the output. Both are estimates, not a noise transient.
+the mixer's input the signal is 46.8 dB above the noise over 1 to 450 MHz, so
+expect about 46.4 dB at the output. Both are estimates, not a noise transient.
 
 ## Area
 
@@ -235,15 +235,15 @@ Reported, not bound.
 
 | part | area (um^2) | source |
 |---|---|---|
-| Gaussian core, drawn (layout/gcore.py) | 45,226 | signoff/gcore.toml, CI run 14 |
-| sequencer, standard cells placed and routed | 2,074 | OpenROAD flow, CI run 14 (core 5,951 at 30 % utilisation) |
+| Gaussian core, drawn (layout/gcore.py) | 45,226 | signoff/gcore.toml, CI run 16 |
+| sequencer, standard cells placed and routed | 2,074 | OpenROAD flow, CI run 16 (core 5,951 at 30 % utilisation) |
 
 The other analog blocks are not drawn yet, so the macro's area is not known.
 
 ## Plots
 
 The output at the three settings at tt, with its envelope and the fitted
-Gaussian (schematic, CI run 14, written by `make plots`; doc/plots.txt names
+Gaussian (schematic, CI run 16, written by `make plots`; doc/plots.txt names
 the run folders):
 
 ![pulses at 4, 8 and 12 ns, tt](pulse_envelopes_tt.png)
@@ -253,7 +253,7 @@ sigma against VSET for every range code at tt (model, `make records`):
 ![sigma against VSET](records_sigma.png)
 
 LO feedthrough below the pulse peak in each of the 20 mismatch samples at tt
-(schematic, CI run 14, `make plots`):
+(schematic, CI run 16, `make plots`):
 
 ![feedthrough per sample](feedthrough_seeds_tt.png)
 
@@ -269,7 +269,7 @@ The Gaussian core's layout (`make layout-png`):
 ## Known limits
 
 - The output peak is held to 100 mV at least, but over the crossings of the
-  ranges that the locked corners leave out it reaches 188 mV at tt, -40 C with
+  ranges that the locked corners leave out it reaches 183 mV at tt, -40 C with
   best-case passives (doc/crossings.md); the peak follows the carrier path's gm.
 - The macro's DC operating point does not solve at ss_cold and at -40 C; every
   bench takes it from a 20 us transient (doc/failures.md). A simulation of your
