@@ -116,8 +116,9 @@ XRT VDDA VGREF VSS rppd w=2u l=14.55u
 .ends gcore
 
 * Flipped-voltage follower
-* DRAIN and SHUNT are one net in use; they are separate ports so that a testbench can
-* open the loop between them
+* DRAIN and SHUNT are one net in use. The loops bench opens the loop at the follower
+* device's drain instead (meas/loops.py), since a split between DRAIN and SHUNT leaves the
+* Miller branch's own loop closed around the follower
 .subckt gfollow IN OUT DRAIN SHUNT NB VSS
 * long sink, 20 uA: the follower device's gm sets the loop's bandwidth (the lag from TS
 * to OUT) and its output resistance (b)

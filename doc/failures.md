@@ -276,32 +276,32 @@ with the same margins to 0.001 degree. A supply ramp in the transient (2 us) gav
 different resting state and 7 degrees more margin, so it was not used.
 
 **The loops bench read the signal follower's shunt, not its loop.** It split DS from
-the 24 shunt gates and left the Miller branch (nulling resistor and capacitor) on the
-DS side, so the loop from XS through the follower to DS and back through the
+the 24 shunt gates and left the Miller branch (nulling resistor and capacitor) on
+the DS side, so the loop from XS through the follower to DS and back through the
 capacitor stayed closed, and the bench read the shunt's return ratio: 54.7 degrees
 at ff_hot, VSET 0.28 V, over the pulse's edge, where the whole loop kept 43.7 with
 the ramp held at VAPEX - 0.95 VSET (the bench below, extracted core of commit
 c1f9af5). The blocks deck opened the tail and apex cases and the reference follower
-the same way. Fix of the bench: meas/loops.py splits each follower's 8 drain
-fingers from its drain node, a point that the whole loop passes, in copies of the
-run's own core (benches/loops/copies.inc). The whole macro rests first at VSET 0.28
-and 0.44 V (rest.inc) and gives the copies their levels, and the sinks' current is
-the one that the macro's bias gives IBCORE; the resting copies sit within 0.001 mV
-of the macro's XS and XR. Each follower is taken at rest, with VTRI held at VAPEX -
-1.05, - 1.0, - 0.95 and - 0.9 VSET, in the tail (- 0.75 VSET) and at the apex. The
-copies run without the macro, and the bench took 2.3 minutes at ff_hot against
-3.7 before (each run alone on this machine). The blocks deck's cores held in the tail and at the apex had shared one 10 uA
-IBCORE sink, so each ran at half its bias; only the tail core is left, for the rest
-clamp's case, at its full bias. On SPARSE the blocks deck's DC steps then failed at
-ss, 1.08 V, -40 C (crossings), and its transient fallback leaves open the
-inductors that close its loops at DC (the clamp then read 3 pA and no loop crossed
-unity); on KLU dynamic gmin stepping solves it.
+the same way. Fix of the bench: meas/loops.py splits each follower's 8 drain fingers
+from its drain node, a point that the whole loop passes, in copies of the run's own
+core (benches/loops/copies.inc). The whole macro rests first at VSET 0.28 and 0.44 V
+(rest.inc) and gives the copies their levels, and the sinks' current is the one that
+the macro's bias gives IBCORE; the resting copies sit within 0.001 mV of the macro's
+XS and XR. Each follower is taken at rest, with VTRI held at VAPEX - 1.05, - 1.0, -
+0.95 and - 0.9 VSET, in the tail (- 0.75 VSET) and at the apex. The copies run
+without the macro, and the bench took 2.3 minutes at ff_hot against 3.7 before (each
+run alone on this machine). The blocks deck's cores held in the tail and at the apex
+had shared one 10 uA IBCORE sink, so each ran at half its bias; only the tail core
+is left, for the rest clamp's case, at its full bias. On SPARSE the blocks deck's DC
+steps then failed at ss, 1.08 V, -40 C (crossings), and its transient fallback
+leaves open the inductors that close its loops at DC (the clamp then read 3 pA and
+no loop crossed unity); on KLU dynamic gmin stepping solves it.
 
 Cause: the Miller branch's left-half-plane zero, 1/(2 pi Cc (Rz - 1/gm)) with the
 shunt's gm of 1.08 mS (schematic, ff_hot), sat near 270 MHz, over four times the
-loop's 60 MHz crossover, and gave little lead against the lag that the triode
-node's impedance adds through the follower's gate as the ramp nears the pulse's
-edge. The fault shows at ff_hot and low VSET only.
+loop's 60 MHz crossover, and gave little lead against the lag that the triode node's
+impedance adds through the follower's gate as the ramp nears the pulse's edge. The
+fault shows at ff_hot and low VSET only.
 
 Attempts, least margin over the seven states at ff_hot and VSET 0.28 V (loops,
 schematic core; the extracted core reads about 2 degrees lower), from 45.7:
@@ -312,23 +312,23 @@ schematic core; the extracted core reads about 2 degrees lower), from 45.7:
 - Cc 0.52 pF (18.6 um square) with the 2.6 kOhm resistor: 59.4 degrees and a
   lower envelope error, but it slows the follower: the core's own 4 ns peak fell
   6.5 to 7.7 % and its sigma widened 1.0 to 1.8 % (core bench, schematic, tt,
-  ss_cold and ff_hot), against 4.0 to 4.7 % and -0.8 to -1.3 % for the 6.3 kOhm
+  ss_cold and ff_hot), against 4.3 to 4.7 % and -0.7 to -1.2 % for the 6.3 kOhm
   resistor. Not kept: it costs more peak, and a wider sigma moves
   sigma_mid_seeds further from its row.
 
 Fix: the nulling resistor from 2.6 to 6.3 kOhm (rppd 0.5/12 um) in both followers
 and in the layout; its zero sits near 85 MHz. With the extracted core the signal
-follower's least margin is 52.0 degrees at ff_hot (0.28 V, VAPEX - 0.95 VSET),
-61.3 at ss_cold and 62.1 at tt, and the reference follower keeps 75.7 or more. The
-margin at ss_cold fell from 68.9 to 61.3 (cause not probed). The core's own 4 ns Gaussian (gcore bench,
-extracted) gives 2.60, 2.67 and 2.98 % envelope error at tt, ss_cold and ff_hot
-(2.58, 2.69 and 2.91 before), a peak of 84.9, 58.6 and 99.0 mV (88.8, 61.4 and
-103.1) and sigma 4.06, 4.35 and 3.79 ns (4.11, 4.39 and 3.85). The core's peak at
-ss_cold is now under the 60 mV floor of its budget; the output's peak rows keep
-their margin (pulse_4ns 125.9 mV at ff_hot). In CI run 16 the listed misses moved
-by less than a tenth: the worst LO feedthrough seed from 27.1 to 26.7 dB, as the
-leak stayed within 10 nV and the 4 ns peak fell about 4 % (samples 1 to 6 against
-commit c1f9af5), and the worst sigma_mid_seeds seed from 9.264 to 9.256 ns.
+follower's least margin is 52.0 degrees at ff_hot (0.28 V, VAPEX - 0.95 VSET), 61.3
+at ss_cold and 62.1 at tt, and the reference follower keeps 75.7 or more. The margin
+at ss_cold fell from 68.9 to 61.3 (cause not probed). The core's own 4 ns Gaussian
+(gcore bench, extracted) gives 2.60, 2.67 and 2.98 % envelope error at tt, ss_cold
+and ff_hot (2.58, 2.69 and 2.91 before), a peak of 84.9, 58.6 and 99.0 mV (88.8,
+61.4 and 103.1) and sigma 4.06, 4.35 and 3.79 ns (4.11, 4.39 and 3.85). The core's
+peak at ss_cold is now under the 60 mV floor of its budget; the output's peak rows
+keep their margin (pulse_4ns 125.9 mV at ff_hot). In CI run 16 the listed misses
+moved by less than a tenth: the worst LO feedthrough seed from 27.1 to 26.7 dB, as
+the leak stayed within 10 nV and the 4 ns peak fell about 4 % (samples 1 to 6
+against commit c1f9af5), and the worst sigma_mid_seeds seed from 9.264 to 9.256 ns.
 
 ## Carrier path and bias
 
