@@ -320,7 +320,7 @@ same commit.
    * - RV-17. loops split the follower inside its Miller loop: 54.7 degrees
        where the whole loop kept 43.7 (ff_hot, 0.28 V, edge).
      - high
-     - Drain-finger split; Rz 6.3 kOhm.
+     - Drain-finger split; Rz 6.2 kOhm.
      - loops, seven states, both followers
      - 52.0 degrees or more (CI run 16). Closed.
    * - C-9. Two review tables.

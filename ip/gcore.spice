@@ -129,7 +129,7 @@ XMF DRAIN IN OUT OUT sg13_lv_pmos w=64u l=0.5u ng=8
 * wide shunt in weak inversion: its VGS is the follower's drain, which must stay below XS by
 * the follower's saturation voltage, else the loop gain falls and b rises to 0.3
 XMS OUT SHUNT VSS VSS sg13_lv_nmos w=240u l=0.3u ng=24
-* Miller capacitor across the shunt, 0.35 pF, with a 6.3 kOhm nulling resistor: the output
+* Miller capacitor across the shunt, 0.35 pF, with a 6.2 kOhm nulling resistor: the output
 * pole then moves with the shunt's gm, not the follower's. With the pair off or just on, from
 * rest over the edge of the pulse, the follower's gate sees the triode node's impedance, and
 * a lead network to VSS kept as little as 28 degrees there. The resistor, well above 1/gm of

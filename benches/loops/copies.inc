@@ -9,8 +9,9 @@
 * double injection (Middlebrook), a voltage in one copy and a current in the other. The
 * whole core is copied because the loop reaches beyond the follower: the triode node's
 * impedance through the signal follower's gate, the pair's gate in the reference
-* follower's, and the bias lines IBCORE and NB. Each copy has its own bias sink, at the current
-* that the resting macro's bias block gives IBCORE, and the load that VG and VGREF see.
+* follower's, and the bias lines IBCORE and NB. Each copy takes its inputs through 50 ohm of its
+* own, so that no copy's injection reaches another's, and has its own bias sink, at the
+* current that the resting macro's bias block gives IBCORE.
 .include gcore_split.spice
 
 VDD vdda 0 {vdd}
@@ -33,24 +34,28 @@ VTE090 vt_e090 0 {vapex - 0.90*vset}
 VTTAIL vt_tail 0 {vapex - 0.75*vset}
 VTAPEX vt_apex 0 {vapex}
 
+* one copy: its inputs through 50 ohm each from the levels above, its own bias sink and the
+* load that VG and VGREF see
+.subckt fcopy vtri vgr vb vbl segl segh vdda avs=0 ais=0 avr=0 air=0
+RTR vtri vtric 50
+RGR vgr vgrc 50
+RB vb vbc 50
+RBL vbl vblc 50
+RSL segl seglc 50
+RSH segh seghc 50
+ISK ib 0 {ibcore}
+X vtric vgrc vbc vblc seglc seghc vrep ib vg vgref vdda 0 gcore_split avs={avs} ais={ais}
++ avr={avr} air={air}
+XCG vg 0 cparasitic c=38f
+XCR vgref 0 cparasitic c=38f
+.ends fcopy
+
 * one state: signal follower (s) and reference follower (r), voltage (v) and current (i)
 .subckt fstate vtri vgr vb vbl segl segh vdda
-ISV ibsv 0 {ibcore}
-ISI ibsi 0 {ibcore}
-IRV ibrv 0 {ibcore}
-IRI ibri 0 {ibcore}
-Xsv vtri vgr vb vbl segl segh vrepsv ibsv vgsv vgrefsv vdda 0 gcore_split avs=1
-Xsi vtri vgr vb vbl segl segh vrepsi ibsi vgsi vgrefsi vdda 0 gcore_split ais=1
-Xrv vtri vgr vb vbl segl segh vreprv ibrv vgrv vgrefrv vdda 0 gcore_split avr=1
-Xri vtri vgr vb vbl segl segh vrepri ibri vgri vgrefri vdda 0 gcore_split air=1
-XCGSV vgsv 0 cparasitic c=38f
-XCRSV vgrefsv 0 cparasitic c=38f
-XCGSI vgsi 0 cparasitic c=38f
-XCRSI vgrefsi 0 cparasitic c=38f
-XCGRV vgrv 0 cparasitic c=38f
-XCRRV vgrefrv 0 cparasitic c=38f
-XCGRI vgri 0 cparasitic c=38f
-XCRRI vgrefri 0 cparasitic c=38f
+Xsv vtri vgr vb vbl segl segh vdda fcopy avs=1
+Xsi vtri vgr vb vbl segl segh vdda fcopy ais=1
+Xrv vtri vgr vb vbl segl segh vdda fcopy avr=1
+Xri vtri vgr vb vbl segl segh vdda fcopy air=1
 .ends fstate
 
 Xrest vt_rest vgr vb vbl segl segh vdda fstate
@@ -68,12 +73,12 @@ set followers = ( s r )
 option klu
 op
 * the resting copies must sit where the resting macro's core does
-let xs_rest_offset_mv = 1e3*(v(xrest.xsv.xs) - v(xs_macro))
-let xr_rest_offset_mv = 1e3*(v(xrest.xrv.xr) - v(xr_macro))
+let xs_rest_offset_mv = 1e3*(v(xrest.xsv.x.xs) - v(xs_macro))
+let xr_rest_offset_mv = 1e3*(v(xrest.xrv.x.xr) - v(xr_macro))
 echo "xs_rest_offset_mv = $&xs_rest_offset_mv"
 echo "xr_rest_offset_mv = $&xr_rest_offset_mv"
 foreach state $states
-  let xs = v(x{$state}.xsv.xs)
+  let xs = v(x{$state}.xsv.x.xs)
   echo "xs_{$state}_v = $&xs"
 end
 let failed = 0
@@ -92,7 +97,7 @@ end
 * keep the loop nodes only
 foreach state $states
   foreach f $followers
-    save v(x{$state}.x{$f}v.mj{$f}) v(x{$state}.x{$f}v.mx{$f}) i(v.x{$state}.x{$f}i.viy{$f}) i(v.x{$state}.x{$f}i.vix{$f})
+    save v(x{$state}.x{$f}v.x.mj{$f}) v(x{$state}.x{$f}v.x.mx{$f}) i(v.x{$state}.x{$f}i.x.viy{$f}) i(v.x{$state}.x{$f}i.x.vix{$f})
   end
 end
 ac dec 40 1k 10G
@@ -104,8 +109,8 @@ foreach state $states
   foreach f $followers
     * voltage and current loop gains, then the loop gain, and its margin at the crossing,
     * the phase folded into one turn
-    let tv = -v(x{$state}.x{$f}v.mj{$f})/v(x{$state}.x{$f}v.mx{$f})
-    let ti = -i(v.x{$state}.x{$f}i.viy{$f})/i(v.x{$state}.x{$f}i.vix{$f})
+    let tv = -v(x{$state}.x{$f}v.x.mj{$f})/v(x{$state}.x{$f}v.x.mx{$f})
+    let ti = -i(v.x{$state}.x{$f}i.x.viy{$f})/i(v.x{$state}.x{$f}i.x.vix{$f})
     let t = (tv*ti - 1)/(tv + ti + 2)
     let m = db(t)
     let p = 180/pi*cph(t)

@@ -154,7 +154,7 @@ went from sample 14 at 29.0 dB to sample 6 at 27.1 dB while the median rose from
 35.6 to 37.8 dB and the RMS leak over the 20 seeds stayed at 34.3 and 33.9 dB below
 the peak, and sigma's mean and spread stayed at 8.30 and 0.46 against 8.28 and 0.43
 ns (the full `signoff run` of commit a56e59c's tree against CI run 14). At a matched
-corner the core leaks nothing, so no systematic term changed. The followers' 6.3
+corner the core leaks nothing, so no systematic term changed. The followers' 6.2
 kOhm nulling resistor then left the leak as it was (within 10 nV in samples 1 to 6,
 `signoff sim signoff/osage_pulse.toml feedthrough --corner tt --samples 6` on commit
 c1f9af5 against CI run 16) and lowered the 4 ns pulse's peak by 3.8 to 4.4 %, so
@@ -185,7 +185,7 @@ triode, whose gate sits about 0.7 VK above VB (a third of the lift resistor is r
 so the lift falls against VK at cold), so R kp = 2 ln 90 Ut / VSET^2 and
 sigma = VSET / (3 s) times the law ratio r. Flipped-voltage followers hold the
 pair's sources; each carries a 0.35 pF Miller capacitor across its shunt with a
-6.3 kOhm nulling resistor, whose zero sits near the loop's crossover, so that its
+6.2 kOhm nulling resistor, whose zero sits near the loop's crossover, so that its
 loop keeps its margin with the pair off or just on, at rest and over the pulse's
 edge, where the triode node's impedance reaches the loop through the follower's
 gate. The benches corelaw (DC, core alone, commit 3686a5f) and loops give:
@@ -324,7 +324,7 @@ The bench then runs the model in Icarus and the transistor path at the 4, 8 and
 The model's sigma runs 0.7 to 3.1 % wide everywhere; doc/failures.md (Model) tells
 how the first bench ran 5 to 12 % narrow and what fixed it. The model's peak runs 4
 to 8 % low: it takes the core's gain from one sharp triangle, and that gain fell
-from 1.04 to 0.98 at tt with the followers' 6.3 kOhm nulling resistor (CI runs 14
+from 1.04 to 0.98 at tt with the followers' 6.2 kOhm nulling resistor (CI runs 14
 and 16), more than the path's peak fell at the 8 and 12 ns settings. The model bench took 4 to 6 minutes
 a corner in CI run 16, with the other benches sharing the cores.
 

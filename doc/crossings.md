@@ -43,7 +43,7 @@ crossings). The likely cause, not yet probed, is that with rppd's small temperat
 coefficient the carrier path's gm-set gains follow the devices' mobility. The
 locked corners give 141 to 165 mV (README, CI run 10).
 
-The signal follower's Miller capacitor (commit a56e59c) and its 6.3 kOhm nulling
+The signal follower's Miller capacitor (commit a56e59c) and its 6.2 kOhm nulling
 resistor (commit ec63d09) lowered the 4 ns setting's output peak by 4 to 7 % and
 then about 4 % more: at tt_bcs_cold it now gives 182.9 mV with 3.32 % envelope
 error and sigma 3.98 ns (`signoff sim crossings/crossings.toml pulse_4ns --corner

@@ -305,18 +305,18 @@ fault shows at ff_hot and low VSET only.
 
 Attempts, least margin over the seven states at ff_hot and VSET 0.28 V (loops,
 schematic core; the extracted core reads about 2 degrees lower), from 45.7:
-- Rz 3.9 kOhm (rppd 0.5/7.2 um): 49.8.
-- Rz 5.2 kOhm (9.6 um): 52.7.
-- Rz 6.3 kOhm (12 um): 54.2; 7.8 kOhm (14.4 um) gave 54.5, so the lead has
-  saturated by 6.3 kOhm.
+- Rz 3.8 kOhm (rppd 0.5/7.2 um): 49.8.
+- Rz 5.0 kOhm (9.6 um): 52.7.
+- Rz 6.2 kOhm (12 um): 54.2; 7.5 kOhm (14.4 um) gave 54.5, so the lead has
+  saturated by 6.2 kOhm.
 - Cc 0.52 pF (18.6 um square) with the 2.6 kOhm resistor: 59.4 degrees and a
   lower envelope error, but it slows the follower: the core's own 4 ns peak fell
   6.5 to 7.7 % and its sigma widened 1.0 to 1.8 % (core bench, schematic, tt,
-  ss_cold and ff_hot), against 4.3 to 4.7 % and -0.7 to -1.2 % for the 6.3 kOhm
+  ss_cold and ff_hot), against 4.3 to 4.7 % and -0.7 to -1.2 % for the 6.2 kOhm
   resistor. Not kept: it costs more peak, and a wider sigma moves
   sigma_mid_seeds further from its row.
 
-Fix: the nulling resistor from 2.6 to 6.3 kOhm (rppd 0.5/12 um) in both followers
+Fix: the nulling resistor from 2.6 to 6.2 kOhm (rppd 0.5/12 um) in both followers
 and in the layout; its zero sits near 85 MHz. With the extracted core the signal
 follower's least margin is 52.0 degrees at ff_hot (0.28 V, VAPEX - 0.95 VSET), 61.3
 at ss_cold and 62.1 at tt, and the reference follower keeps 75.7 or more. The margin
