@@ -322,7 +322,7 @@ same commit.
      - high
      - Drain-finger split; Rz 6.2 kOhm.
      - loops, seven states, both followers
-     - 52.0 degrees or more (CI run 16). Closed.
+     - 52.0 degrees or more (CI run 17). Closed.
    * - C-9. Two review tables.
      - low
      - This table.

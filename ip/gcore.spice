@@ -134,9 +134,9 @@ XMS OUT SHUNT VSS VSS sg13_lv_nmos w=240u l=0.3u ng=24
 * rest over the edge of the pulse, the follower's gate sees the triode node's impedance, and
 * a lead network to VSS kept as little as 28 degrees there. The resistor, well above 1/gm of
 * the shunt (0.9 kOhm at ff_hot), puts the zero 1/(2 pi Cc (Rz - 1/gm)) in the left half
-* plane at about 85 MHz, near the loop's 60 MHz crossover, where its lead holds the margin
-* over the pulse's edge at ff_hot and low VSET; 2.6 kOhm put it near 270 MHz and left 43.7
-* degrees there
+* plane at about 85 MHz, near the loop's crossover (66 to 67 MHz over the pulse's edge at
+* ff_hot and low VSET), where its lead holds the margin; 2.6 kOhm put it near 270 MHz and
+* left 43.7 degrees there
 XRZ DRAIN DZ VSS rppd w=0.5u l=12u
 XCD DZ OUT cap_cmim w=15.2u l=15.2u
 .ends gfollow

@@ -62,7 +62,7 @@ and their estimated wire loads; ip/osage_pulse.spice adds the sequencer.
 
 ## Key parameters
 
-Figures are from CI run 16 (`bash .ci/run` of commit ec63d09 in a fresh clone:
+Figures are from CI run 17 (`bash .ci/run` of commit 1c2df0c in a fresh clone:
 the whole `signoff run`, every block a schematic but the Gaussian core, which is
 its extracted layout), except the settling after a finger switch, which is from
 `signoff sim signoff/osage_pulse.toml fingerswitch --corner tt,ss_cold,ff_hot`
@@ -92,7 +92,7 @@ on commit 1023f1d (no row uses that bench, so CI does not run it).
 
 ## Results
 
-Every row of the locked limits and the project's own rows, from CI run 16:
+Every row of the locked limits and the project's own rows, from CI run 17:
 `signoff run signoff/osage_pulse.toml` (schematics, the Gaussian core extracted)
 and `signoff run signoff/gcore.toml` (the extracted core alone; its row is also
 given on the schematic core, from `signoff sim signoff/gcore.toml core
@@ -116,7 +116,7 @@ given on the schematic core, from `signoff sim signoff/gcore.toml core
 | lo_feedthrough_stretch | >= 35 | dB | 26.74 to 58.62 |  |  | missed (stretch) |
 | power | <= 6.5 | mW | 6.478 |  |  | met |
 | vb_loop_phase_margin | >= 60 | deg | 80.47 | 84.22 | 79.56 | met |
-| local_loops_phase_margin | >= 45 | deg | 62.14 | 61.35 | 51.98 | met |
+| local_loops_phase_margin | >= 45 | deg | 62.16 | 61.36 | 52.00 | met |
 | ptat_startup | <= 10 | us | 5.964 | 7.442 | 3.35 | met |
 | model_sigma | <= 8 | % | 2.285 | 1.694 | 3.097 | met |
 | seq_bench | <= 0 | checks | 0 |  |  | met (Icarus, no corner) |
@@ -138,7 +138,7 @@ signoff labels these figures "on the schematic", as all blocks but the core are
 schematics; every bench that holds the core simulates its extracted layout. On
 the schematic core, core_envelope_error is 2.44 % at tt, 2.31 % at ss_cold and
 2.76 % at ff_hot (`signoff sim signoff/gcore.toml core --schematic`, commit
-ec63d09). Each planted fault is caught in CI run 16: the PTAT start-up device
+ec63d09). Each planted fault is caught in CI run 17: the PTAT start-up device
 left open (ptat_startup_forced), the ramp's two-unit up segment drawn with 16
 fingers instead of 18 (ramp_up_down, 3.02 to 3.29 % over the corners), a held
 strobe firing with the RANGE present when it fires instead of its own (seq_bench)
@@ -199,7 +199,7 @@ gate. The benches corelaw (DC, core alone, commit 3686a5f) and loops give:
 | rest, least over VSET ends and states (sigma) | 3.22 | 3.23 | 3.24 |
 | clamp current at rest (uA, schematic core) | 19.7 | 28.0 | 31.3 |
 | clamp sense bias at the apex (uA, schematic core) | 0.13 | 0.13 | 0.13 |
-| signal follower phase margin, least of its seven states from rest to the apex at VSET 0.28 and 0.44 V (deg, loops, extracted core, commit ec63d09) | 62.3 | 62.1 | 56.8 |
+| signal follower phase margin, least of its seven states from rest to the apex at VSET 0.28 and 0.44 V (deg, loops, extracted core, commit 1c2df0c) | 62.4 | 62.2 | 56.8 |
 | reference follower phase margin, the same (deg) | 76.1 | 75.7 | 76.8 |
 | rest clamp loop phase margin (deg) | 94.6 | 97.8 | 102.1 |
 
@@ -308,7 +308,7 @@ runs at the same corner (meas/model.py, benches/model/): the core's DC law (nine
 cases), four ramps, the core alone on a sharp triangle, and the carrier path
 driven at VG (leak at both POL states, a slow gain ramp, a step, a 4 ns Gaussian).
 The bench then runs the model in Icarus and the transistor path at the 4, 8 and
-12 ns settings and prints sigma_err_pct, the largest difference. CI run 16:
+12 ns settings and prints sigma_err_pct, the largest difference. CI run 17:
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -326,7 +326,8 @@ how the first bench ran 5 to 12 % narrow and what fixed it. The model's peak run
 to 8 % low: it takes the core's gain from one sharp triangle, and that gain fell
 from 1.04 to 0.98 at tt with the followers' 6.2 kOhm nulling resistor (CI runs 14
 and 16), more than the path's peak fell at the 8 and 12 ns settings. The model bench took 4 to 6 minutes
-a corner in CI run 16, with the other benches sharing the cores.
+a corner in CI run 16 and 5 to 8 in CI run 17, with the other benches sharing the
+cores.
 
 ## Sequencer
 
@@ -339,7 +340,7 @@ width, with back-to-back and held strobes, OVERRUN, HOLD at both polarities, a
 reset mid-pulse, and CLK and DONE at seeded random phase (seed 1, 200 random
 strobes). tests/rtl/seq_reset_tb.sv fails on any X or Z at an output after reset.
 scripts/seq_sim.py runs both (bench seq_sim) and prints failures and
-unknown_outputs, 0 and 0 in CI run 16. flow/run.sh takes the same RTL through the
+unknown_outputs, 0 and 0 in CI run 17. flow/run.sh takes the same RTL through the
 kit's stock OpenROAD flow (flow/config.mk: slow and fast corners, 5 % derate on
 cells and nets, 100 MHz); meas/flow.py reads the route and final reports (bench
 seq_flow): 0 route violations, setup slack 1.79 ns and hold slack 0.12 ns in CI
@@ -348,41 +349,44 @@ the same RTL (`make netlist`).
 
 ## Run time
 
-CI run 16 (`bash .ci/run` of commit ec63d09 in a fresh clone with an empty HOME, 8
-cores, nothing else running) took 23.2 minutes and 156.6 CPU minutes in all (`time`:
-155.7 user, 0.9 system), inside the budget of 30 minutes on 8 cores and 200 CPU
-minutes. The loops bench takes 8.2 CPU minutes: each VSET end rests the whole macro
-once for its levels, and the copies of the core then run without it. On 2 cores the
-same work needs at least 78 minutes, its CPU time shared by two, inside CI's 2 hours. The spec stage took 18.6
-minutes and the planted faults, which run after it, 3.1 minutes. The time of each
-bench's runs, from its run folders (start to last write, so runs that shared the
-cores count their waiting too):
+CI run 17 (`bash .ci/run` of commit 1c2df0c in a fresh clone with an empty HOME, 8
+cores, nothing else running) took 28.2 minutes and 191.4 CPU minutes in all (`time`:
+190.2 user, 1.1 system), inside the budget of 30 minutes on 8 cores and 200 CPU
+minutes by 6 % and 4 %. CI run 16, of commit ec63d09 the hour before, whose benches
+differ only in the loops bench's 50 ohm inputs, took 23.2 and 156.6: every bench
+took 1.1 to 1.4 times as long in run 17, so the gap is this machine. The loops bench
+takes 9.2 CPU minutes: each VSET end rests the whole macro once for its levels, and
+the copies of the core then run without it. On 2 cores the same work needs at least
+96 minutes, its CPU time shared by two, inside CI's 2 hours. The spec stage took
+22.8 minutes and the planted faults, which run after it, 3.6 minutes. The time of
+each bench's runs, from its run folders (start to last write, so runs that shared
+the cores count their waiting too):
 
 | configuration | bench | runs | longest run (min) | all runs (CPU min) |
 |---|---|---|---|---|
-| osage_pulse | feedthrough | 20 | 1.6 | 27.5 |
-| osage_pulse | pulse_12ns | 3 | 6.5 | 15.5 |
-| osage_pulse | model | 3 | 5.9 | 15.1 |
-| osage_pulse | sigma_range | 3 | 4.9 | 13.6 |
-| osage_pulse | sigma_mid_seeds | 20 | 0.7 | 12.9 |
-| osage_pulse | pulse_8ns | 3 | 4.4 | 11.1 |
-| osage_pulse | sigma_mid | 9 | 1.5 | 8.9 |
-| osage_pulse | sequence | 3 | 4.0 | 8.5 |
-| osage_pulse | loops | 3 | 2.8 | 8.2 |
-| osage_pulse | sequence_reset | 3 | 3.7 | 8.0 |
-| osage_pulse | trigen | 3 | 1.6 | 4.7 |
-| osage_pulse | fault trigen_up_segment (trigen) | 3 | 1.6 | 4.6 |
-| osage_pulse | pulse_4ns | 3 | 1.8 | 3.7 |
-| osage_pulse | corelaw | 3 | 1.1 | 2.9 |
-| osage_pulse | startup_slow | 3 | 0.7 | 1.9 |
-| gcore | core | 3 | 1.0 | 1.8 |
-| osage_pulse | startup | 3 | 0.5 | 1.6 |
-| osage_pulse | startup_forced | 3 | 0.5 | 1.5 |
-| osage_pulse | fault ptat_startup_open (startup_forced) | 3 | 0.5 | 1.5 |
+| osage_pulse | feedthrough | 20 | 2.0 | 33.3 |
+| osage_pulse | model | 3 | 8.0 | 19.4 |
+| osage_pulse | pulse_12ns | 3 | 7.4 | 17.8 |
+| osage_pulse | sigma_mid_seeds | 20 | 1.0 | 17.4 |
+| osage_pulse | sigma_range | 3 | 6.0 | 16.7 |
+| osage_pulse | pulse_8ns | 3 | 5.0 | 12.8 |
+| osage_pulse | sequence | 3 | 5.4 | 11.1 |
+| osage_pulse | sigma_mid | 9 | 1.8 | 10.8 |
+| osage_pulse | sequence_reset | 3 | 4.6 | 9.8 |
+| osage_pulse | loops | 3 | 3.1 | 9.2 |
+| osage_pulse | trigen | 3 | 2.2 | 6.2 |
+| osage_pulse | fault trigen_up_segment (trigen) | 3 | 1.9 | 5.5 |
+| osage_pulse | pulse_4ns | 3 | 2.0 | 4.4 |
+| osage_pulse | corelaw | 3 | 1.4 | 3.8 |
+| osage_pulse | startup_slow | 3 | 0.8 | 2.4 |
+| gcore | core | 3 | 1.1 | 2.1 |
+| osage_pulse | startup_forced | 3 | 0.7 | 1.9 |
+| osage_pulse | startup | 3 | 0.6 | 1.8 |
+| osage_pulse | fault ptat_startup_open (startup_forced) | 3 | 0.6 | 1.7 |
 | osage_pulse | vbloop | 3 | 0.5 | 1.1 |
-| osage_pulse | seq_flow | 1 | 1.0 | 1.0 |
-| osage_pulse | seq_sim | 1 | 0.1 | 0.1 |
+| osage_pulse | seq_flow | 1 | 1.1 | 1.1 |
 | osage_pulse | fault seq_held_range (seq_sim) | 1 | 0.1 | 0.1 |
+| osage_pulse | seq_sim | 1 | 0.1 | 0.1 |
 
 The whole-IP benches, with the sequencer's cells, are the long ones. Their DC
 operating point fails at ss_cold and is taken from a 20 us transient (op_fallback

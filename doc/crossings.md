@@ -54,14 +54,14 @@ crossings were not rerun.
 
 | corner | VB loop phase margin (deg) | signal follower phase margin (deg) | worst local loop (deg) | PTAT settled (us) | VB settled (us) | PTAT from forced zero (us) |
 |---|---|---|---|---|---|---|
-| tt | 83.0 | 64.5 | 64.5 | 5.97 | 7.48 | 5.22 |
+| tt | 83.0 | 64.6 | 64.6 | 5.97 | 7.48 | 5.22 |
 | ss_cold_bcs | 87.0 | 65.9 | 65.9 | 5.85 | 7.72 | 4.91 |
 | ff_hot_lowv_wcs | 79.9 | 60.9 | 60.9 | 4.21 | 6.15 | 2.81 |
 | tt_bcs_cold | 86.0 | 65.3 | 65.3 | 5.65 | 7.33 | 4.90 |
-| tt_wcs_hot | 80.4 | 59.6 | 59.6 | 5.03 | 6.79 | 5.29 |
+| tt_wcs_hot | 80.4 | 59.7 | 59.7 | 5.03 | 6.79 | 5.29 |
 
 The two phase-margin columns come from `signoff sim crossings/crossings.toml loops`
-on commit ec63d09, the others from the run named above. All meet their rows (60, 45
+on commit 1c2df0c, the others from the run named above. All meet their rows (60, 45
 and 10 us), the local loops by 14 degrees or more. The worst local loop at every
 crossing is the signal follower at VSET 0.28 V, at rest or over the pulse's edge
 (VTRI at VAPEX - 1.05 to - 0.9 VSET); the reference follower keeps 76.4 degrees or

@@ -66,7 +66,7 @@ ff_hot (fast devices, best-case passives, 1.32 V, 85 C).
 **Setting sigma.** Choose the range code for the width you need, then VSET within
 the code. sigma grows in proportion to VSET inside a code and by about 1.4 times
 from one code to the next slower one (ramp currents 14, 10, 7 and 5 units). At tt
-the pulse benches use these settings (sigma from the schematic, CI run 16):
+the pulse benches use these settings (sigma from the schematic, CI run 17):
 
 | setting | RANGE1:0 | VSET (V) | sigma at tt (ns) |
 |---|---|---|---|
@@ -109,7 +109,7 @@ release fires normally.
 ## Timing
 
 From the model bench's transistor path (schematics with the extracted core) and
-the sequencer's RTL, CI run 16 (below). TRIG rises one CLK cycle after the
+the sequencer's RTL, CI run 17 (below). TRIG rises one CLK cycle after the
 rising edge that samples STROBE.
 
 | parameter | min | typ | max | unit | source |
@@ -130,7 +130,7 @@ and the ramp's turn at the apex, the core and the carrier path add about 4 ns.
 ## Characteristics
 
 Every row is held by `signoff run` at the three corners. The figures are from CI
-run 16: `bash .ci/run` of commit ec63d09 in a fresh clone, which ends SIGNOFF
+run 17: `bash .ci/run` of commit 1c2df0c in a fresh clone, which ends SIGNOFF
 PASS on both configurations. "Schematic" means every block as its schematic with
 the Gaussian core as its extracted layout (wiring capacitance), as every bench
 that holds the core runs it. min and max are over the three corners (and over
@@ -155,7 +155,7 @@ that holds the core runs it. min and max are over the three corners (and over
 | ramp slope, up against down, worst code | <= 1 | 0.44 | 0.44 | 0.91 | % | schematic |
 | first ramp after a range change against the second | <= 1 | 0.42 | 0.44 | 0.44 | % | schematic |
 | VB loop phase margin | >= 60 | 79.6 | 80.5 | 84.2 | deg | schematic |
-| least phase margin of the local loops | >= 45 | 52.0 | 62.1 | 62.1 | deg | schematic |
+| least phase margin of the local loops | >= 45 | 52.0 | 62.2 | 62.2 | deg | schematic |
 | PTAT cell settled after a 1 us supply ramp | <= 10 | 3.35 | 5.96 | 7.44 | us | schematic |
 | PTAT cell settled after a forced zero-current state | <= 10 | 0.42 | 5.22 | 6.49 | us | schematic |
 | pair current in the signal triode, b = R I / Ut | <= 0.05 | 0.033 | 0.035 | 0.045 | | schematic |
@@ -187,7 +187,7 @@ signoff/osage_pulse.toml model --corner CORNER`) writes that file from block run
 at the corner: the core's DC law at three VSET points and three finger states,
 the four ramps, the core's response to a sharp triangle, and the carrier path's
 gain, phase, leak, poles and delays. The same bench then runs the model and the
-transistor path (schematic, extracted core) at the three settings, CI run 16:
+transistor path (schematic, extracted core) at the three settings, CI run 17:
 
 | setting | sigma, model / path (ns) | peak, model / path (mV) | TRIG to peak, model / path (ns) |
 |---|---|---|---|
@@ -235,8 +235,8 @@ Reported, not bound.
 
 | part | area (um^2) | source |
 |---|---|---|
-| Gaussian core, drawn (layout/gcore.py) | 45,226 | signoff/gcore.toml, CI run 16 |
-| sequencer, standard cells placed and routed | 2,074 | OpenROAD flow, CI run 16 (core 5,951 at 30 % utilisation) |
+| Gaussian core, drawn (layout/gcore.py) | 45,226 | signoff/gcore.toml, CI run 17 |
+| sequencer, standard cells placed and routed | 2,074 | OpenROAD flow, CI run 17 (core 5,951 at 30 % utilisation) |
 
 The other analog blocks are not drawn yet, so the macro's area is not known.
 

@@ -318,17 +318,18 @@ schematic core; the extracted core reads about 2 degrees lower), from 45.7:
 
 Fix: the nulling resistor from 2.6 to 6.2 kOhm (rppd 0.5/12 um) in both followers
 and in the layout; its zero sits near 85 MHz. With the extracted core the signal
-follower's least margin is 52.0 degrees at ff_hot (0.28 V, VAPEX - 0.95 VSET), 61.3
-at ss_cold and 62.1 at tt, and the reference follower keeps 75.7 or more. The margin
-at ss_cold fell from 68.9 to 61.3 (cause not probed). The core's own 4 ns Gaussian
-(gcore bench, extracted) gives 2.60, 2.67 and 2.98 % envelope error at tt, ss_cold
-and ff_hot (2.58, 2.69 and 2.91 before), a peak of 84.9, 58.6 and 99.0 mV (88.8,
-61.4 and 103.1) and sigma 4.06, 4.35 and 3.79 ns (4.11, 4.39 and 3.85). The core's
-peak at ss_cold is now under the 60 mV floor of its budget; the output's peak rows
-keep their margin (pulse_4ns 125.9 mV at ff_hot). In CI run 16 the listed misses
-moved by less than a tenth: the worst LO feedthrough seed from 27.1 to 26.7 dB, as
-the leak stayed within 10 nV and the 4 ns peak fell about 4 % (samples 1 to 6
-against commit c1f9af5), and the worst sigma_mid_seeds seed from 9.264 to 9.256 ns.
+follower's least margin is 52.0 degrees at ff_hot (0.28 V, VAPEX - 0.95 VSET), 61.4
+at ss_cold and 62.2 at tt (CI run 17), and the reference follower keeps 75.7 or
+more. The margin at ss_cold fell from 68.9 to 61.4 (cause not probed). The core's
+own 4 ns Gaussian (gcore bench, extracted) gives 2.60, 2.67 and 2.98 % envelope
+error at tt, ss_cold and ff_hot (2.58, 2.69 and 2.91 before), a peak of 84.9, 58.6
+and 99.0 mV (88.8, 61.4 and 103.1) and sigma 4.06, 4.35 and 3.79 ns (4.11, 4.39 and
+3.85). The core's peak at ss_cold is now under the 60 mV floor of its budget; the
+output's peak rows keep their margin (pulse_4ns 125.9 mV at ff_hot). In CI run 16
+the listed misses moved by less than a tenth: the worst LO feedthrough seed from
+27.1 to 26.7 dB, as the leak stayed within 10 nV and the 4 ns peak fell about 4 %
+(samples 1 to 6 against commit c1f9af5), and the worst sigma_mid_seeds seed from
+9.264 to 9.256 ns.
 
 ## Carrier path and bias
 
