@@ -60,8 +60,8 @@ crossings were not rerun.
 | tt_bcs_cold | 86.0 | 65.3 | 65.3 | 5.65 | 7.33 | 4.90 |
 | tt_wcs_hot | 80.4 | 59.7 | 59.7 | 5.03 | 6.79 | 5.29 |
 
-The two phase-margin columns come from `signoff sim crossings/crossings.toml loops`
-on commit 1c2df0c, the others from the run named above. All meet their rows (60, 45
+The signal follower and worst local loop columns come from `signoff sim
+crossings/crossings.toml loops` on commit 1c2df0c, the others from the run named above. All meet their rows (60, 45
 and 10 us), the local loops by 14 degrees or more. The worst local loop at every
 crossing is the signal follower at VSET 0.28 V, at rest or over the pulse's edge
 (VTRI at VAPEX - 1.05 to - 0.9 VSET); the reference follower keeps 76.4 degrees or
