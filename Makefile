@@ -11,7 +11,7 @@ BUILD    := build
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LYP      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all deps netlist layout layout-png test unit signoff pulse plots crossings sigma-seeds seq-flow clean \
+.PHONY: all deps netlist layout layout-png latchup test unit signoff pulse plots crossings sigma-seeds seq-flow clean \
 	records records-sigma records-train records-noise records-doc
 
 all: netlist layout
@@ -41,6 +41,11 @@ $(BUILD)/gds/gcore.gds: layout/gcore.py
 layout-png: $(BUILD)/gds/gcore.gds
 	$(KLAYOUT) -r layout/picture.py -rd gds=$< -rd lyp=$(LYP) -rd png=doc/gcore_layout.png
 
+# every part of the core's N+ area within 20 um of a substrate tie (LU.b), measured
+# point by point, which the kit's deck does not do
+latchup: $(BUILD)/gds/gcore.gds
+	$(PYTHON) -m meas.latchup $<
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -50,12 +55,12 @@ signoff: netlist layout
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
-test: deps netlist layout unit signoff
+test: deps netlist layout latchup unit signoff
 
 # Python packages the measurement and the tests import
 deps:
-	@echo "make: installing numpy, scipy, matplotlib and pytest"
-	$(PYTHON) -m pip install -q --root-user-action=ignore --disable-pip-version-check numpy scipy matplotlib pytest
+	@echo "make: installing numpy, scipy, matplotlib, klayout and pytest"
+	$(PYTHON) -m pip install -q --root-user-action=ignore --disable-pip-version-check numpy scipy matplotlib klayout pytest
 
 # main job: the mid-setting pulse pair at tt, its figures and a plot
 pulse: deps netlist layout

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was built (DR-1 to DR-10), again after
 its revision (RV-1 to RV-10), and the first cut was reviewed twice: once by
 reading the plan against the first circuits (R2-1 to R2-4) and once from the
-first cut's CI run (C-1 to C-9). The layout (L-1, L-2) and the model (M-1) added
+first cut's CI run (C-1 to C-9). The layout (L-1 to L-3) and the model (M-1) added
 their findings, and the plan's revision after the second cut was reviewed again
 (RV-11 to RV-15, RV-16 from the loops at rest and RV-17 from where they are
 opened); those rows are answered by the margin work that follows, and say where
@@ -276,6 +276,13 @@ same commit.
      - Two centred rows, each group common-centroid.
      - layout/gcore.py's centroid check
      - Offset 0 in every group. Closed.
+   * - L-3. The middle of each follower sink lay 37 um from a substrate tie,
+       against LU.b's 20 um, and the kit's deck passed it.
+     - high
+     - Each sink four units with a tie between units; the distance measured
+       at every part of the N+ area (doc/failures.md, Layout).
+     - ``make latchup`` (meas/latchup.py), in ``make test``
+     - 16.54 um at worst, in the middle of the exponential pair. Closed.
    * - M-1. The first model ran 5 to 12 % narrow at 4 ns (ff_hot 12.4 %).
      - high
      - The ramp's rounded apex, a pole and gain for the core and one for the

@@ -84,17 +84,25 @@ PAIR_ROW = [
     ("MSR", "nmos", 240, 0.3, 24, "XR", "DR", "VSS"),
 ]
 
-# bias and follower sinks, in two rows to keep the cell near square
+# bias and follower sinks, in two rows to keep the cell near square. Each sink is
+# four units of the bias diode's size with a substrate tie between units, which
+# keeps every part of it within LU.b's 20 um of a tie.
 SINK_ROW = [
     ("MNB1", "nmos", 32, 4, 4, "NB", "NB", "VSS"),
+    TIE,
     ("MNB2", "nmos", 32, 4, 4, "NB", "NB", "VSS"),
-    ("MNS", "nmos", 128, 4, 16, "DS", "NB", "VSS"),
+] + [
+    device
+    for unit in "ABCD"
+    for device in (TIE, (f"MNS_{unit}", "nmos", 32, 4, 4, "DS", "NB", "VSS"))
 ]
 
 # reference follower sink, clamp and group switches
 SWITCH_ROW = [
-    ("MNR", "nmos", 128, 4, 16, "DR", "NB", "VSS"),
-    TIE,
+    device
+    for unit in "ABCD"
+    for device in ((f"MNR_{unit}", "nmos", 32, 4, 4, "DR", "NB", "VSS"), TIE)
+] + [
     ("MCR", "nmos", 2, 1, 1, "VCG", "VCG", "VREP"),
     ("MCS", "nmos", 12, 1, 6, "CLG", "VCG", "TS"),
     ("MCC", "nmos", 10, 0.5, 2, "TS", "CLG", "VSS"),

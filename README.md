@@ -268,10 +268,15 @@ and the replica squarer interleaved ABBA ABBA, the triode fingers in two rows
 centred one above the other, each row holding as many signal as replica fingers of
 every group (base, low, high) at positions that put each group's signal and replica
 on one centroid, with a dummy at the centre of the longer row, the exponential pair
-split ABBA, each array with dummies, the rppd load beside its twin, substrate and
-well ties within 20 um of every device. The script prints each matched group's
-centroid offset (squarer, pair, triode base, low and high) and stops where one is
-not zero. Every finger is drawn as the schematic gives it, and no finger is wider or
+split ABBA, each array with dummies, the rppd load beside its twin, and each
+follower sink as four units of the bias diode's size with a substrate tie between
+units. The script prints each matched group's centroid offset (squarer, pair,
+triode base, low and high) and stops where one is not zero. `make latchup`
+(meas/latchup.py, part of `make test`) measures how far every part of the N+ area
+outside the wells lies from a substrate tie and fails beyond LU.b's 20 um, because
+the kit's own LU.b rule passes a shape once any part of it is that close. The worst
+part lies 16.54 um from a tie, in the middle of the exponential pair, and the group
+switches and the middle of the longer triode row come within 1 um of that. Every finger is drawn as the schematic gives it, and no finger is wider or
 longer than 10 um, the kit model's range (tests/test_device_range.py holds the
 schematics, benches and layout script to it; doc/failures.md, Layout, tells why).
 `make layout` writes build/gds/gcore.gds and `make layout-png` the picture below.
@@ -422,13 +427,14 @@ output and its envelope (written to build/pulse_8ns_tt.png):
 
     make pulse
 
-The tests (unit tests of the measurement, model, records and netlist code, then
-`signoff run` on signoff/osage_pulse.toml and signoff/gcore.toml):
+The tests (the core's substrate tie distance, unit tests of the measurement,
+model, records and netlist code, then `signoff run` on signoff/osage_pulse.toml
+and signoff/gcore.toml):
 
     make test
 
 Both install the Python packages they import (numpy, scipy, matplotlib,
-pytest). CI runs `bash .ci/run`, which runs `make test` and prints
+klayout, pytest). CI runs `bash .ci/run`, which runs `make test` and prints
 `signoff/pending`. Outside CI, `make crossings` runs each block's shortest bench
 at the crossings of the ranges (doc/crossings.md), `signoff sim
 crossings/crossings.toml coreprobe` reads the schematic core's saturation margins
@@ -450,7 +456,7 @@ build/signoff (doc/plots.txt).
 | flow/ | the sequencer's OpenROAD flow configuration and script |
 | layout/ | the Gaussian core's layout script and its picture script |
 | benches/ | ngspice decks that signoff runs at every corner, the model bench's block decks (benches/model/) and the model's Icarus testbenches |
-| meas/ | measurement: envelope fit, pulse count and polarity, feedthrough, ramp slopes, the model bench, flow reports, records and plots |
+| meas/ | measurement: envelope fit, pulse count and polarity, feedthrough, ramp slopes, the model bench, flow reports, records and plots, the substrate tie distance of the drawn core |
 | scripts/ | build step that writes the synthesised sequencer as SPICE, the sequencer's Icarus runner |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | the configuration for the crossings, run outside CI |

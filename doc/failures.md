@@ -524,6 +524,19 @@ The core's own row barely moved (core_envelope_error 2.58, 2.69 and 2.91 % at tt
 ss_cold and ff_hot against 2.58, 2.68 and 2.89 %), and the core's area grew from
 42,088 to 45,226 um^2 (`signoff run signoff/gcore.toml`).
 
+**The follower sinks lay too far from a substrate tie.** The sink row and the
+switch row had ties only at their ends and beside the smaller devices, so the
+middle of each 16-finger follower sink (70 um long) lay up to 37.1 um from a tie
+against LU.b's 20 um, and so did most of the bias diode's second unit. The kit's
+deck passed the layout, because its LU.b flags only an N+ shape that no grown tie
+reaches at all. Fix: each sink is four units of the bias diode's size (32/4 um, 4
+fingers) with a tie between units, and meas/latchup.py measures every part of the
+N+ area (`make latchup`, in `make test`): 16.54 um at worst, in the middle of the
+exponential pair. The core grew from 45,226 to 48,009 um^2, since the switch row
+that holds the reference sink is the widest, and core_envelope_error stayed
+within 0.001 % (2.600, 2.667 and 2.979 % at tt, ss_cold and ff_hot; `signoff run
+signoff/gcore.toml`).
+
 **The layout script's errors passed as success.** `raise SystemExit("...")` in
 KLayout's Python exits 0 and loses the message, so a missing port wire or PCell
 would have written no GDS and still let `make layout` go on. Fix: errors go to
