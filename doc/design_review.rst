@@ -301,8 +301,8 @@ same commit.
      - high
      - Budget of 2 % of sigma per sd with named terms; the trim is later work.
      - sigma_mid_seeds
-     - Open: 5.7 % per sd over the 20 seeds, one seed above 9.2 ns (pending
-       stretch_rows).
+     - Open: 5.2 % per sd over the 20 seeds (CI run 18), against the 2 %
+       budget; every seed inside 9.2 ns, the highest by 0.02 ns.
    * - RV-13. A current limit on the squarer cannot replace the rest clamp.
      - medium
      - The option is dropped.
@@ -329,7 +329,7 @@ same commit.
      - high
      - Drain-finger split; Rz 6.2 kOhm.
      - loops, seven states, both followers
-     - 52.0 degrees or more (CI run 17). Closed.
+     - 52.0 degrees or more (CI run 18). Closed.
    * - C-9. Two review tables.
      - low
      - This table.

@@ -19,7 +19,7 @@ specification at the three corners (mean power 6.48 mW at tt against 6.5 mW), a
 timed real-number model follows the transistors' sigma within 3.1 %, and the
 sequencer passes its Icarus bench and reset test and goes through the stock
 OpenROAD flow with positive slack. `signoff run` ends SIGNOFF PASS on both
-configurations. Two stretch rows are missed, and at the crossings of the ranges
+configurations. One stretch row is missed, and at the crossings of the ranges
 the output peak reaches 183 mV at tt, -40 C with the bcs passives
 (doc/crossings.md); these and the operating-point fallback are listed in
 `signoff/pending`. doc/datasheet.md is the user guide, with every figure and its
@@ -62,7 +62,7 @@ and their estimated wire loads; ip/osage_pulse.spice adds the sequencer.
 
 ## Key parameters
 
-Figures are from CI run 17 (`bash .ci/run` of commit 1c2df0c in a fresh clone:
+Figures are from CI run 18 (`bash .ci/run` of commit 42fe2c5 in a fresh clone:
 the whole `signoff run`, every block a schematic but the Gaussian core, which is
 its extracted layout), except the settling after a finger switch, which is from
 `signoff sim signoff/osage_pulse.toml fingerswitch --corner tt,ss_cold,ff_hot`
@@ -82,17 +82,17 @@ on commit 1023f1d (no row uses that bench, so CI does not run it).
 | sigma at the mid setting, -40 to 85 C, all corners | 7.42 | 8.25 | 8.99 | ns | sigma_mid |
 | peak differential output into 100 ohm | 125.9 | 158.0 | 160.6 | mV | pulse benches |
 | envelope RMS error over +-3 sigma | | 2.52 | 2.85 | % of peak | pulse_8ns at tt; worst pulse bench |
-| LO feedthrough below peak, worst of 20 seeds | 26.7 | | | dB | feedthrough at tt |
+| LO feedthrough below peak, worst of 20 seeds | 26.2 | | | dB | feedthrough at tt |
 | mean power, one 12 ns pulse per 200 ns, tt | | 6.48 | | mW | pulse_12ns |
 | sigma within 3 % again after a finger switch | 0.2 | 1 | 2.5 | us | fingerswitch, core alone (ss_cold, tt, ff_hot) |
 | model's sigma against the transistors, worst of 4, 8 and 12 ns | | 2.29 | 3.10 | % | model bench (tt; worst ff_hot) |
 | sequencer setup and hold slack, 100 MHz, 5 % derate | 1.79, 0.12 | | | ns | seq_flow (OpenROAD, slow and fast corners) |
-| Gaussian core area | | 45,226 | | um^2 | layout, signoff/gcore.toml (reported, not bound) |
+| Gaussian core area | | 48,009 | | um^2 | layout, signoff/gcore.toml (reported, not bound) |
 | sequencer area (cells, placed and routed) | | 2,074 | | um^2 | seq_flow (reported, not bound) |
 
 ## Results
 
-Every row of the locked limits and the project's own rows, from CI run 17:
+Every row of the locked limits and the project's own rows, from CI run 18:
 `signoff run signoff/osage_pulse.toml` (schematics, the Gaussian core extracted)
 and `signoff run signoff/gcore.toml` (the extracted core alone; its row is also
 given on the schematic core, from `signoff sim signoff/gcore.toml core
@@ -102,29 +102,29 @@ given on the schematic core, from `signoff sim signoff/gcore.toml core
 |---|---|---|---|---|---|---|
 | fires_typical | <= 0 | strobes | 0 |  |  | met |
 | fires | <= 0 | strobes | 0 | 0 | 0 | met |
-| envelope_error_4ns | <= 5 | % | 2.576 | 2.57 | 2.846 | met |
-| envelope_error_8ns | <= 5 | % | 2.525 | 2.414 | 2.812 | met |
-| envelope_error_12ns | <= 5 | % | 2.482 | 2.172 | 2.551 | met |
-| sigma_low | <= 4 | ns | 3.295 | 3.68 | 3.152 | met |
-| sigma_high | >= 12 | ns | 13.22 | 14.99 | 12.31 | met |
-| sigma_overlap | >= 0 | % | 12.94 | 11.28 | 19.16 | met |
-| sigma_mid | >= 6.8 and <= 9.2 | ns | 8.107 to 8.254 | 8.821 to 8.99 | 7.423 to 7.535 | met |
-| peak_4ns | >= 100 | mV | 147.8 | 146.2 | 125.9 | met |
+| envelope_error_4ns | <= 5 | % | 2.577 | 2.571 | 2.847 | met |
+| envelope_error_8ns | <= 5 | % | 2.525 | 2.415 | 2.812 | met |
+| envelope_error_12ns | <= 5 | % | 2.482 | 2.173 | 2.552 | met |
+| sigma_low | <= 4 | ns | 3.296 | 3.68 | 3.152 | met |
+| sigma_high | >= 12 | ns | 13.22 | 14.97 | 12.31 | met |
+| sigma_overlap | >= 0 | % | 12.94 | 10.96 | 19.16 | met |
+| sigma_mid | >= 6.8 and <= 9.2 | ns | 8.107 to 8.254 | 8.831 to 8.99 | 7.424 to 7.535 | met |
+| peak_4ns | >= 100 | mV | 147.7 | 146.2 | 125.9 | met |
 | peak_8ns | >= 100 | mV | 158 | 154.2 | 136 | met |
 | peak_12ns | >= 100 | mV | 160.6 | 155.7 | 139.4 | met |
-| lo_feedthrough | >= 25 | dB | 26.74 to 58.62 |  |  | met |
-| lo_feedthrough_stretch | >= 35 | dB | 26.74 to 58.62 |  |  | missed (stretch) |
+| lo_feedthrough | >= 25 | dB | 26.2 to 60.25 |  |  | met |
+| lo_feedthrough_stretch | >= 35 | dB | 26.2 to 60.25 |  |  | missed (stretch) |
 | power | <= 6.5 | mW | 6.478 |  |  | met |
 | vb_loop_phase_margin | >= 60 | deg | 80.47 | 84.22 | 79.56 | met |
-| local_loops_phase_margin | >= 45 | deg | 62.16 | 61.36 | 52.00 | met |
-| ptat_startup | <= 10 | us | 5.964 | 7.442 | 3.35 | met |
-| model_sigma | <= 8 | % | 2.285 | 1.694 | 3.097 | met |
+| local_loops_phase_margin | >= 45 | deg | 62.15 | 61.38 | 52.00 | met |
+| ptat_startup | <= 10 | us | 5.964 | 7.441 | 3.35 | met |
+| model_sigma | <= 8 | % | 2.286 | 1.694 | 3.097 | met |
 | seq_bench | <= 0 | checks | 0 |  |  | met (Icarus, no corner) |
 | seq_reset | <= 0 | outputs | 0 |  |  | met (Icarus, no corner) |
 | seq_routed | <= 0 | violations | 0 |  |  | met (OpenROAD) |
 | seq_setup | >= 0 | ns | 1.79 |  |  | met (OpenROAD, slow and fast) |
 | seq_hold | >= 0 | ns | 0.12 |  |  | met (OpenROAD, slow and fast) |
-| sigma_mid_seeds | >= 6.8 and <= 9.2 | ns | 7.459 to 9.256 |  |  | missed (stretch), 1 of 20 seeds |
+| sigma_mid_seeds | >= 6.8 and <= 9.2 | ns | 7.385 to 9.184 |  |  | met (stretch) |
 | sequence | <= 0 | strobes | 0 | 0 | 0 | met |
 | sequence_reset | <= 0 | strobes | 0 | 0 | 0 | met |
 | ramp_up_down | <= 1 | % | 0.4368 | 0.4459 | 0.9094 | met |
@@ -132,37 +132,33 @@ given on the schematic core, from `signoff sim signoff/gcore.toml core
 | core_b | <= 0.05 |  | 0.0347 | 0.03282 | 0.0452 | met |
 | ptat_startup_slow | <= 10 | us | 0 | 0 | 0 | met |
 | ptat_startup_forced | <= 10 | us | 5.217 | 6.493 | 0.4182 | met |
-| core_envelope_error (extracted core alone) | <= 5 | % | 2.599 | 2.667 | 2.979 | met |
+| core_envelope_error (extracted core alone) | <= 5 | % | 2.600 | 2.667 | 2.979 | met |
 
 signoff labels these figures "on the schematic", as all blocks but the core are
 schematics; every bench that holds the core simulates its extracted layout. On
 the schematic core, core_envelope_error is 2.44 % at tt, 2.31 % at ss_cold and
 2.76 % at ff_hot (`signoff sim signoff/gcore.toml core --schematic`, commit
-ec63d09). Each planted fault is caught in CI run 17: the PTAT start-up device
+ec63d09). Each planted fault is caught in CI run 18: the PTAT start-up device
 left open (ptat_startup_forced), the ramp's two-unit up segment drawn with 16
 fingers instead of 18 (ramp_up_down, 3.02 to 3.29 % over the corners), a held
 strobe firing with the RANGE present when it fires instead of its own (seq_bench)
 and a replica finger's drain strapped to the signal triode in the layout (LVS).
 
-Two stretch rows are missed. LO feedthrough is 26.7 dB below the peak in the worst
-of 20 seeds (sample 6; 35 dB is the stretch goal). sigma at the mid setting over the
-20 seeds spans 7.46 to 9.26 ns, and one seed (sample 6) is above 9.2 ns. Both stand
-in signoff/pending. The seeds' figures move one by one whenever the extracted core's
-device list changes, because the core's devices then take other mismatch draws:
-with the triode drawn in two rows (three more dummies), the worst feedthrough seed
-went from sample 14 at 29.0 dB to sample 6 at 27.1 dB while the median rose from
-35.6 to 37.8 dB and the RMS leak over the 20 seeds stayed at 34.3 and 33.9 dB below
-the peak, and sigma's mean and spread stayed at 8.30 and 0.46 against 8.28 and 0.43
-ns (the full `signoff run` of commit a56e59c's tree against CI run 14). At a matched
-corner the core leaks nothing, so no systematic term changed. The followers' 6.2
-kOhm nulling resistor then left the leak as it was (within 10 nV in samples 1 to 6,
-`signoff sim signoff/osage_pulse.toml feedthrough --corner tt --samples 6` on commit
-c1f9af5 against CI run 16) and lowered the 4 ns pulse's peak by 3.8 to 4.4 %, so
-those samples' feedthrough fell 0.34 to 0.39 dB. Over the 20 seeds the median is now
-37.4 dB and the RMS leak 33.5 dB below the peak, and the worst, 26.7 dB, is 1.7 dB
-above the 25 dB row.
+One stretch row is missed. LO feedthrough is 26.2 dB below the peak in the worst
+of 20 seeds (sample 11; 35 dB is the stretch goal), 1.2 dB above the 25 dB row; 12
+of the 20 seeds reach 35 dB, the median is 37.2 dB and the RMS leak over the 20
+seeds is 33.8 dB below the mean peak. It stands in signoff/pending. sigma at the mid
+setting over the 20 seeds spans 7.39 to 9.18 ns (mean 8.29 ns, 5.2 % per standard
+deviation), so its stretch row is met, but the highest seed (sample 6) is only
+0.016 ns inside 9.2 ns. The seeds' figures move one by one whenever the extracted
+core's device list changes, because the core's devices then take other mismatch
+draws. With each follower sink drawn as four units (six more devices) the worst
+feedthrough seed went from sample 6 at 26.7 dB to sample 11 at 26.2 dB, and the
+highest sigma from 9.26 to 9.18 ns (CI run 18 against CI run 17), while the
+core's own row moved by under 0.001 %. At a matched corner the core leaks nothing,
+so no systematic term changed.
 
-The mid-setting pulse pair at tt, CI run 16, with the extracted core (written by
+The mid-setting pulse pair at tt, CI run 18, with the extracted core (written by
 `python3 -m meas.plot build/signoff/osage_pulse/spec/pulse_8ns/tt
 doc/pulse_8ns_tt.png`; `make pulse` writes the same plot to build/):
 
@@ -313,7 +309,7 @@ runs at the same corner (meas/model.py, benches/model/): the core's DC law (nine
 cases), four ramps, the core alone on a sharp triangle, and the carrier path
 driven at VG (leak at both POL states, a slow gain ramp, a step, a 4 ns Gaussian).
 The bench then runs the model in Icarus and the transistor path at the 4, 8 and
-12 ns settings and prints sigma_err_pct, the largest difference. CI run 17:
+12 ns settings and prints sigma_err_pct, the largest difference. CI run 18:
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -322,7 +318,7 @@ The bench then runs the model in Icarus and the transistor path at the 4, 8 and
 | sigma, 12 ns setting (%) | +1.28 | +0.71 | +1.84 |
 | peak, model against path, 4 / 8 / 12 ns (%) | -6.0 / -8.4 / -8.4 | -4.0 / -7.5 / -7.5 | -7.8 / -7.7 / -7.1 |
 | law ratio r, mid VSET, state 1 | 1.030 | 1.039 | 0.981 |
-| core pole (ns) and gain | 1.63, 0.981 | 1.22, 0.963 | 2.15, 1.019 |
+| core pole (ns) and gain | 1.64, 0.981 | 1.22, 0.963 | 2.16, 1.019 |
 | chain pole (ns) and delay (ns) | 0.94, 0.87 | 0.97, 0.93 | 0.97, 0.82 |
 | ramp turn at the apex (ns) | 0.45 | 0.46 | 0.89 |
 
@@ -330,8 +326,8 @@ The model's sigma runs 0.7 to 3.1 % wide everywhere; doc/failures.md (Model) tel
 how the first bench ran 5 to 12 % narrow and what fixed it. The model's peak runs 4
 to 8 % low: it takes the core's gain from one sharp triangle, and that gain fell
 from 1.04 to 0.98 at tt with the followers' 6.2 kOhm nulling resistor (CI runs 14
-and 16), more than the path's peak fell at the 8 and 12 ns settings. The model bench took 4 to 6 minutes
-a corner in CI run 16 and 5 to 8 in CI run 17, with the other benches sharing the
+and 16), more than the path's peak fell at the 8 and 12 ns settings. The model
+bench took 5 to 8 minutes a corner in CI run 18, with the other benches sharing the
 cores.
 
 ## Sequencer
@@ -345,7 +341,7 @@ width, with back-to-back and held strobes, OVERRUN, HOLD at both polarities, a
 reset mid-pulse, and CLK and DONE at seeded random phase (seed 1, 200 random
 strobes). tests/rtl/seq_reset_tb.sv fails on any X or Z at an output after reset.
 scripts/seq_sim.py runs both (bench seq_sim) and prints failures and
-unknown_outputs, 0 and 0 in CI run 17. flow/run.sh takes the same RTL through the
+unknown_outputs, 0 and 0 in CI run 18. flow/run.sh takes the same RTL through the
 kit's stock OpenROAD flow (flow/config.mk: slow and fast corners, 5 % derate on
 cells and nets, 100 MHz); meas/flow.py reads the route and final reports (bench
 seq_flow): 0 route violations, setup slack 1.79 ns and hold slack 0.12 ns in CI
@@ -354,44 +350,48 @@ the same RTL (`make netlist`).
 
 ## Run time
 
-CI run 17 (`bash .ci/run` of commit 1c2df0c in a fresh clone with an empty HOME, 8
-cores, nothing else running) took 28.2 minutes and 191.4 CPU minutes in all (`time`:
-190.2 user, 1.1 system), inside the budget of 30 minutes on 8 cores and 200 CPU
-minutes by 6 % and 4 %. CI run 16, of commit ec63d09 the hour before, whose benches
-differ only in the loops bench's 50 ohm inputs, took 23.2 and 156.6: every bench
-took 1.1 to 1.4 times as long in run 17, so the gap is this machine. The loops bench
-takes 9.2 CPU minutes: each VSET end rests the whole macro once for its levels, and
-the copies of the core then run without it. On 2 cores the same work needs at least
-96 minutes, its CPU time shared by two, inside CI's 2 hours. The spec stage took
-22.8 minutes and the planted faults, which run after it, 3.6 minutes. The time of
-each bench's runs, from its run folders (start to last write, so runs that shared
-the cores count their waiting too):
+CI run 18 (`bash .ci/run` of commit 42fe2c5 in a fresh clone with an empty HOME, 8
+cores, nothing else running) took 32.4 minutes and 221.3 CPU minutes in all (`time`:
+220.0 user, 1.3 system), over the budget of 30 minutes on 8 cores and 200 CPU
+minutes by 8 % and 11 %. The layout change in that commit adds no simulation work:
+pulse_4ns at tt takes the same 3,715 time points on it as on the commit before,
+and run side by side the two took 84 and 98 s. CI run 17, of commit 1c2df0c, took
+28.2 and 191.4 minutes, and CI run 16, of commit ec63d09, 23.2 and 156.6, on
+benches that differ only in the loops bench's 50 ohm inputs. Between runs 17 and 18
+trigen, which holds no core, took 1.11 times as long and sequence, which holds the
+whole macro, 0.95 times, so the spread is this machine's. The loops bench takes
+10.4 CPU minutes: each VSET end rests the whole macro once for its levels, and the
+copies of the core then run without it. On 2 cores the same work needs at least
+111 minutes, its CPU time shared by two, inside CI's 2 hours by 8 %. The spec stage
+took 26.4 minutes and the planted faults, which run after it, 3.8 minutes. The time
+of each bench's runs, from its run folders (start to last write, so runs that
+shared the cores count their waiting too):
 
 | configuration | bench | runs | longest run (min) | all runs (CPU min) |
 |---|---|---|---|---|
-| osage_pulse | feedthrough | 20 | 2.0 | 33.3 |
-| osage_pulse | model | 3 | 8.0 | 19.4 |
-| osage_pulse | pulse_12ns | 3 | 7.4 | 17.8 |
-| osage_pulse | sigma_mid_seeds | 20 | 1.0 | 17.4 |
-| osage_pulse | sigma_range | 3 | 6.0 | 16.7 |
-| osage_pulse | pulse_8ns | 3 | 5.0 | 12.8 |
-| osage_pulse | sequence | 3 | 5.4 | 11.1 |
-| osage_pulse | sigma_mid | 9 | 1.8 | 10.8 |
-| osage_pulse | sequence_reset | 3 | 4.6 | 9.8 |
-| osage_pulse | loops | 3 | 3.1 | 9.2 |
-| osage_pulse | trigen | 3 | 2.2 | 6.2 |
-| osage_pulse | fault trigen_up_segment (trigen) | 3 | 1.9 | 5.5 |
-| osage_pulse | pulse_4ns | 3 | 2.0 | 4.4 |
-| osage_pulse | corelaw | 3 | 1.4 | 3.8 |
-| osage_pulse | startup_slow | 3 | 0.8 | 2.4 |
-| gcore | core | 3 | 1.1 | 2.1 |
-| osage_pulse | startup_forced | 3 | 0.7 | 1.9 |
-| osage_pulse | startup | 3 | 0.6 | 1.8 |
-| osage_pulse | fault ptat_startup_open (startup_forced) | 3 | 0.6 | 1.7 |
-| osage_pulse | vbloop | 3 | 0.5 | 1.1 |
-| osage_pulse | seq_flow | 1 | 1.1 | 1.1 |
-| osage_pulse | fault seq_held_range (seq_sim) | 1 | 0.1 | 0.1 |
+| osage_pulse | feedthrough | 20 | 2.3 | 41.7 |
+| osage_pulse | pulse_12ns | 3 | 8.7 | 22.7 |
+| osage_pulse | sigma_range | 3 | 7.6 | 21.5 |
+| osage_pulse | model | 3 | 7.7 | 19.3 |
+| osage_pulse | sigma_mid_seeds | 20 | 1.2 | 19.1 |
+| osage_pulse | pulse_8ns | 3 | 5.9 | 14.5 |
+| osage_pulse | sigma_mid | 9 | 2.3 | 13.6 |
+| osage_pulse | sequence | 3 | 4.9 | 10.6 |
+| osage_pulse | loops | 3 | 3.7 | 10.4 |
+| osage_pulse | sequence_reset | 3 | 4.7 | 10.0 |
+| osage_pulse | trigen | 3 | 2.4 | 6.9 |
+| osage_pulse | fault trigen_up_segment (trigen) | 3 | 2.1 | 5.9 |
+| osage_pulse | pulse_4ns | 3 | 2.4 | 5.1 |
+| osage_pulse | corelaw | 3 | 1.7 | 4.4 |
+| gcore | core | 3 | 1.6 | 3.0 |
+| osage_pulse | startup_slow | 3 | 1.0 | 2.8 |
+| osage_pulse | startup | 3 | 0.7 | 2.2 |
+| osage_pulse | startup_forced | 3 | 0.7 | 2.0 |
+| osage_pulse | fault ptat_startup_open (startup_forced) | 3 | 0.7 | 2.0 |
+| osage_pulse | vbloop | 3 | 0.5 | 1.3 |
+| osage_pulse | seq_flow | 1 | 1.2 | 1.2 |
 | osage_pulse | seq_sim | 1 | 0.1 | 0.1 |
+| osage_pulse | fault seq_held_range (seq_sim) | 1 | 0.1 | 0.1 |
 
 The whole-IP benches, with the sequencer's cells, are the long ones. Their DC
 operating point fails at ss_cold and is taken from a 20 us transient (op_fallback

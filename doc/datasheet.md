@@ -66,7 +66,7 @@ ff_hot (fast devices, best-case passives, 1.32 V, 85 C).
 **Setting sigma.** Choose the range code for the width you need, then VSET within
 the code. sigma grows in proportion to VSET inside a code and by about 1.4 times
 from one code to the next slower one (ramp currents 14, 10, 7 and 5 units). At tt
-the pulse benches use these settings (sigma from the schematic, CI run 17):
+the pulse benches use these settings (sigma from the schematic, CI run 18):
 
 | setting | RANGE1:0 | VSET (V) | sigma at tt (ns) |
 |---|---|---|---|
@@ -109,16 +109,16 @@ release fires normally.
 ## Timing
 
 From the model bench's transistor path (schematics with the extracted core) and
-the sequencer's RTL, CI run 17 (below). TRIG rises one CLK cycle after the
+the sequencer's RTL, CI run 18 (below). TRIG rises one CLK cycle after the
 rising edge that samples STROBE.
 
 | parameter | min | typ | max | unit | source |
 |---|---|---|---|---|---|
 | STROBE sampled to TRIG | | 1 | | CLK cycle | RTL |
 | TRIG to ramp start | 0.90 | 1.08 | 1.36 | ns | schematic, ramp block run |
-| TRIG to pulse peak, 4 ns setting | 16.96 | 17.80 | 19.25 | ns | schematic, path |
-| TRIG to pulse peak, 8 ns setting | 29.05 | 31.23 | 34.39 | ns | schematic, path |
-| TRIG to pulse peak, 12 ns setting | 41.23 | 44.88 | 49.93 | ns | schematic, path |
+| TRIG to pulse peak, 4 ns setting | 16.96 | 17.80 | 19.26 | ns | schematic, path |
+| TRIG to pulse peak, 8 ns setting | 29.06 | 31.23 | 34.39 | ns | schematic, path |
+| TRIG to pulse peak, 12 ns setting | 41.23 | 44.88 | 49.94 | ns | schematic, path |
 | carrier path held on after the ramp reaches rest | 3.02 | 3.31 | 4.08 | ns | schematic, carrier block run |
 | DONE against the ramp's down edge reaching rest | -0.92 | -0.71 | -0.15 | ns | schematic, ramp block run |
 | EN and BUSY fall after DONE rises (no strobe waiting) | 2 | | 3 | CLK cycles | RTL |
@@ -130,7 +130,7 @@ and the ramp's turn at the apex, the core and the carrier path add about 4 ns.
 ## Characteristics
 
 Every row is held by `signoff run` at the three corners. The figures are from CI
-run 17: `bash .ci/run` of commit 1c2df0c in a fresh clone, which ends SIGNOFF
+run 18: `bash .ci/run` of commit 42fe2c5 in a fresh clone, which ends SIGNOFF
 PASS on both configurations. "Schematic" means every block as its schematic with
 the Gaussian core as its extracted layout (wiring capacitance), as every bench
 that holds the core runs it. min and max are over the three corners (and over
@@ -143,14 +143,14 @@ that holds the core runs it. min and max are over the three corners (and over
 | envelope RMS error, 8 ns setting | <= 5 | 2.41 | 2.52 | 2.81 | % of peak | schematic |
 | envelope RMS error, 12 ns setting | <= 5 | 2.17 | 2.48 | 2.55 | % of peak | schematic |
 | smallest sigma (code 00, VSET 0.28 V) | <= 4 | 3.15 | 3.30 | 3.68 | ns | schematic |
-| largest sigma (code 11, VSET 0.44 V) | >= 12 | 12.31 | 13.22 | 14.99 | ns | schematic |
-| overlap of adjacent codes' sigma spans | >= 0 | 11.3 | 12.9 | 19.2 | % | schematic |
+| largest sigma (code 11, VSET 0.44 V) | >= 12 | 12.31 | 13.22 | 14.97 | ns | schematic |
+| overlap of adjacent codes' sigma spans | >= 0 | 11.0 | 12.9 | 19.2 | % | schematic |
 | sigma at the mid setting, -40 to 85 C | 6.8 to 9.2 | 7.42 | 8.25 | 8.99 | ns | schematic |
-| sigma at the mid setting, 20 mismatch samples at tt (stretch) | 6.8 to 9.2 | 7.46 | 8.27 (mean) | 9.26 | ns | schematic |
-| peak differential output, 4 ns setting | >= 100 | 125.9 | 147.8 | 147.8 | mV | schematic |
+| sigma at the mid setting, 20 mismatch samples at tt (stretch) | 6.8 to 9.2 | 7.39 | 8.29 (mean) | 9.18 | ns | schematic |
+| peak differential output, 4 ns setting | >= 100 | 125.9 | 147.7 | 147.7 | mV | schematic |
 | peak differential output, 8 ns setting | >= 100 | 136.0 | 158.0 | 158.0 | mV | schematic |
 | peak differential output, 12 ns setting | >= 100 | 139.4 | 160.6 | 160.6 | mV | schematic |
-| LO feedthrough below the peak, 20 mismatch samples at tt | >= 25 (35 stretch) | 26.7 | | 58.6 | dB | schematic |
+| LO feedthrough below the peak, 20 mismatch samples at tt | >= 25 (35 stretch) | 26.2 | | 60.2 | dB | schematic |
 | mean power, one 12 ns pulse per 200 ns, tt | <= 6.5 | | 6.48 | | mW | schematic |
 | ramp slope, up against down, worst code | <= 1 | 0.44 | 0.44 | 0.91 | % | schematic |
 | first ramp after a range change against the second | <= 1 | 0.42 | 0.44 | 0.44 | % | schematic |
@@ -166,14 +166,14 @@ that holds the core runs it. min and max are over the three corners (and over
 | sequencer setup slack, slow and fast corners, 5 % derate, 100 MHz | >= 0 | | 1.79 | | ns | OpenROAD flow |
 | sequencer hold slack, same | >= 0 | | 0.12 | | ns | OpenROAD flow |
 
-At the mid setting sigma is 8.11 to 8.25 ns at tt, 8.82 to 8.99 ns at ss_cold and
-7.42 to 7.53 ns at ff_hot over -40 to 85 C. The peak is lowest at ff_hot, where
+At the mid setting sigma is 8.11 to 8.25 ns at tt, 8.83 to 8.99 ns at ss_cold and
+7.42 to 7.54 ns at ff_hot over -40 to 85 C. The peak is lowest at ff_hot, where
 the carrier path's gain falls with the devices' gm and the passives run low.
 
-Two stretch goals, which gate nothing, are missed: LO feedthrough reaches 35 dB
-in 12 of the 20 samples (worst 26.7 dB, sample 6), and sigma at the mid setting
-is above 9.2 ns in one sample (sample 6, 9.26 ns). Both stand in
-signoff/pending.
+One stretch goal, which gates nothing, is missed: LO feedthrough reaches 35 dB
+in 12 of the 20 samples (worst 26.2 dB, sample 11), which stands in
+signoff/pending. sigma at the mid setting stays inside 6.8 to 9.2 ns in all 20
+samples, the highest (sample 6, 9.18 ns) by only 0.02 ns.
 
 ## Model
 
@@ -187,14 +187,14 @@ signoff/osage_pulse.toml model --corner CORNER`) writes that file from block run
 at the corner: the core's DC law at three VSET points and three finger states,
 the four ramps, the core's response to a sharp triangle, and the carrier path's
 gain, phase, leak, poles and delays. The same bench then runs the model and the
-transistor path (schematic, extracted core) at the three settings, CI run 17:
+transistor path (schematic, extracted core) at the three settings, CI run 18:
 
 | setting | sigma, model / path (ns) | peak, model / path (mV) | TRIG to peak, model / path (ns) |
 |---|---|---|---|
 | 4 ns, tt | 4.28 / 4.19 | 138.9 / 147.8 | 16.88 / 17.80 |
 | 8 ns, tt | 8.34 / 8.25 | 148.6 / 162.1 | 30.37 / 31.23 |
 | 12 ns, tt | 12.47 / 12.32 | 151.3 / 165.2 | 44.09 / 44.88 |
-| 4 ns, ss_cold | 4.58 / 4.50 | 140.4 / 146.2 | 18.47 / 19.25 |
+| 4 ns, ss_cold | 4.58 / 4.50 | 140.4 / 146.2 | 18.47 / 19.26 |
 | 4 ns, ff_hot | 4.03 / 3.91 | 116.0 / 125.9 | 15.90 / 16.96 |
 | 12 ns, ff_hot | 11.49 / 11.28 | 133.5 / 143.7 | 40.59 / 41.23 |
 
@@ -235,15 +235,15 @@ Reported, not bound.
 
 | part | area (um^2) | source |
 |---|---|---|
-| Gaussian core, drawn (layout/gcore.py) | 45,226 | signoff/gcore.toml, CI run 17 |
-| sequencer, standard cells placed and routed | 2,074 | OpenROAD flow, CI run 17 (core 5,951 at 30 % utilisation) |
+| Gaussian core, drawn (layout/gcore.py) | 48,009 | signoff/gcore.toml, CI run 18 |
+| sequencer, standard cells placed and routed | 2,074 | OpenROAD flow, CI run 18 (core 5,951 at 30 % utilisation) |
 
 The other analog blocks are not drawn yet, so the macro's area is not known.
 
 ## Plots
 
 The output at the three settings at tt, with its envelope and the fitted
-Gaussian (schematic, CI run 16, written by `make plots`; doc/plots.txt names
+Gaussian (schematic, CI run 18, written by `make plots`; doc/plots.txt names
 the run folders):
 
 ![pulses at 4, 8 and 12 ns, tt](pulse_envelopes_tt.png)
@@ -253,7 +253,7 @@ sigma against VSET for every range code at tt (model, `make records`):
 ![sigma against VSET](records_sigma.png)
 
 LO feedthrough below the pulse peak in each of the 20 mismatch samples at tt
-(schematic, CI run 16, `make plots`):
+(schematic, CI run 18, `make plots`):
 
 ![feedthrough per sample](feedthrough_seeds_tt.png)
 
@@ -262,7 +262,9 @@ Spectrum of a random BPSK train, one pulse per 200 ns, at the three settings
 
 ![spectrum of a BPSK train](records_train.png)
 
-The Gaussian core's layout (`make layout-png`):
+The Gaussian core's layout (`make layout-png`). It passes the kit's DRC deck and
+LVS, and every part of its N+ area lies within 16.54 um of a substrate tie,
+against the 20 um of LU.b (`make latchup`):
 
 ![gcore layout](gcore_layout.png)
 
