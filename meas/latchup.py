@@ -42,7 +42,8 @@ def load(path):
 
 
 def areas(layout, top):
-    """N+ area and substrate ties outside the wells, as the kit's deck derives them."""
+    """N+ area and substrate ties outside the wells, as the kit's deck derives them
+    (its 1 nm DigiSub edge aside)."""
     def layer(spec):
         index = layout.find_layer(*spec)
         if index is None:
@@ -78,7 +79,7 @@ def worst(nplus, ties):
     if ties.is_empty():
         raise RuleError("the layout holds N+ area and no substrate tie")
     box = nplus.bbox() + ties.bbox()
-    low, high = 0, int(math.hypot(box.width(), box.height())) + STEP
+    low, high = 0, int(math.hypot(box.width(), box.height()) / math.cos(math.pi / SIDES)) + STEP
     if not beyond(nplus, ties, high).is_empty():
         raise RuleError("the grown ties do not cover the N+ area at the layout's own diagonal")
 
