@@ -353,9 +353,11 @@ the same RTL (`make netlist`).
 CI run 18 (`bash .ci/run` of commit 42fe2c5 in a fresh clone with an empty HOME, 8
 cores, nothing else running) took 32.4 minutes and 221.3 CPU minutes in all (`time`:
 220.0 user, 1.3 system), over the budget of 30 minutes on 8 cores and 200 CPU
-minutes by 8 % and 11 %. The layout change in that commit adds no simulation work:
-pulse_4ns at tt takes the same 3,715 time points on it as on the commit before,
-and run side by side the two took 84 and 98 s. CI run 17, of commit 1c2df0c, took
+minutes by 8 % and 11 %. CI run 19, of commit d881e15 an hour later (the same
+circuits and benches, every figure equal), took 31.9 and 214.7 minutes. The layout
+change in commit 42fe2c5 adds no simulation work: pulse_4ns at tt takes the same
+3,715 time points on it as on the commit before, and run side by side the two took
+84 and 98 s. CI run 17, of commit 1c2df0c, took
 28.2 and 191.4 minutes, and CI run 16, of commit ec63d09, 23.2 and 156.6, on
 benches that differ only in the loops bench's 50 ohm inputs. Between runs 17 and 18
 trigen, which holds no core, took 1.11 times as long and sequence, which holds the
