@@ -282,7 +282,8 @@ same commit.
      - Each sink four units with a tie between units; the distance measured
        at every part of the N+ area (doc/failures.md, Layout).
      - ``make latchup`` (meas/latchup.py), in ``make test``
-     - 16.54 um at worst, in the middle of the exponential pair. Closed.
+     - 16.54 um at worst on the drawn layout, in the middle of the exponential
+       pair (CI run 18). Closed.
    * - M-1. The first model ran 5 to 12 % narrow at 4 ns (ff_hot 12.4 %).
      - high
      - The ramp's rounded apex, a pole and gain for the core and one for the

@@ -271,9 +271,10 @@ triode base, low and high) and stops where one is not zero. `make latchup`
 (meas/latchup.py, part of `make test`) measures how far every part of the N+ area
 outside the wells lies from a substrate tie and fails beyond LU.b's 20 um, because
 the kit's own LU.b rule passes a shape once any part of it is that close. The worst
-part lies 16.54 um from a tie, in the middle of the exponential pair, and the group
-switches and the middle of the longer triode row come within 1 um of that. Every finger is drawn as the schematic gives it, and no finger is wider or
-longer than 10 um, the kit model's range (tests/test_device_range.py holds the
+part lies 16.54 um from a tie (drawn layout, `make latchup` in CI runs 18 and 19),
+in the middle of the exponential pair, and the group switches and the middle of the
+longer triode row come within 1 um of that. Every finger is drawn as the schematic
+gives it, and no finger is wider or longer than 10 um, the kit model's range (tests/test_device_range.py holds the
 schematics, benches and layout script to it; doc/failures.md, Layout, tells why).
 `make layout` writes build/gds/gcore.gds and `make layout-png` the picture below.
 signoff/gcore.toml passes DRC (the kit's full deck) and LVS, and meets its one row,
@@ -350,50 +351,52 @@ the same RTL (`make netlist`).
 
 ## Run time
 
-CI run 18 (`bash .ci/run` of commit 42fe2c5 in a fresh clone with an empty HOME, 8
-cores, nothing else running) took 32.4 minutes and 221.3 CPU minutes in all (`time`:
-220.0 user, 1.3 system), over the budget of 30 minutes on 8 cores and 200 CPU
-minutes by 8 % and 11 %. CI run 19, of commit d881e15 an hour later (the same
-circuits and benches, every figure equal), took 31.9 and 214.7 minutes. The layout
-change in commit 42fe2c5 adds no simulation work: pulse_4ns at tt takes the same
-3,715 time points on it as on the commit before, and run side by side the two took
-84 and 98 s. CI run 17, of commit 1c2df0c, took
-28.2 and 191.4 minutes, and CI run 16, of commit ec63d09, 23.2 and 156.6, on
-benches that differ only in the loops bench's 50 ohm inputs. Between runs 17 and 18
-trigen, which holds no core, took 1.11 times as long and sequence, which holds the
-whole macro, 0.95 times, so the spread is this machine's. The loops bench takes
-10.4 CPU minutes: each VSET end rests the whole macro once for its levels, and the
-copies of the core then run without it. On 2 cores the same work needs at least
-111 minutes, its CPU time shared by two, inside CI's 2 hours by 8 %. The spec stage
-took 26.4 minutes and the planted faults, which run after it, 3.8 minutes. The time
-of each bench's runs, from its run folders (start to last write, so runs that
-shared the cores count their waiting too):
+CI run 19 (`bash .ci/run` of commit d881e15 in a fresh clone with an empty HOME, 8
+cores, nothing else running) took 31.9 minutes and 214.7 CPU minutes in all (`time`:
+213.5 user, 1.2 system), over the budget of 30 minutes on 8 cores and 200 CPU
+minutes by 6 % and 7 % (signoff/pending, ci_time). CI run 18, of commit 42fe2c5 an
+hour before (the same circuits and benches, every figure equal), took 32.4 and
+221.3 minutes. The layout change in commit 42fe2c5 adds no simulation work:
+pulse_4ns at tt takes the same 3,715 time points on it as on the commit before, and
+run side by side the two took 84 and 98 s. CI run 17, of commit 1c2df0c, took 28.2
+and 191.4 minutes, and CI run 16, of commit ec63d09, 23.2 and 156.6, on benches that
+differ only in the loops bench's 50 ohm inputs. Between runs 17 and 18 trigen, which
+holds no core, took 1.11 times as long and sequence, which holds the whole macro,
+0.95 times, so most of the spread is this machine's, and the budget has too little
+margin to absorb it. The loops bench takes 9.7 CPU minutes: each VSET end rests the
+whole macro once for its levels, and the copies of the core then run without it. On
+2 cores the same work needs at least 107 minutes, its CPU time shared by two, inside
+CI's 2 hours by 13 minutes. The spec stage took 25.7 minutes and the planted faults, which
+run after it, 3.9 minutes. The time of each bench's runs in CI run 19, from its run
+folders (start to last write, so runs that shared the cores count their waiting
+too):
 
 | configuration | bench | runs | longest run (min) | all runs (CPU min) |
 |---|---|---|---|---|
-| osage_pulse | feedthrough | 20 | 2.3 | 41.7 |
-| osage_pulse | pulse_12ns | 3 | 8.7 | 22.7 |
-| osage_pulse | sigma_range | 3 | 7.6 | 21.5 |
-| osage_pulse | model | 3 | 7.7 | 19.3 |
-| osage_pulse | sigma_mid_seeds | 20 | 1.2 | 19.1 |
-| osage_pulse | pulse_8ns | 3 | 5.9 | 14.5 |
-| osage_pulse | sigma_mid | 9 | 2.3 | 13.6 |
-| osage_pulse | sequence | 3 | 4.9 | 10.6 |
-| osage_pulse | loops | 3 | 3.7 | 10.4 |
-| osage_pulse | sequence_reset | 3 | 4.7 | 10.0 |
-| osage_pulse | trigen | 3 | 2.4 | 6.9 |
-| osage_pulse | fault trigen_up_segment (trigen) | 3 | 2.1 | 5.9 |
-| osage_pulse | pulse_4ns | 3 | 2.4 | 5.1 |
-| osage_pulse | corelaw | 3 | 1.7 | 4.4 |
-| gcore | core | 3 | 1.6 | 3.0 |
-| osage_pulse | startup_slow | 3 | 1.0 | 2.8 |
-| osage_pulse | startup | 3 | 0.7 | 2.2 |
-| osage_pulse | startup_forced | 3 | 0.7 | 2.0 |
-| osage_pulse | fault ptat_startup_open (startup_forced) | 3 | 0.7 | 2.0 |
-| osage_pulse | vbloop | 3 | 0.5 | 1.3 |
+| osage_pulse | feedthrough | 20 | 1.9 | 34.8 |
+| osage_pulse | pulse_12ns | 3 | 9.1 | 24.1 |
+| osage_pulse | sigma_range | 3 | 7.7 | 20.8 |
+| osage_pulse | model | 3 | 8.2 | 20.0 |
+| osage_pulse | sigma_mid_seeds | 20 | 1.0 | 17.5 |
+| osage_pulse | pulse_8ns | 3 | 6.5 | 16.3 |
+| osage_pulse | sigma_mid | 9 | 2.1 | 12.5 |
+| osage_pulse | sequence | 3 | 4.6 | 10.2 |
+| osage_pulse | sequence_reset | 3 | 4.6 | 10.0 |
+| osage_pulse | loops | 3 | 3.4 | 9.7 |
+| osage_pulse | trigen | 3 | 2.4 | 6.8 |
+| osage_pulse | fault trigen_up_segment (trigen) | 3 | 2.3 | 6.3 |
+| osage_pulse | pulse_4ns | 3 | 2.9 | 6.1 |
+| osage_pulse | corelaw | 3 | 1.4 | 3.9 |
+| osage_pulse | startup_slow | 3 | 1.1 | 3.1 |
+| gcore | core | 3 | 1.3 | 2.4 |
+| osage_pulse | startup_forced | 3 | 0.8 | 2.2 |
+| osage_pulse | fault ptat_startup_open (startup_forced) | 3 | 0.8 | 2.2 |
+| osage_pulse | startup | 3 | 0.7 | 2.0 |
 | osage_pulse | seq_flow | 1 | 1.2 | 1.2 |
+| osage_pulse | vbloop | 3 | 0.5 | 1.1 |
 | osage_pulse | seq_sim | 1 | 0.1 | 0.1 |
 | osage_pulse | fault seq_held_range (seq_sim) | 1 | 0.1 | 0.1 |
+total CPU min 213.4067594408989
 
 The whole-IP benches, with the sequencer's cells, are the long ones. Their DC
 operating point fails at ss_cold and is taken from a 20 us transient (op_fallback

@@ -264,7 +264,7 @@ Spectrum of a random BPSK train, one pulse per 200 ns, at the three settings
 
 The Gaussian core's layout (`make layout-png`). It passes the kit's DRC deck and
 LVS, and every part of its N+ area lies within 16.54 um of a substrate tie,
-against the 20 um of LU.b (`make latchup`):
+against the 20 um of LU.b (drawn layout, `make latchup` in CI run 18):
 
 ![gcore layout](gcore_layout.png)
 

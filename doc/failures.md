@@ -531,11 +531,11 @@ against LU.b's 20 um, and so did most of the bias diode's second unit. The kit's
 deck passed the layout, because its LU.b flags only an N+ shape that no grown tie
 reaches at all. Fix: each sink is four units of the bias diode's size (32/4 um, 4
 fingers) with a tie between units, and meas/latchup.py measures every part of the
-N+ area (`make latchup`, in `make test`): 16.54 um at worst, in the middle of the
-exponential pair. The core grew from 45,226 to 48,009 um^2, since the switch row
-that holds the reference sink is the widest, and core_envelope_error stayed
-within 0.001 % (2.600, 2.667 and 2.979 % at tt, ss_cold and ff_hot; `signoff run
-signoff/gcore.toml`).
+N+ area (`make latchup`, in `make test`): 16.54 um at worst on the drawn layout, in
+the middle of the exponential pair (commit 42fe2c5). The core grew from 45,226 to
+48,009 um^2, since the switch row that holds the reference sink is the widest, and
+core_envelope_error stayed within 0.001 % (2.600, 2.667 and 2.979 % at tt, ss_cold and ff_hot; extracted core,
+`signoff run signoff/gcore.toml` on commit 42fe2c5).
 
 **The layout script's errors passed as success.** `raise SystemExit("...")` in
 KLayout's Python exits 0 and loses the message, so a missing port wire or PCell
